@@ -1,0 +1,62 @@
+Divider: edges counted in each division over a ratio sequence and a sweep
+
+.param vreg=0.95
+.include $ROOT/cells/divider.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vreg vreg 0 {vreg}
+
+* ring tap imitation, 800 MHz, then 960 MHz (1.2 x the top band) from 600 ns;
+* the switch falls in a low phase of both
+vslow slow 0 pulse(0 {vreg} 0 156p 156p 469p 1.25n)
+vfast fast 0 pulse(0 {vreg} 600n 130p 130p 391p 1.04167n)
+btap tap 0 v = time < 599.6n ? v(slow) : v(fast)
+rtap tap in 3k
+
+* clock buffer and its other loads
+xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
+cpad clk_out 0 1p
+xpre vdd 0 ck_mon mon prescaler
+xmon mon 0 0 vdd vdd mon_buf sky130_fd_sc_hd__buf_2
+
+xdiv vdd 0 ck_div p0 p1 p2 p3 x0 x1 fout divider
+
+* fout loads: phase detector, logic clock input, wire
+vref ref 0 0
+xpfd vdd 0 ref fout up dn pfd
+xclk fout 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_2
+cfout fout 0 10f
+
+* sequence driver, its word into the divider through buf_2 cells
+* The word lands about 2.7 ns after the fout edge, as the loop logic's does.
+* The delay sits in d_cosim, not in the Verilog, because Icarus cannot step
+* back when ngspice rejects a time step.
+afout [fout] [fout_d] sense
+adrv [fout_d] [x1_d x0_d p3_d p2_d p1_d p0_d] driver
+adac [x1_d x0_d p3_d p2_d p1_d p0_d] [x1_l x0_l p3_l p2_l p1_l p0_l] drive
+.model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model driver d_cosim(simulation="ivlng" sim_args=["divider_seq.vvp"] delay=2.5n)
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
+xbx1 x1_l 0 0 vdd vdd x1 sky130_fd_sc_hd__buf_2
+xbx0 x0_l 0 0 vdd vdd x0 sky130_fd_sc_hd__buf_2
+xbp3 p3_l 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
+xbp2 p2_l 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
+xbp1 p1_l 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
+xbp0 p0_l 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
+
+.options method=trap
+
+.control
+set num_threads=1
+* XSPICE parts cut trtol to 1; the analog default keeps 50 points a cycle
+* and runs a quarter faster
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+shell iverilog -g2012 -o divider_seq.vvp $ROOT/benches/divider_seq.v
+tran 20p 960n
+wrdata divider_edges.txt v(ck_div) v(fout)
+.endc
+
+.end

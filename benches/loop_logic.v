@@ -1,0 +1,28 @@
+`timescale 1ns / 1ps
+
+// Divider control as run by d_cosim in the loop decks (+nfrac=15.8 picks N.frac)
+module loop_logic (
+    input  wire [1:0] digital_in,   // clk_div, rst_n
+    output wire [5:0] digital_out   // x1 x0 p3 p2 p1 p0
+);
+
+    real       nfrac_value;
+    integer    nfrac_code;
+    reg [20:0] nfrac = 21'd16 << 16;
+
+    // ngspice lowers the case of every sim_args string, so the plusarg is lower case.
+    initial
+        if ($value$plusargs("nfrac=%f", nfrac_value)) begin
+            nfrac_code = $rtoi(nfrac_value * 65536.0 + 0.5);
+            nfrac = nfrac_code[20:0];
+        end
+
+    divider_control control (
+        .clk_div (digital_in[1]),
+        .rst_n   (digital_in[0]),
+        .nfrac   (nfrac),
+        .p       (digital_out[3:0]),
+        .x       (digital_out[5:4])
+    );
+
+endmodule

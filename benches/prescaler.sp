@@ -1,0 +1,58 @@
+Prescaler: divide-by-8 against input frequency
+
+.param fin=1.2e9
+
+vdd vdd 0 {vdd}
+
+* clock through 50 ohm and a kit buffer, edges a tenth of the period
+vclk src 0 pulse(0 {vdd} 0 {0.1/fin} {0.1/fin} {0.4/fin} {1/fin})
+rclk src pad 50
+xclk pad 0 0 vdd vdd ck sky130_fd_sc_hd__buf_4
+
+xpre vdd 0 ck mon prescaler
+
+* load: the frequency counter's clock input and wire
+xmon mon 0 0 vdd vdd mon_buf sky130_fd_sc_hd__buf_2
+cmon mon 0 10f
+
+.options method=trap
+
+.control
+set num_threads=1
+set pass_1200 = 0
+set fmax = 0
+set failing = 0
+foreach f 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9 3.6e9 4.0e9
+  alterparam fin=$f
+  reset
+  let tstep = 0.02 / $f
+  let tstop = 80 / $f
+  tran $&tstep $&tstop
+  let vmid = v(vdd)[0] / 2
+  let tstart = 24 / $f
+  let first = -1
+  let last = -1
+  meas tran first when v(mon)=$&vmid rise=1 td=$&tstart
+  meas tran last when v(mon)=$&vmid rise=5 td=$&tstart
+  let ratio = 0
+  if first > 0 and last > 0
+    let ratio = (last - first) * $f / 4
+  end
+  echo "$f Hz: ratio $&ratio"
+  if abs(ratio - 8) < 0.01
+    if $failing = 0
+      set fmax = "$f"
+    end
+    if $f = 1.2e9
+      set pass_1200 = 1
+    end
+  else
+    set failing = 1
+  end
+end
+let fmax_mhz = $fmax / 1e6
+echo "pass_1200 = $pass_1200"
+echo "fmax_mhz = $&fmax_mhz"
+.endc
+
+.end

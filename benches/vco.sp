@@ -1,0 +1,140 @@
+vco bench: tuning of the 16 bands across the calibration bracket
+
+.param point=0 bit0=0 bit1=0 bit2=0 bit3=0
+vdd vdd 0 {vdd}
+
+* own supply for the vco so its current can be read
+vdd_vco vdd_vco 0 {vdd}
+
+* bias and the pump's reference diode
+xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias
+xcp_diode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+vctrl vctrl 0 {(0.52 + 0.04 * point) * vdd}
+
+* digital inputs, each through a buf_2
+ven_source en_source 0 pwl(0 0 1n 0 1.2n {vdd})
+vf_source f_source 0 0
+vb0_source b0_source 0 {bit0 * vdd}
+vb1_source b1_source 0 {bit1 * vdd}
+vb2_source b2_source 0 {bit2 * vdd}
+vb3_source b3_source 0 {bit3 * vdd}
+xben en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbf f_source 0 0 vdd vdd f sky130_fd_sc_hd__buf_2
+xbb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbb1 b1_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbb2 b2_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbb3 b3_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+
+xdut vdd_vco 0 vctrl vlo vmid vhi f f en b0 b1 b2 b3 ib_reg vreg vreg out vco
+
+* next stage, with its own loads as estimates
+xclk vdd 0 vreg out clk_out ck_div ck_mon clkbuf
+cclk_out clk_out 0 1p
+cck_div ck_div 0 25f
+cck_mon ck_mon 0 10f
+
+* clkbuf's coupling capacitor starts with its running charge. Its receiver is
+* biased through about 35 ns, which would otherwise hold ck_div still or skew it
+* for most of a run after the ring starts.
+.param couple=0
+.ic v(xclk.b)={couple}
+cvlo vlo 0 50f
+cvhi vhi 0 50f
+
+.control
+set num_threads=1
+option method=trap
+
+* Each record starts 20 ns after the ring starts, once vreg has recovered from
+* the change from the stop sink to the ring, and holds at least 20 cycles. The
+* step limit follows the frequency just measured: the next point is at most 1.3
+* times faster, and a run that proves faster than its limit is repeated.
+set settle = 20e-9
+set cycles = 20
+set fhigh = 1.5e9
+set flow = 0.6e9
+set fband = 0
+
+* receiver trip point, from the stopped ring
+op
+let trip = v(xclk.b)
+set trip = $&trip
+let supply = v(vdd)
+set supply = $&supply
+
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $band
+  let bit = code % 2
+  alterparam bit0 = $&bit
+  let bit = floor(code / 2) % 2
+  alterparam bit1 = $&bit
+  let bit = floor(code / 4) % 2
+  alterparam bit2 = $&bit
+  let bit = floor(code / 8)
+  alterparam bit3 = $&bit
+  if $band gt 0
+    let estimate = $fband * 1.05
+    set fhigh = $&estimate
+    let estimate = $fband / 1.25
+    set flow = $&estimate
+  end
+
+  foreach point 0 1 2 3 4
+    alterparam point = $point
+    let start = $trip - (0.52 + 0.04 * $point) * $supply / 2
+    alterparam couple = $&start
+    set tries = 0
+    while $tries lt 3
+      reset
+      let tmax = 1 / (50 * $fhigh)
+      set tmax = $&tmax
+      let tstop = $settle + $cycles / $flow
+      set tstop = $&tstop
+      tran $tmax $tstop $settle $tmax
+      let level = (vecmax(v(ck_div)) + vecmin(v(ck_div))) / 2
+      let high = v(ck_div) gt level
+      let n = length(high)
+      let rises = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)
+      let found = rises / ($tstop - $settle)
+      if rises lt 6
+        echo error: band $band point $point, the ring does not run
+        let found = $flow
+        break
+      end
+      if found * 1.05 le $fhigh
+        break
+      end
+      let estimate = found * 1.1
+      set fhigh = $&estimate
+      let tries = $tries + 1
+      set tries = $&tries
+    end
+    let found_mhz = found / 1e6
+    echo band $band point $point $&found_mhz MHz
+    wrdata tune_b{$band}_k{$point}.dat v(ck_div)
+
+    if $point eq 2
+      let charge = integ(i(vdd_vco))
+      let last = length(charge) - 1
+      let supply_ma = -charge[last] / (time[last] - time[0]) * 1e3
+      if $band eq 0
+        let vco_ma_b0 = supply_ma
+        print vco_ma_b0
+      end
+      if $band eq 15
+        let vco_ma_b15 = supply_ma
+        print vco_ma_b15
+      end
+    end
+
+    if $point eq 0
+      set fband = $&found
+    end
+    let estimate = found * 1.3
+    set fhigh = $&estimate
+    set flow = $&found
+  end
+end
+.endc
+.end

@@ -1,0 +1,61 @@
+"""Datasheet plots from the last signoff sim runs: tuning curves and the lock transient."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure
+
+RUNS = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def tuning():
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        table = RUNS / "furrow.sim.vco" / "spec" / "vco" / corner / "tuning.csv"
+        if not table.is_file():
+            raise SystemExit(f"{table} is missing: run make vco CORNER={corner}")
+        rows = list(csv.DictReader(open(table)))
+        for band in range(16):
+            points = [row for row in rows if int(row["band"]) == band]
+            axis.plot([float(row["vctrl_v"]) for row in points],
+                      [float(row["frequency_hz"]) / 1e6 for row in points], marker=".", linewidth=1)
+        axis.axhspan(398, 800, color="0.9", zorder=0)
+        axis.set_title(f"{corner} (schematic)")
+        axis.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("frequency (MHz)")
+    figure.suptitle("vco bench: 16 bands inside VLO to VHI")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tuning.png", dpi=80)
+
+
+def lock(corner="tt"):
+    folder = RUNS / "furrow.sim.loop" / "spec" / "loop" / corner
+    data = measure.load_columns(folder / "loop.dat", 8)
+    error = np.loadtxt(folder / "phase_error.txt")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(data[:, 6] * 1e6, data[:, 7], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(error[:, 0] * 1e6, error[:, 2] * 1e9, marker=".", linewidth=0.8)
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(f"loop bench at {corner}, N = 15.8, 2 ns reference step at 1.5 us (transistors)")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "lock.png", dpi=80)
+
+
+if __name__ == "__main__":
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    for name in sys.argv[1:] or ["tuning", "lock"]:
+        {"tuning": tuning, "lock": lock}[name]()

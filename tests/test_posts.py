@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from model import measure, reg_post, vco_post
+
+
+def write_square(path, frequency, duration=60e-9, step=10e-12):
+    t = np.arange(0.0, duration, step)
+    v = np.where(np.sin(2 * np.pi * frequency * t) >= 0, 1.8, 0.0)
+    np.savetxt(path, np.column_stack([t, v]))
+
+
+def band_frequency(band, point):
+    top = 1000e6 / (1 + 0.1 * band)
+    return top * (0.7 + 0.075 * point)
+
+
+@pytest.fixture
+def vco_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for band in range(16):
+        for point in range(5):
+            write_square(tmp_path / f"tune_b{band}_k{point}.dat", band_frequency(band, point))
+    return tmp_path
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def test_vco_post_reports_cover_and_overlap(vco_run, capsys):
+    vco_post.main()
+    found = figures(capsys.readouterr().out)
+    assert found["cover_high_mhz"] == close(1000.0)
+    assert found["cover_low_mhz"] == close(band_frequency(15, 0) / 1e6)
+    # adjacent bands b and b+1: the overlap shrinks toward band 0
+    lows = [band_frequency(b, 0) for b in range(16)]
+    highs = [band_frequency(b, 4) for b in range(16)]
+    expected = min(
+        100 * (min(highs[b], highs[b + 1]) - max(lows[b], lows[b + 1])) / min(highs[b] - lows[b], highs[b + 1] - lows[b + 1])
+        for b in range(15)
+    )
+    assert found["overlap_min_pct"] == pytest.approx(expected, abs=0.2)
+
+
+def close(value):
+    return pytest.approx(value, rel=5e-4)
+
+
+def test_vco_post_fails_on_a_missing_point(vco_run):
+    (vco_run / "tune_b7_k2.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        vco_post.main()
+
+
+def loop_gain(f, gain, pole1, pole2):
+    s = 1j * f
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+@pytest.fixture
+def reg_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    f = np.logspace(3, 10, 141)
+
+    def write_complex(name, values):
+        np.savetxt(tmp_path / name, np.column_stack([f, values.real, values.imag]))
+
+    for band in range(16):
+        for end in ("lo", "hi"):
+            write_complex(f"lg_b{band}_{end}.dat", loop_gain(f, 1000.0, 1e5, 1e9))
+        write_complex(f"psr_b{band}.dat", 0.05 * np.ones_like(f) + 0j)
+    write_complex("lg_b5_hi.dat", loop_gain(f, 1000.0, 1e5, 1e8))
+    write_complex("lg_stop.dat", loop_gain(f, 1000.0, 1e5, 5e8))
+    write_complex("psr_b9.dat", 0.2 * np.ones_like(f) + 0j)
+    vctrl = np.linspace(0.6, 1.45, 86)
+    np.savetxt(tmp_path / "dcw.dat", np.column_stack([vctrl, np.where(vctrl > 1.35, 0.05, 0.0)]))
+    return tmp_path
+
+
+def test_reg_post_takes_the_worst_case(reg_run, capsys):
+    reg_post.main()
+    out = capsys.readouterr().out
+    found = figures(out)
+    f = np.logspace(3, 10, 141)
+    expected = measure.phase_margin(f, loop_gain(f, 1000.0, 1e5, 1e8))[0]
+    assert found["pm_min_deg"] == pytest.approx(expected, abs=0.01)
+    assert "worst case b5_hi" in out
+    assert found["psr_1mhz_db"] == pytest.approx(20 * np.log10(5), abs=0.01)
+    assert found["window_lo_v"] == pytest.approx(0.6)
+    assert found["window_hi_v"] == pytest.approx(1.35, abs=0.011)
+
+
+def test_reg_post_fails_on_a_garbled_file(reg_run):
+    (reg_run / "lg_stop.dat").write_text("1 2 3\n4 five 6\n")
+    with pytest.raises(measure.MeasureError):
+        reg_post.main()
