@@ -16,7 +16,7 @@ all: rtl
 # logic for the transistor decks
 rtl: $(BUILD)/rtl/loop_logic.vvp $(BUILD)/rtl/loop_model_logic.vvp $(BUILD)/rtl/tb_mash.vvp
 
-$(BUILD)/rtl/loop_model_logic.vvp: model/loop_model_logic.v model/divider_model.v $(RTL) | $(BUILD)/rtl
+$(BUILD)/rtl/loop_model_logic.vvp: model/loop_model_logic.v model/divider_model.v benches/loop_logic.v $(RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
 $(BUILD)/rtl/loop_logic.vvp: benches/loop_logic.v $(RTL) | $(BUILD)/rtl
@@ -42,7 +42,7 @@ test: rtl rtl-synth unit logic signoff
 
 # one bench at one corner while working: make vco CORNER=ss_hot
 vco reg loop power pfd cp bias lpf clkbuf divider prescaler cosim_check: rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	LOOP_ALL_CORNERS=1 signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the typical-corner lock on transistors
 lock: rtl

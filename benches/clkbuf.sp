@@ -7,9 +7,9 @@ Clock buffer: duty cycle and delay from a ring-like tap
 vdd vdd 0 {vdd}
 vreg vreg 0 {vreg}
 
-* ring tap imitation: edges of an eighth of a period, 3 kohm ring output
+* ring tap imitation: edges of an eighth of a period, about the ring stage's output resistance
 vtap tap 0 pulse(0 {vreg} 0 {0.125/fin} {0.125/fin} {0.375/fin} {1/fin})
-rtap tap in 3k
+rtap tap in 500
 
 xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
 

@@ -7,12 +7,12 @@ Divider: edges counted in each division over a ratio sequence and a sweep
 vdd vdd 0 {vdd}
 vreg vreg 0 {vreg}
 
-* ring tap imitation, 800 MHz, then 960 MHz (1.2 x the top band) from 600 ns;
-* the switch falls in a low phase of both
+* ring tap imitation, 800 MHz, then 960 MHz (1.2 x the top band) from 480 ns,
+* when the driver turns to its sweep; the switch falls in a low phase of both
 vslow slow 0 pulse(0 {vreg} 0 156p 156p 469p 1.25n)
-vfast fast 0 pulse(0 {vreg} 600n 130p 130p 391p 1.04167n)
-btap tap 0 v = time < 599.6n ? v(slow) : v(fast)
-rtap tap in 3k
+vfast fast 0 pulse(0 {vreg} 480n 130p 130p 391p 1.04167n)
+btap tap 0 v = time < 479.6n ? v(slow) : v(fast)
+rtap tap in 500
 
 * clock buffer and its other loads
 xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
@@ -55,7 +55,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 shell iverilog -g2012 -o divider_seq.vvp $ROOT/benches/divider_seq.v
-tran 20p 960n
+tran 20p 820n
 wrdata divider_edges.txt v(ck_div) v(fout)
 .endc
 

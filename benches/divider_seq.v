@@ -7,7 +7,7 @@ module divider_seq (
 );
     // From this time on, the bench clock runs at the top frequency and the
     // sequence turns into a sweep of 6 to 17, each ratio twice.
-    parameter real SWEEP_NS = 600.0;
+    parameter real SWEEP_NS = 480.0;
 
     localparam integer STEPS = 40;
     localparam integer SWEEP = 24;

@@ -15,13 +15,13 @@ cnd nd vss 3f $ wire estimate
 
 * pass device and compensation
 xm6 vreg ng vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18 $ LVT and wide, still saturated at 0.4 V dropout (ss_hot, vctrl = 1.3 V)
-xcc vreg cz sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF, unity gain above 20 MHz at ss_hot's lightest load
+xcc vreg cz sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF; unity gain 26 MHz at ss_hot's lightest load (reg bench, schematic)
 xrz cz ng vss sky130_fd_pr__res_high_po_0p69 l=5 $ 2.9 kOhm, well above 1/gm6; its zero near 50 MHz holds the margin at the lightest load (ss, -40 C)
 xcd vreg vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF decap
 cvreg vreg vss 20f $ wire estimate
 
 * minimum load and stopped-ring sink
-xmbl vreg ib_reg vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=15 ad=9.28 as=9.28 pd=8.64 ps=8.64 $ 30 units, 0.3 mA keeps gm6 up where the ring's DC point draws 0.1 mA
+xmbl vreg ib_reg vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=15 ad=9.28 as=9.28 pd=8.64 ps=8.64 $ 30 units; 0.3 mA keeps gm6 up where the ring's DC point draws 0.1 mA (reg bench, tt, schematic)
 xmi enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xms sink ib_reg vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=25 ad=15.08 as=15.08 pd=11.54 ps=11.54 $ 50 units, 0.5 mA
@@ -67,7 +67,7 @@ cy y vss 4f $ wire estimate
 
 * binary-weighted capacitors switched to vss
 .subckt vco_bank vss node b0 b1 b2 b3
-xc0 node p0 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ unit; the full bank is 3.1 times the fixed node load, 2.7 at the MIM low corner
+xc0 node p0 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ unit; the full bank is 3.1 times the fixed node load (vco bench, tt, schematic), 2.7 at ff_cold
 xc1 node p1 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=6.75 $ 2 units
 xc2 node p2 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=13.65 $ 4 units
 xc3 node p3 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=27.45 $ 8 units

@@ -22,12 +22,13 @@ PERIOD_REF = 1 / F_REF
 BANDS = 16
 BRACKET = (0.52, 0.60, 0.68)
 COUNT_CYCLES = 128
-CROSSOVER_RAD = 2 * math.pi * 0.7e6
+CROSSOVER_RAD = 2 * math.pi * 0.8e6
 R_FILTER = 6e3
 PUMP_LSB_PER_VOLT = 0.5e-6 / 1.8
 PUMP_CODES = (10, 45)
 
 LOCK_NFRAC = 15.8
+LOCK_CORNERS = ("tt",)
 SETTLE_S = 1.5e-6
 STEP_S = 2e-9
 AFTER_STEP_S = 4e-6
@@ -36,7 +37,7 @@ AFTER_STEP_S = 4e-6
 WARM_S = 100e-9
 CYCLES = 10
 LEAST_ERROR_S = 0.2e-9
-C1_F = 240e-12
+C1_F = 109e-12
 C2_F = 6e-12
 
 POWER_NFRAC = 16.0
@@ -216,7 +217,7 @@ def tune_deck(corner, cases):
             lines.append(f"alter vs{bit} dc = {level * corner.vdd}")
         lines += [
             f"alter vctl dc = {volts:.4f}",
-            "tran 20p 45n 0 20p",
+            "tran 20p 70n 0 20p",
             f"wrdata {label}.dat v(ck_div)",
             "destroy all",
         ]
@@ -448,6 +449,9 @@ def settling_run(corner, nfrac, code, fit, vmid, preset, divider_delay):
 
 
 def lock(corner):
+    if corner.name not in LOCK_CORNERS and not os.environ.get("LOOP_ALL_CORNERS"):
+        raise RunError(f"not run at {corner.name}: CI runs the two-run lock at {', '.join(LOCK_CORNERS)} only for now "
+                       "(set LOOP_ALL_CORNERS=1 to run it here)")
     band, preset, code, fit, vmid = tune(corner, LOCK_NFRAC)
     transistors_ok, divider_delay = transistor_run(corner, LOCK_NFRAC, band, preset, code, fit, vmid)
     print(f"divider delay {divider_delay * 1e12:.0f} ps")

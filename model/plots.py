@@ -1,4 +1,4 @@
-"""Datasheet plots from the last signoff sim runs: tuning curves and the lock transient."""
+"""Datasheet plots from the last whole signoff run: tuning curves and the lock transient."""
 
 import csv
 import sys
@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure
 
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "signoff" / "furrow" / "spec"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -23,9 +23,9 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 def tuning():
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        table = RUNS / "furrow.sim.vco" / "spec" / "vco" / corner / "tuning.csv"
+        table = RUNS / "vco" / corner / "tuning.csv"
         if not table.is_file():
-            raise SystemExit(f"{table} is missing: run make vco CORNER={corner}")
+            raise SystemExit(f"{table} is missing: run make signoff")
         rows = list(csv.DictReader(open(table)))
         for band in range(16):
             points = [row for row in rows if int(row["band"]) == band]
@@ -41,8 +41,8 @@ def tuning():
 
 
 def lock(corner="tt"):
-    folder = RUNS / "furrow.sim.loop" / "spec" / "loop" / corner
-    data = measure.load_columns(folder / "loop.dat", 8)
+    folder = RUNS / "loop" / corner
+    data = measure.load_columns(folder / "settle.dat", 8)
     error = np.loadtxt(folder / "phase_error.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(data[:, 6] * 1e6, data[:, 7], linewidth=0.8)
@@ -50,7 +50,8 @@ def lock(corner="tt"):
     bottom.plot(error[:, 0] * 1e6, error[:, 2] * 1e9, marker=".", linewidth=0.8)
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"loop bench at {corner}, N = 15.8, 2 ns reference step at 1.5 us (transistors)")
+    top.set_title(f"loop bench, settling run at {corner}: N = 15.8, 2 ns step at 1.5 us\n"
+                  "(transistor bias, pfd, pump and filter; oscillator and divider fitted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "lock.png", dpi=80)
 

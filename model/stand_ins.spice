@@ -33,7 +33,7 @@ bi vss out i = 0.5e-6*((v(c0)>0.9) + 2*(v(c1)>0.9) + 4*(v(c2)>0.9) + 8*(v(c3)>0.
 * loop filter with ideal parts
 .subckt lpf_model vdd vss vctrl vmid preset
 r1 vctrl nz 6k
-c1 nz vss 240p
+c1 nz vss 109p
 c2 vctrl vss 6p
 .ends
 

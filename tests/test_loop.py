@@ -5,11 +5,12 @@ import pytest
 from model import loop
 
 
-def test_pump_constant_gives_ten_microamps_at_the_design_point():
-    # 800 MHz at N = 16 with a gain of 1.5 f per volt across 0.16 of 1.8 V
+def test_pump_constant_sets_the_crossover():
+    # 800 MHz at N = 16 with a gain of 1.5 f per volt across 0.16 of 1.8 V:
+    # icp = wc N / (R Kvco) = 2 pi 0.8 MHz 16 / (6 kOhm 1.2 GHz/V) = 11.2 uA, code 22
     span = 1.5 * 800e6 * 0.16 * 1.8
     code = loop.pump_code(800e6 - span / 2, 800e6 + span / 2, 16.0)
-    assert code == pytest.approx(20, abs=1)
+    assert code == pytest.approx(22, abs=1)
 
 
 def test_pump_code_scales_with_n_and_inversely_with_gain():

@@ -9,3 +9,59 @@ A loop deck with the logic and a behavioural divider as two d_cosim instances st
 ## Stand-in oscillator without a DC path
 
 The first behavioural oscillator (two capacitors driven by behavioural currents) gave "singular matrix: check node xvco.ny" at the operating point. Each integrator node now has a 1 GOhm resistor to ground.
+
+## Bias stack too tall for a standard pfet
+
+With pfet_01v8 in the beta multiplier, a diode at 10 uA (L = 2 um) needed about 1.3 V when cold, so the stack failed at 1.71 V. Every PMOS in the bias is pfet_01v8_lvt.
+
+## Pump reference mismatch
+
+The first ib_cp mirror ran in weak inversion (W/L = 24/10 and 10/10 um) and its random spread was 2.5% (one sigma, 10 samples at tt). A strong-inversion mirror at L = 8 um brings it to 0.7%.
+
+## Slow start of the pump reference
+
+The V/R amplifier's 1 uA tail slewed its 1.8 pF Miller capacitor, and ib_cp took 2.1 us to settle at tt and 3.5 us at ss and -40 C (bias bench, from the start of the supply ramp). A 4 uA tail with a 41 kOhm nulling resistor gives 1.1 to 1.6 us over the crossings.
+
+## Reset pulse of the phase detector too short
+
+With the NAND driving RESET_B directly the reset pulse was 0.18, 0.25 and 0.35 ns at ff_cold, tt and ss_hot (pfd bench), too short to turn the pump on. Two inverters at L = 0.6 um in the reset path give 0.52 to 0.99 ns.
+
+## Static offset of the source-switched pump
+
+The first pump showed 700 to 900 ps of static phase offset at code 20 and tt (pfd bench). After each pulse the charge stored between each source switch and its cascode drained into the output for tens of nanoseconds. The cascode gates now park at the rail while a branch is idle, and a non-overlap sequence closes each source switch before its cascode opens and opens it after the cascode has parked. The offset is 5 to 23 ps at code 20. At code 10 it is still up to 99 ps at tt, from about 0.5 fC of leftover charge a cycle.
+
+## Pump mismatch at the top code
+
+With a fixed 5 uA cascode bias the PMOS mirror kept only about 0.1 V at code 45, and UP and DN differed by 2.5 to 2.9%. The cascode bias branch now carries a copy of the DAC current, and the mismatch is 0.5% or less at every code and corner.
+
+## Pump cascode gate switch at ss and -40 C
+
+The transmission gate that passes vcn (about 1.0 V) to the DN cascode had almost no gate drive at ss and -40 C, and the static offset grew to 212 ps. Its devices are LVT, and the offset there is -0.7 ps.
+
+## Ring too slow at ss_hot
+
+With nfet_01v8 at L = 0.3 um the ring peaked at about 725 MHz at ss_hot and VHI with the bank off, so 800 MHz was out of reach. The ring's NMOS are nfet_01v8_lvt at L = 0.15 um, and band 0 reaches 1032 MHz there. The flicker noise of the shorter device has not been estimated yet.
+
+## Regulator margin at light load in .ac
+
+The ring's DC point at VLO draws only about 0.1 mA, so gm6 was about 1.3 mS, the second pole sat near 20 MHz and the mirror left saturation. The margin was 60 degrees and the follower's window began at 1.05 V at ss_hot. A permanent 0.3 mA load on vreg and a wider mirror (16/1) give at least 73 degrees at the three corners.
+
+## Regulator unity gain and crossings
+
+With Cc = 1.5 pF the unity-gain frequency was 19 MHz at ss_hot, under the 20 MHz that the loop needs. Cc is 1.25 pF (26 MHz). Rz = 1.5 kOhm then gave 55.5 degrees at ss and -40 C, so Rz is 2.9 kOhm, and the worst crossing gives 67.6 degrees.
+
+## Reset value of the divider control taken from an input
+
+When the ratio register's reset value followed N.frac, Yosys built flops with an asynchronous load, which the stock flow does not map. The register resets to 16, the reset value of FREQ, and the first edge after reset loads int(N.frac).
+
+## Two adders in one cycle of the MASH
+
+A first MASH 1-1 chained both accumulators' adders in one clk_div cycle, about -7 ns of slack at the slow library with plain Yosys mapping (a rough estimate, not the flow). The second stage now takes the registered first-stage sum, with the first carry delayed to match.
+
+## Icarus and ngspice traps met in the logic benches
+
+Icarus 13's $isunknown returned 1 for a concatenation of known vectors, so each vector is tested on its own. ngspice lowers the case of d_cosim's sim_args, so a path with capitals fails silently with every output at 0, and one ngspice process runs one Icarus simulation once: a second analysis leaves the outputs at 0 and still exits 0. The loop bench names its .vvp through a link in the run folder and runs one analysis a process.
+
+## Simulation time of the transistor loop
+
+The whole transistor deck (885 MOSFETs at the time, with the MASH in d_cosim) took 140 s of CPU for its first 30 ns at tt, and 657 s for 310 ns with the bypass option. The full run of 5.5 us would take about three hours a corner. The DAC units of the pump were merged into one multi-finger device a bit (159 to 84 MOSFETs, pump bench figures unchanged to four digits), and the lock is judged by the two-run form: a settling run with the oscillator and divider fitted at the corner, and ten reference cycles on transistors alone.
