@@ -151,3 +151,15 @@ part stands in ``signoff/pending``.
        the monitor finishes with count 0 and mon_pass low.
      - Logic bench case with clk_mon stopped. Pending with the sequencer and
        monitor.
+   * - S5
+     - serious
+     - Found in the loop bench, not by the review. With C1 = 240 pF (fz = 110 kHz)
+       a 2 ns phase step leaves a slow tail that still moves the mean phase error
+       by 40 ps between the windows 2 to 4 us after the step (settling run at tt,
+       and 42 ps from a linear step response), so the lock test's 20 ps rule fails
+       on a working loop. R9 had put this tail at 15 ps.
+     - C1 = 109 pF (fz = 243 kHz) and a crossover of 0.8 MHz: the linear response
+       moves 7 ps or less for crossovers of 0.6 to 1.0 MHz. The peaking is 1.5 to
+       1.9 dB from 0.7 to 1.0 MHz and 2.2 dB at 0.6 MHz.
+     - loop bench at tt (locked). The peaking over the trim's spread is pending
+       with the linear bench.

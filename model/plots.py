@@ -1,6 +1,7 @@
 """Datasheet plots from the last whole signoff run: tuning curves and the lock transient."""
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure
 
-RUNS = ROOT / "build" / "signoff" / "furrow" / "spec"
+RUNS = Path(os.environ.get("PLOT_RUNS", ROOT / "build" / "signoff" / "furrow" / "spec"))
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 

@@ -4,9 +4,9 @@ Furrow-Spread makes the core clock of a many-core accelerator on SKY130. A 50 MH
 
 ## How the loop works
 
-The phase detector is built from two `dfrtp_1` flops with a reset delay of about 0.7 ns, long enough that the pump turns fully on for any phase error. The pump is cascoded with its switches at the sources, and its current is a 6-bit code times 0.5 uA. The pump's reference current is a fraction of VDD forced across a `res_high_po` resistor matched to the loop filter's, so the product of pump current and filter resistance follows VDD and nothing else. The loop filter is R = 6 kOhm, C1 = 240 pF and C2 = 6 pF.
+The phase detector is built from two `dfrtp_1` flops with a reset delay of about 0.7 ns, long enough that the pump turns fully on for any phase error. The pump is cascoded with its switches at the sources, and its current is a 6-bit code times 0.5 uA. The pump's reference current is a fraction of VDD forced across a `res_high_po` resistor matched to the loop filter's, so the product of pump current and filter resistance follows VDD and nothing else. The loop filter is R = 6 kOhm, C1 = 109 pF and C2 = 6 pF, which puts the zero near 240 kHz and the pole near 4.7 MHz.
 
-The calibration points VLO, VMID and VHI are 0.52, 0.60 and 0.68 of VDD. The band search picks the band whose frequency at VMID is nearest the target, and the pump code is set from the frequency counts at VLO and VHI by icp = round(K N / (count_hi - count_lo)) with K = 1081, which holds the crossover near 0.7 MHz whatever the band's gain. In this release the band, the code and the preset are found by the loop bench from the transistor blocks at each corner. The sequencer and the band search in logic come later.
+The calibration points VLO, VMID and VHI are 0.52, 0.60 and 0.68 of VDD. The band search picks the band whose frequency at VMID is nearest the target, and the pump code is set from the frequency counts at VLO and VHI by icp = round(K N / (count_hi - count_lo)) with K = 1235, which holds the crossover near 0.8 MHz whatever the band's gain. A smaller C1 than a classic 72-degree design keeps the slow tail of a phase step short, at the cost of about 1.7 dB of peaking. In this release the band, the code and the preset are found by the loop bench from the transistor blocks at each corner. The sequencer and the band search in logic come later.
 
 The regulator follows vctrl within a few millivolts from 0.6 to 1.45 V. Its compensation is Cc = 1.25 pF in series with Rz = 2.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
 

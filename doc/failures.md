@@ -65,3 +65,11 @@ Icarus 13's $isunknown returned 1 for a concatenation of known vectors, so each 
 ## Simulation time of the transistor loop
 
 The whole transistor deck (885 MOSFETs at the time, with the MASH in d_cosim) took 140 s of CPU for its first 30 ns at tt, and 657 s for 310 ns with the bypass option. The full run of 5.5 us would take about three hours a corner. The DAC units of the pump were merged into one multi-finger device a bit (159 to 84 MOSFETs, pump bench figures unchanged to four digits), and the lock is judged by the two-run form: a settling run with the oscillator and divider fitted at the corner, and ten reference cycles on transistors alone.
+
+## Slow tail of the phase step in the lock test
+
+With the planned filter (C1 = 240 pF, fz = 110 kHz, crossover 0.7 MHz) the loop bench's settling run at tt locked in frequency (0.0027%) and phase (31 ps), but the mean phase error still moved 39.7 ps between the last two 1 us windows, against 20 ps. The phase step leaves a slow term at about fz whose share of the step grows with fz/fc, and a linear step response of the same loop gives 41.8 ps, so the plan's estimate of 15 ps for this tail was low. Over crossovers of 0.6 to 1.0 MHz the linear response moves 7 ps or less with C1 = 109 pF (fz = 243 kHz) and the crossover raised to 0.8 MHz (trim constant K = 1235), with a closed-loop bandwidth of 0.9 to 1.5 MHz. C1 is now five rows of MIM units. The peaking is 1.5 to 1.9 dB for crossovers of 0.7 to 1.0 MHz but 2.2 dB at 0.6 MHz, so the trim must hold the crossover within -15% of its 0.8 MHz target, which the linear bench must show when it is built.
+
+## Tuning record too short at ss_hot
+
+The loop bench's band search recorded 45 ns a band, and at ss_hot the slowest bands (188 MHz at VMID) gave only five edges in the measured part of the record, so the run stopped. The record is 70 ns.
