@@ -269,7 +269,7 @@ def transistor_deck(corner, nfrac, band, preset, code, stop, save, first_edge=10
     The pump is enabled at pump_at (never if None), so the phase detector's
     state at the operating point cannot kick vctrl before the divider runs.
     """
-    levels, sources = control_sources(corner, band, code)
+    _, sources = control_sources(corner, band, code)
     enable = "vcp_en cp_en 0 dc 0" if pump_at is None else (
         f"vcp_en cp_en 0 pwl(0 0 {pump_at * 1e9:.1f}n 0 {pump_at * 1e9 + 0.5:.1f}n {corner.vdd})")
     sources = [enable if line.startswith("vcp_en ") else line for line in sources]

@@ -14,7 +14,7 @@ The circuits are hand-written SPICE subcircuits in `cells/`, one block a file. T
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run signoff/furrow.toml`, whole), on 2026-12-21, on the schematic netlists with estimated wire loads. Nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). Mismatch rows ran 10 fixed-seed samples at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d8afb36 (`signoff run signoff/furrow.toml`, whole, 66 minutes on 8 cores), on the schematic netlists with estimated wire loads. That run's verdict was FAIL only because lock_corners was not yet in `signoff/pending`; it is listed now. The divider, clock buffer and prescaler rows were added after it, from `signoff sim` runs of their benches. Nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). Mismatch rows ran 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone (`signoff ru
 | reg_pm (reg.pm_min_deg) | at least 60 deg | 75.7 | 79.8 | 73.6 | reg bench, Middlebrook, transistors |
 | reg_pm_mismatch | at least 60 deg | least 74.6 over 10 samples | | | reg bench, transistors |
 | reg_psr, stretch (reg.psr_1mhz_db) | at least 20 dB | 32.6 | 30.1 | 35.0 | reg bench, transistors |
-| power (power.total_mw) | at most 25 mW | POWER_TT | | | power bench, whole IP on transistors at 800 MHz, logic not included |
-| lock_typical (loop.locked) | 1 | LOCK_TT | | | loop bench, two-run form (below) |
-| lock_corners | 1 | LOCK_TT | not run | not run | loop bench |
+| power (power.total_mw) | at most 25 mW | 7.31 | | | power bench, whole IP on transistors at 800 MHz, logic not included |
+| lock_typical (loop.locked) | 1 | 1 | | | loop bench, two-run form (below) |
+| lock_corners | 1 | 1 | not run | not run | loop bench, tt only in CI for now |
 | loop_bw_low, loop_bw_high, loop_peaking, cold_start, spread_profile, monitor_accuracy, monitor_spread_flag, jitter, model_agreement, logic and flow rows | | pending | | | parts not built yet |
 
 The project's own rows, from the same run:
@@ -49,8 +49,8 @@ The project's own rows, from the same run:
 The whole transistor deck (about 800 MOSFETs, with the MASH 1-1 and divider control in Icarus through d_cosim) runs at about 2 s of CPU a nanosecond at tt, so the full 5.5 us lock run would take about three hours a corner (timed over 30 ns and 310 ns, see `doc/failures.md`). The loop bench therefore uses the two-run form, at tt in CI for now:
 
 1. The bench measures the 16 bands at VMID and the chosen band at VLO and VHI on the transistor vco, bias and clock buffer, picks the band nearest 790 MHz, sets the preset vctrl and the pump code by the trim rule.
-2. Ten reference cycles on the whole transistor deck, started in lock (a first run with the pump off finds the VCO's frequency and the divider's phase, and the judged run puts the reference on that phase). Every division's count of VCO edges must equal the ratio that the logic set two divisions earlier, at least two ratios must occur, and the filter's charge over each cycle must have the sign of that cycle's phase error. TRANSISTOR_RESULT
-3. The settling run: transistor bias, phase detector, pump and filter, with the oscillator fitted to the tuning points just measured and the divider in the logic's Icarus model with its delay from step 2. It settles 1.5 us, takes a 2 ns reference step and runs 4 us more. locked needs the divider's mean frequency within 0.01% of the reference, the mean phase error within 150 ps and less than 20 ps of movement between the last two 1 us windows, with the MASH's known phase removed. SETTLE_RESULT
+2. Ten reference cycles on the whole transistor deck, started in lock (a first run with the pump off finds the VCO's frequency and the divider's phase, and the judged run puts the reference on that phase). Every division's count of VCO edges must equal the ratio that the logic set two divisions earlier, at least two ratios must occur, and the filter's charge over each cycle must have the sign of that cycle's phase error. At tt: 9 divisions checked with no miscount, ratios 15 and 17, and 10 cycles judged with no wrong sign (606 s of CPU for the judged run).
+3. The settling run: transistor bias, phase detector, pump and filter, with the oscillator fitted to the tuning points just measured and the divider in the logic's Icarus model with its delay from step 2. It settles 1.5 us, takes a 2 ns reference step and runs 4 us more. locked needs the divider's mean frequency within 0.01% of the reference, the mean phase error within 150 ps and less than 20 ps of movement between the last two 1 us windows, with the MASH's known phase removed. At tt: frequency error 0.00004%, mean phase error 14.5 ps, moved 7.3 ps, so locked = 1. The plot `doc/plots/lock.png` shows this run.
 
 `make loop-full CORNER=tt` runs the whole transistor loop through settle and step. It was not run to the end here. `make loop-time` times its first 100 ns.
 

@@ -33,10 +33,14 @@ Every digital input passes a `sky130_fd_sc_hd__buf_2` at the top level (`cells/f
 
 ## Measured figures
 
-RESULTS_TABLE
+The figures and the runs that made them are in the README's table of results. In short, on the schematic at tt, ss_hot and ff_cold: the 16 bands cover 127 to 2078 MHz with 76% least overlap, the regulator's least phase margin is 73.6 degrees, the loop locks at tt by the two-run lock test, and the whole IP takes 7.3 mW at 800 MHz (tt, logic not included).
 
 ## Plots
 
+Tuning curves from the vco bench in the same CI run (schematic):
+
 ![Tuning curves](plots/tuning.png)
+
+The settling run of the loop bench at tt in the same CI run:
 
 ![Lock transient](plots/lock.png)

@@ -73,3 +73,19 @@ With the planned filter (C1 = 240 pF, fz = 110 kHz, crossover 0.7 MHz) the loop 
 ## Tuning record too short at ss_hot
 
 The loop bench's band search recorded 45 ns a band, and at ss_hot the slowest bands (188 MHz at VMID) gave only five edges in the measured part of the record, so the run stopped. The record is 70 ns.
+
+## Divider word applied as it arrived
+
+In the first divider the cells took a new p and x at different points of the cycle, so a change of ratio could give a wrong division: 7 to 8 gave 4, and 8 to 6 cut a cycle short (divider bench, tt). Each cell now captures its p bit and enable on the rising edge of fout, so a word written after edge k sets the division from edge k+2 to k+3 at every ratio.
+
+## Bypassed divider cell left mid-cycle
+
+A cell switched out of the chain stopped wherever it was. It now finishes its cycle and holds with q1 and m high, ready to re-enter, and its ho output holds the unclocked cell above it. A cell that powered up disabled held fout high, so no capture edge ever came; cells 0 and 1 are always enabled through the on input.
+
+## Duty cycle of the clock buffer
+
+A tap buffer on vreg ahead of the coupling capacitor had uneven edges at vreg = 0.95 V and gave 43 to 60% duty at ss_hot and 1.1 GHz. The ring tap now drives the coupling capacitor directly, and the self-biased receiver is sized 4.3:1, for 48 to 51% over the clkbuf bench's cases.
+
+## Delay inside Verilog under d_cosim
+
+A delay inside the divider bench's Verilog let Icarus run ahead of a time step that ngspice then rejected ("time reversal in Icarus Shim VPI"), and signoff voids such a run. The Verilog is zero-delay, and the update delay is d_cosim's delay parameter. An adc_bridge with unequal thresholds passed each edge through an unknown state and so twice, so its thresholds are equal.
