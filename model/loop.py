@@ -248,7 +248,7 @@ def control_sources(corner, band, code):
     levels = {f"c{i}": level for i, level in enumerate(bits(code, 6))}
     levels.update({f"b{i}": level for i, level in enumerate(bits(band, 4))})
     levels.update({"cp_en": 1, "preset": 0, "f0": 0, "f1": 0, "ring_en": 1})
-    return levels, [f"v{name} {name} 0 dc {level * corner.vdd}" for name, level in levels.items()]
+    return [f"v{name} {name} 0 dc {level * corner.vdd}" for name, level in levels.items()]
 
 
 def logic_lines(corner, nfrac, vvp, inputs, outputs):
@@ -269,7 +269,7 @@ def transistor_deck(corner, nfrac, band, preset, code, stop, save, first_edge=10
     The pump is enabled at pump_at (never if None), so the phase detector's
     state at the operating point cannot kick vctrl before the divider runs.
     """
-    _, sources = control_sources(corner, band, code)
+    sources = control_sources(corner, band, code)
     enable = "vcp_en cp_en 0 dc 0" if pump_at is None else (
         f"vcp_en cp_en 0 pwl(0 0 {pump_at * 1e9:.1f}n 0 {pump_at * 1e9 + 0.5:.1f}n {corner.vdd})")
     sources = [enable if line.startswith("vcp_en ") else line for line in sources]
