@@ -1,0 +1,726 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of furrow_logic, closed around a behavioural loop.
+// The ring follows the vco bench's band curves at tt, the pump and phase
+// detector move a type-II filter, and clk_div and clk_mon are thresholds on the
+// ring's phase, so no ring cycle is simulated. Every case runs to its end and
+// is listed with PASS or FAIL (vvp -n tb_furrow_logic.vvp +curves=FILE).
+
+module tb_furrow_logic;
+
+    // Analog side
+    localparam real VDD       = 1.8;
+    localparam real VLO       = 0.52 * VDD;
+    localparam real VMID      = 0.60 * VDD;
+    localparam real VHI       = 0.68 * VDD;
+    localparam real R_FILTER  = 6.0e3;
+    localparam real C1        = 240.0e-12;
+    localparam real C2        = 6.0e-12;
+    localparam real PUMP_LSB  = 0.5e-6;
+    localparam real STEP_NS   = 1.0;
+    localparam int  FRAC_ONE  = 65536;
+    localparam int  BANDS     = 16;
+    localparam int  POINTS    = 3;
+
+    localparam logic [2:0] ADDR_FREQ       = 3'd0;
+    localparam logic [2:0] ADDR_CTRL       = 3'd1;
+    localparam logic [2:0] ADDR_MON_WINDOW = 3'd2;
+    localparam logic [2:0] ADDR_MON_LOW    = 3'd3;
+    localparam logic [2:0] ADDR_MON_HIGH   = 3'd4;
+
+    localparam logic [23:0] CTRL_SPREAD = 24'd1;
+    localparam logic [23:0] CTRL_MON    = 24'd2;
+    localparam logic [23:0] CTRL_RELOCK = 24'd4;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n;
+    logic        wr_en = 1'b0;
+    logic [2:0]  wr_addr = '0;
+    logic [23:0] wr_data = '0;
+    logic        clk_div = 1'b0;
+    logic        clk_mon = 1'b0;
+
+    wire         lock, cal_fail, wr_err, mon_done, mon_pass;
+    wire  [19:0] mon_count;
+    wire  [5:0]  icp;
+    wire         cp_en, preset, ring_en;
+    wire  [1:0]  force_sel;
+    wire  [3:0]  band, p;
+    wire  [1:0]  x;
+
+    furrow_logic dut (.*);
+
+    always #10 clk_ref = !clk_ref;
+
+    // Band curves, points 0, 2 and 4 of the vco bench (VLO, VMID, VHI)
+    real curve_volts[POINTS];
+    real curve_hz[BANDS][POINTS];
+
+    task automatic load_curves(input string path);
+        int    file, band_index, point, slot, fields, rows;
+        real   volts, hertz;
+        real   band_volts[BANDS][POINTS];
+        bit    seen[BANDS][POINTS];
+        string line;
+
+        rows = 0;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error: cannot open the band curves %s", path);
+            $finish_and_return(2);
+        end
+        while ($fgets(line, file) > 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "b" || line[0] == "\n")
+                continue;
+            fields = $sscanf(line, "%d,%d,%f,%f", band_index, point, volts, hertz);
+            slot = point / 2;
+            if (fields != 4 || band_index < 0 || band_index >= BANDS || point < 0
+                || point % 2 != 0 || slot >= POINTS || hertz <= 0.0) begin
+                $display("error: unreadable line in %s: %s", path, line);
+                $finish_and_return(2);
+            end
+            if (seen[band_index][slot]) begin
+                $display("error: band %0d point %0d twice in %s", band_index, point, path);
+                $finish_and_return(2);
+            end
+            seen[band_index][slot] = 1'b1;
+            curve_hz[band_index][slot] = hertz;
+            band_volts[band_index][slot] = volts;
+            rows++;
+        end
+        $fclose(file);
+        if (rows != BANDS * POINTS) begin
+            $display("error: %s holds %0d points, not %0d", path, rows, BANDS * POINTS);
+            $finish_and_return(2);
+        end
+
+        // Every band at the same three control voltages, in rising order
+        for (int slot_index = 0; slot_index < POINTS; slot_index++)
+            curve_volts[slot_index] = band_volts[0][slot_index];
+        for (int index = 0; index < BANDS; index++)
+            for (int slot_index = 0; slot_index < POINTS; slot_index++)
+                if (band_volts[index][slot_index] != curve_volts[slot_index]) begin
+                    $display("error: band %0d of %s is not at the voltages of band 0", index,
+                             path);
+                    $finish_and_return(2);
+                end
+        if (!(curve_volts[0] < curve_volts[1] && curve_volts[1] < curve_volts[2])) begin
+            $display("error: the control voltages in %s do not rise", path);
+            $finish_and_return(2);
+        end
+    endtask
+
+    // Quadratic through the three points, carried on along its tangent past
+    // either end so that a far vctrl can never reach the parabola's turn
+    function automatic real band_frequency(input int band_index, input real volts);
+        real lower, upper, clamped, slope_low, slope_high, curvature, hertz, slope;
+
+        lower = curve_volts[0];
+        upper = curve_volts[2];
+        clamped = volts < lower ? lower : (volts > upper ? upper : volts);
+        slope_low  = (curve_hz[band_index][1] - curve_hz[band_index][0])
+                   / (curve_volts[1] - curve_volts[0]);
+        slope_high = (curve_hz[band_index][2] - curve_hz[band_index][1])
+                   / (curve_volts[2] - curve_volts[1]);
+        curvature  = (slope_high - slope_low) / (upper - lower);
+        hertz = curve_hz[band_index][0] + slope_low * (clamped - lower)
+              + curvature * (clamped - lower) * (clamped - curve_volts[1]);
+        slope = slope_low + curvature * (2.0 * clamped - lower - curve_volts[1]);
+        return hertz + slope * (volts - clamped);
+    endfunction
+
+    // Loop state
+    real vctrl = VMID;
+    real v_c1 = VMID;
+    real phase = 0.0;
+    real mon_threshold = 4.0;
+    real div_rise = 16.0;
+    real div_fall = 3.0;
+    real div_edge_phase = 0.0;
+    real div_edge_time = 0.0;
+    bit  div_ratio_pending = 1'b0;
+    real relax;
+    real speed = 1.0;
+    bit  mon_stopped = 1'b0;
+    logic mon_level = 1'b0;
+
+    // The filter's two capacitors share charge through R with this time constant
+    initial relax = 1.0 - $exp(-STEP_NS * 1.0e-9 * (C1 + C2) / (R_FILTER * C1 * C2));
+
+    task automatic model_step();
+        real difference, vin, rate, next_phase, delay;
+
+        if (preset === 1'b1) begin
+            vctrl = VMID;
+            v_c1  = VMID;
+        end else begin
+            difference = (vctrl - v_c1) * relax;
+            vctrl = vctrl - difference * C1 / (C1 + C2);
+            v_c1  = v_c1 + difference * C2 / (C1 + C2);
+        end
+
+        case (force_sel)
+            2'd1:    vin = VLO;
+            2'd2:    vin = VMID;
+            2'd3:    vin = VHI;
+            default: vin = vctrl;
+        endcase
+        rate = ring_en === 1'b1 ? speed * band_frequency(int'(band), vin) * 1.0e-9 : 0.0;
+        if (rate <= 0.0)
+            return;
+        next_phase = phase + rate * STEP_NS;
+
+        // clk_mon toggles every 4 ring cycles
+        while (mon_threshold <= next_phase) begin
+            if (!mon_stopped) begin
+                mon_level = !mon_level;
+                clk_mon <= #((mon_threshold - phase) / rate) mon_level;
+            end
+            mon_threshold += 4.0;
+        end
+
+        // The next ratio is read once the logic has answered the last edge. The
+        // margin keeps a step that lands on the edge itself from reading the old one.
+        if (div_ratio_pending && $realtime > div_edge_time + 0.01) begin
+            div_rise = div_edge_phase + real'((4 << x) + p);
+            div_ratio_pending = 1'b0;
+        end
+        if (div_fall <= next_phase) begin
+            clk_div <= #((div_fall - phase) / rate) 1'b0;
+            div_fall = 1.0e30;
+        end
+        if (!div_ratio_pending && div_rise <= next_phase) begin
+            delay = (div_rise - phase) / rate;
+            clk_div <= #(delay) 1'b1;
+            div_edge_phase = div_rise;
+            div_edge_time = $realtime + delay;
+            div_ratio_pending = 1'b1;
+            div_fall = div_rise + 3.0;
+        end
+
+        phase = next_phase;
+    endtask
+
+    initial forever #(STEP_NS) model_step();
+
+    // Phase detector and pump, charge delivered when the pulse ends
+    bit  pump_up = 1'b0;
+    bit  pump_down = 1'b0;
+    real up_since, down_since;
+
+    task automatic pump(input real width_ns);
+        vctrl = vctrl + real'(icp) * PUMP_LSB * width_ns * 1.0e-9 / C2;
+    endtask
+
+    always @(posedge clk_ref)
+        if (cp_en !== 1'b1) begin
+            pump_up   = 1'b0;
+            pump_down = 1'b0;
+        end else if (pump_down) begin
+            pump(-($realtime - down_since));
+            pump_down = 1'b0;
+        end else if (!pump_up) begin
+            pump_up  = 1'b1;
+            up_since = $realtime;
+        end
+
+    always @(posedge clk_div)
+        if (cp_en !== 1'b1) begin
+            pump_up   = 1'b0;
+            pump_down = 1'b0;
+        end else if (pump_up) begin
+            pump($realtime - up_since);
+            pump_up = 1'b0;
+        end else if (!pump_down) begin
+            pump_down  = 1'b1;
+            down_since = $realtime;
+        end
+
+    // Every division of the model against the ratio the logic set for it
+    real division_start = 0.0;
+    int  division_ratio = 0;
+    int  divisions_checked = 0;
+    int  divisions_wrong = 0;
+    bit  division_reset = 1'b0;
+
+    // Reset sets p and x to 16 at once, so a reset between the edge where the
+    // model read its ratio and the falling edge where it is checked would count
+    // as a wrong division. The division that spans a reset is left out.
+    always @(negedge rst_n)
+        division_reset = 1'b1;
+
+    always @(posedge clk_div) begin
+        #0.5;
+        if (division_ratio != 0 && !division_reset) begin
+            divisions_checked++;
+            divisions_wrong += div_edge_phase - division_start != real'(division_ratio);
+        end
+        division_reset = 1'b0;
+        division_start = div_edge_phase;
+    end
+
+    always @(negedge clk_div)
+        division_ratio = (4 << x) + p;
+
+    int lock_drops = 0;
+    always @(negedge lock)
+        lock_drops++;
+
+    // Bookkeeping
+    int    failures = 0;
+    int    cases = 0;
+    int    case_failures;
+    string case_name;
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        cases++;
+    endtask
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("  %s: failed check: %s", case_name, what);
+        end
+    endtask
+
+    task automatic end_case();
+        $display("case %s: %s", case_name, case_failures == 0 ? "PASS" : "FAIL");
+    endtask
+
+    // Stimulus helpers
+    function automatic logic [23:0] freq_code(input real n);
+        return 24'($rtoi(n * FRAC_ONE + 0.5));
+    endfunction
+
+    task automatic write_register(input logic [2:0] address, input logic [23:0] data);
+        @(negedge clk_ref);
+        wr_en   = 1'b1;
+        wr_addr = address;
+        wr_data = data;
+        @(negedge clk_ref);
+        wr_en = 1'b0;
+        repeat (3) @(negedge clk_ref);
+    endtask
+
+    task automatic reset_logic();
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        speed = 1.0;
+        mon_stopped = 1'b0;
+        repeat (5) @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk_ref);
+    endtask
+
+    task automatic wait_us(input real microseconds);
+        #(microseconds * 1000.0);
+    endtask
+
+    // Waits for lock or cal_fail, whichever comes first
+    task automatic wait_lock(input real limit_us, output bit locked, output real took_us);
+        realtime started;
+        started = $realtime;
+        locked = 1'b0;
+        while ($realtime - started < limit_us * 1000.0) begin
+            @(posedge clk_ref);
+            if (lock === 1'b1) begin
+                locked = 1'b1;
+                break;
+            end
+            if (cal_fail === 1'b1)
+                break;
+        end
+        took_us = ($realtime - started) / 1000.0;
+    endtask
+
+    task automatic hold_lock(input real microseconds, input string what);
+        int drops_before;
+        drops_before = lock_drops;
+        wait_us(microseconds);
+        check(lock === 1'b1 && lock_drops == drops_before, what);
+    endtask
+
+    // Tops 1600 divisions apart, the bottom 800 after a top and 0.5% below it
+    localparam int PROFILE_EDGES = 3300;
+
+    task automatic profile_check(input logic [23:0] code);
+        int  values[PROFILE_EDGES];
+        int  highest, lowest, tops, bottoms, top_first, top_second, bottom_first;
+        real depth;
+
+        for (int i = 0; i < PROFILE_EDGES; i++) begin
+            @(negedge clk_div);
+            values[i] = dut.profile.nfrac_out;
+        end
+        highest = values[0];
+        lowest = values[0];
+        foreach (values[i]) begin
+            if (values[i] > highest)
+                highest = values[i];
+            if (values[i] < lowest)
+                lowest = values[i];
+        end
+        {tops, bottoms, top_first, top_second, bottom_first} = '0;
+        foreach (values[i]) begin
+            if (values[i] == highest) begin
+                if (tops == 0)
+                    top_first = i;
+                else if (tops == 1)
+                    top_second = i;
+                tops++;
+            end
+            if (values[i] == lowest && tops > 0 && bottoms == 0) begin
+                bottom_first = i;
+                bottoms++;
+            end
+        end
+        depth = 100.0 * (highest - lowest) / highest;
+        $display("  %s: top %0d, bottom %0d, depth %.4f%%, tops %0d apart, bottom %0d after",
+                 case_name, highest, lowest, depth, top_second - top_first,
+                 bottom_first - top_first);
+        check(highest == int'(code), "top at N.frac");
+        check(depth > 0.4995 && depth < 0.5005, "depth 0.5%");
+        check(tops >= 2 && top_second - top_first == 1600, "tops 1600 divisions apart");
+        check(bottom_first - top_first == 800, "bottom 800 divisions after the top");
+    endtask
+
+    // Hand-worked from tests/cases/band_curves_tt.csv. The search counts f/8 over
+    // 64 reference cycles at VMID against 8·N, the bracket counts over 128 cycles
+    // at VLO and VHI, and the code is round(154·N / (hi - lo)). A count can come
+    // out one either side of its real value, and no case here has two answers.
+    // The nearest calls are band 10 in the search at 7.96, which reads 62 or 63
+    // against 63.68 and is rejected either way, and the code at 7.96 and 8.0,
+    // where a span of 82 to 84 gives 15 and 85 would give 14.
+    //
+    //   N      band  count_lo  count_hi  code
+    //   16.0   2     178.09    340.26    15
+    //   15.8   2     178.09    340.26    15
+    //   12.0   5     126.95    248.16    15
+    //   7.96   10    85.18     168.38    15
+    //   8.0    10    85.18     168.38    15
+    task automatic hand_worked(input real n, input int band_index, output bit known,
+                               output real count_lo, output real count_hi, output int code);
+        known = 1'b1;
+        if ((n == 16.0 || n == 15.8) && band_index == 2) begin
+            count_lo = 178.09;
+            count_hi = 340.26;
+            code     = 15;
+        end else if (n == 12.0 && band_index == 5) begin
+            count_lo = 126.95;
+            count_hi = 248.16;
+            code     = 15;
+        end else if ((n == 7.96 || n == 8.0) && band_index == 10) begin
+            count_lo = 85.18;
+            count_hi = 168.38;
+            code     = 15;
+        end else begin
+            known = 1'b0;
+        end
+    endtask
+
+    // Band, counts and code against the hand-worked table and the trim rule
+    task automatic check_calibration(input real n);
+        real count_lo, count_hi, rule;
+        int  code, measured_lo, measured_hi;
+        bit  known;
+
+        measured_lo = dut.sequencer.count_lo;
+        measured_hi = dut.sequencer.count_hi;
+        $display("  %s: band %0d, counts %0d and %0d, icp %0d", case_name, band, measured_lo,
+                 measured_hi, icp);
+        hand_worked(n, int'(band), known, count_lo, count_hi, code);
+        if (!known) begin
+            check(1'b0, $sformatf("band %0d is not the hand-worked band", band));
+            return;
+        end
+        check(measured_lo > count_lo - 1.0 && measured_lo < count_lo + 1.0,
+              $sformatf("count at VLO within 1 of %.2f", count_lo));
+        check(measured_hi > count_hi - 1.0 && measured_hi < count_hi + 1.0,
+              $sformatf("count at VHI within 1 of %.2f", count_hi));
+        check(icp == code, $sformatf("pump code %0d", code));
+        rule = 154.0 * n / (measured_hi - measured_lo);
+        check(icp == $floor(rule + 0.5), $sformatf("pump code is round(%.3f)", rule));
+    endtask
+
+    // Cold start from reset, N.frac written right after it
+    task automatic cold_start(input string name, input real n);
+        bit  locked;
+        real took_us;
+
+        begin_case(name);
+        reset_logic();
+        if (n != 16.0)
+            write_register(ADDR_FREQ, freq_code(n));
+        wait_lock(60.0, locked, took_us);
+        if (locked)
+            $display("  %s: lock after %.2f us", name, took_us);
+        else
+            $display("  %s: no lock after %.2f us", name, took_us);
+        check(locked, "lock");
+        check(took_us < 30.0, "lock within 30 us");
+        check(cal_fail === 1'b0, "no cal_fail");
+        check_calibration(n);
+        hold_lock(20.0, "lock holds for 20 us");
+        end_case();
+    endtask
+
+    // No band brackets the target: the model ring is made slower or faster
+    task automatic no_bracket(input string name, input real n, input real ring_speed,
+                              input int band_expected);
+        bit  locked;
+        real took_us;
+
+        begin_case(name);
+        reset_logic();
+        speed = ring_speed;
+        if (n != 16.0)
+            write_register(ADDR_FREQ, freq_code(n));
+        wait_lock(60.0, locked, took_us);
+        $display("  %s: cal_fail after %.2f us at band %0d, counts %0d and %0d", name, took_us,
+                 band, dut.sequencer.count_lo, dut.sequencer.count_hi);
+        check(cal_fail === 1'b1, "cal_fail");
+        check(!locked, "no lock");
+        check(band == band_expected, $sformatf("band %0d", band_expected));
+        wait_us(20.0);
+        check(cal_fail === 1'b1 && lock === 1'b0, "cal_fail stays and lock stays low");
+        check(cp_en === 1'b0, "pump stays off");
+        speed = 1.0;
+        end_case();
+    endtask
+
+    // Registers, for the refused writes
+    function automatic logic [68:0] registers_now();
+        return {dut.registers.nfrac, dut.registers.spread_en, dut.registers.auto_relock,
+                dut.registers.mon_window, dut.registers.mon_low, dut.registers.mon_high};
+    endfunction
+
+    task automatic refused_write(input string name, input logic [2:0] address,
+                                 input logic [23:0] data);
+        logic [68:0] registers_before;
+        int         drops_before;
+        bit         was_locked;
+
+        begin_case(name);
+        registers_before = registers_now();
+        drops_before = lock_drops;
+        was_locked = lock === 1'b1;
+        write_register(address, data);
+        check(wr_err === 1'b1, "wr_err set");
+        check(registers_now() == registers_before, "no register changed");
+        repeat (40) @(negedge clk_ref);
+        check(!was_locked || (lock === 1'b1 && lock_drops == drops_before),
+              "no new calibration");
+        check(wr_err === 1'b1, "wr_err stays");
+        write_register(ADDR_MON_WINDOW, 24'(dut.registers.mon_window));
+        check(wr_err === 1'b0, "a good write clears wr_err");
+        end_case();
+    endtask
+
+    // Monitor run with its bounds
+    task automatic monitor_run(input string name, input bit spread, input int periods,
+                               input real n, input int low, input int high,
+                               input bit pass_expected);
+        real     expected;
+        realtime started;
+        int      drops_before;
+
+        begin_case(name);
+        expected = 200.0 * periods * n * (spread ? 0.9975 : 1.0);
+        write_register(ADDR_MON_WINDOW, 24'(periods));
+        write_register(ADDR_MON_LOW, 24'(low));
+        write_register(ADDR_MON_HIGH, 24'(high));
+        drops_before = lock_drops;
+        write_register(ADDR_CTRL, CTRL_MON | (spread ? CTRL_SPREAD : 24'd0));
+        check(mon_done === 1'b0, "mon_done low while running");
+        started = $realtime;
+        while (mon_done !== 1'b1 && $realtime - started < (periods * 32.0 + 100.0) * 1000.0)
+            @(posedge clk_ref);
+        $display("  %s: count %0d against %.1f, bounds %0d to %0d, mon_pass %b", name,
+                 mon_count, expected, low, high, mon_pass);
+        check(mon_done === 1'b1, "mon_done");
+        check(real'(mon_count) > expected - 2.0 && real'(mon_count) < expected + 2.0,
+              "count within 2 of 200 periods N");
+        check(mon_pass === pass_expected, pass_expected ? "mon_pass high" : "mon_pass low");
+        check(lock === 1'b1 && lock_drops == drops_before, "lock held through the window");
+        end_case();
+    endtask
+
+    initial begin
+        string curves;
+        bit    locked;
+        real   took_us;
+        int    drops_before;
+
+        if (!$value$plusargs("curves=%s", curves))
+            curves = "tests/cases/band_curves_tt.csv";
+        load_curves(curves);
+
+        // Cold starts
+        cold_start("cold_start_16p0", 16.0);
+        cold_start("cold_start_15p8", 15.8);
+        cold_start("cold_start_7p96", 7.96);
+
+        // Lowest N.frac that spread allows, the triangle reaching down to 7.96
+        begin_case("cold_start_8p0_spread");
+        reset_logic();
+        write_register(ADDR_FREQ, freq_code(8.0));
+        write_register(ADDR_CTRL, CTRL_SPREAD);
+        wait_lock(60.0, locked, took_us);
+        $display("  cold_start_8p0_spread: lock after %.2f us", took_us);
+        check(locked && took_us < 30.0, "lock within 30 us");
+        check_calibration(8.0);
+        hold_lock(70.0, "lock holds over two profile periods");
+        check(dut.profile.spread_active === 1'b1, "spread applied");
+        end_case();
+
+        // Calibration that cannot succeed. At half speed band 0 reaches 220 counts
+        // at VHI against 256, and at 2.5 times band 15 starts at 161 at VLO against 127.
+        no_bracket("no_bracket_slow_ring", 16.0, 0.5, 0);
+        no_bracket("no_bracket_fast_ring", 7.96, 2.5, 15);
+
+        // clk_mon stops during the band search
+        begin_case("clk_mon_stopped_in_search");
+        reset_logic();
+        write_register(ADDR_FREQ, freq_code(15.8));
+        wait_us(3.0);
+        check(force_sel == 2'd2 && preset === 1'b1, "search under way");
+        mon_stopped = 1'b1;
+        wait_lock(40.0, locked, took_us);
+        check(cal_fail === 1'b1, "cal_fail");
+        check(!locked, "no lock");
+        mon_stopped = 1'b0;
+        write_register(ADDR_FREQ, freq_code(15.8));
+        wait_lock(60.0, locked, took_us);
+        check(locked && cal_fail === 1'b0, "lock once clk_mon runs and FREQ is written");
+        end_case();
+
+        // FREQ write during a bracket count, whose late result must be dropped
+        begin_case("freq_write_during_count");
+        write_register(ADDR_FREQ, freq_code(15.8));
+        for (int cycle = 0; cycle < 2000 && force_sel != 2'd1; cycle++)
+            @(negedge clk_ref);
+        check(force_sel == 2'd1, "count at VLO under way");
+        repeat (30) @(negedge clk_ref);
+        write_register(ADDR_FREQ, freq_code(12.0));
+        wait_lock(60.0, locked, took_us);
+        $display("  freq_write_during_count: lock after %.2f us", took_us);
+        check(locked && took_us < 30.0, "lock within 30 us");
+        check_calibration(12.0);
+        end_case();
+
+        write_register(ADDR_FREQ, freq_code(15.8));
+        wait_lock(60.0, locked, took_us);
+
+        // FREQ write while locked
+        begin_case("freq_write_while_locked");
+        check(lock === 1'b1, "locked at 15.8 before the write");
+        write_register(ADDR_FREQ, freq_code(12.0));
+        check(lock === 1'b0, "lock drops at the write");
+        check(preset === 1'b1, "new calibration");
+        wait_lock(60.0, locked, took_us);
+        $display("  freq_write_while_locked: lock after %.2f us", took_us);
+        check(locked && took_us < 30.0, "lock again within 30 us");
+        check_calibration(12.0);
+        hold_lock(10.0, "lock holds for 10 us");
+        end_case();
+
+        // Loss of lock with auto-relock, from a kick on the filter
+        begin_case("auto_relock");
+        write_register(ADDR_CTRL, CTRL_RELOCK);
+        hold_lock(5.0, "still locked after setting auto-relock");
+        drops_before = lock_drops;
+        vctrl = vctrl + 0.15;
+        v_c1 = v_c1 + 0.15;
+        wait_us(5.0);
+        check(lock_drops == drops_before + 1, "lock dropped once");
+        check(preset === 1'b1 || force_sel != 2'd0, "search started again");
+        wait_lock(60.0, locked, took_us);
+        $display("  auto_relock: lock again after %.2f us more, band %0d", took_us, band);
+        check(locked, "lock again");
+        check_calibration(12.0);
+        hold_lock(10.0, "lock holds for 10 us");
+        end_case();
+
+        // Refused writes, locked at 12.0 with auto-relock on
+        refused_write("refused_freq_above_16", ADDR_FREQ, 24'd1048577);
+        refused_write("refused_freq_below_7p96", ADDR_FREQ, 24'd521666);
+        refused_write("refused_freq_upper_bits", ADDR_FREQ, 24'h200000 | freq_code(12.0));
+        refused_write("refused_ctrl_unknown_bit", ADDR_CTRL, 24'h8 | CTRL_RELOCK);
+        refused_write("refused_window_0", ADDR_MON_WINDOW, 24'd0);
+        refused_write("refused_window_41", ADDR_MON_WINDOW, 24'd41);
+        refused_write("refused_mon_low_21_bits", ADDR_MON_LOW, 24'h100000);
+        refused_write("refused_mon_high_21_bits", ADDR_MON_HIGH, 24'h100000);
+        refused_write("refused_address_5", 3'd5, 24'd1);
+        refused_write("refused_address_6", 3'd6, 24'd1);
+        refused_write("refused_address_7", 3'd7, 24'd1);
+        write_register(ADDR_CTRL, CTRL_RELOCK | CTRL_SPREAD);
+        refused_write("refused_freq_7p96_spread_on", ADDR_FREQ, freq_code(7.96));
+        write_register(ADDR_CTRL, CTRL_RELOCK);
+        write_register(ADDR_FREQ, freq_code(7.96));
+        wait_lock(60.0, locked, took_us);
+        refused_write("refused_spread_on_below_8", ADDR_CTRL, CTRL_SPREAD | CTRL_RELOCK);
+
+        // Monitor at 15.8, spread off and then on
+        write_register(ADDR_CTRL, 24'd0);
+        write_register(ADDR_FREQ, freq_code(15.8));
+        wait_lock(60.0, locked, took_us);
+        // Loss of lock with auto-relock off: the loop pulls back in by itself
+        begin_case("lock_loss_without_relock");
+        check(lock === 1'b1, "locked at 15.8 before the kick");
+        drops_before = lock_drops;
+        vctrl = vctrl + 0.1;
+        v_c1 = v_c1 + 0.1;
+        wait_us(3.0);
+        check(lock_drops == drops_before + 1, "lock dropped once");
+        check(preset === 1'b0 && cp_en === 1'b1 && force_sel == 2'd0, "no new search");
+        wait_lock(30.0, locked, took_us);
+        $display("  lock_loss_without_relock: lock again after %.2f us more", took_us);
+        check(locked, "lock again");
+        hold_lock(10.0, "lock holds for 10 us");
+        end_case();
+
+        monitor_run("monitor_off_1_pass", 1'b0, 1, 15.8, 3157, 3163, 1'b1);
+        monitor_run("monitor_off_8_fail", 1'b0, 8, 15.8, 25213, 25221, 1'b0);
+        monitor_run("monitor_off_40_pass", 1'b0, 40, 15.8, 126397, 126403, 1'b1);
+        write_register(ADDR_CTRL, CTRL_SPREAD);
+        wait_us(40.0);
+        monitor_run("monitor_on_1_fail", 1'b1, 1, 15.8, 3157, 3163, 1'b0);
+        monitor_run("monitor_on_8_pass", 1'b1, 8, 15.8, 25213, 25221, 1'b1);
+        monitor_run("monitor_on_40_fail", 1'b1, 40, 15.8, 126397, 126403, 1'b0);
+
+        // Spread profile at the divider control's input, over two periods
+        begin_case("spread_profile");
+        profile_check(freq_code(15.8));
+        end_case();
+
+        // clk_mon stops during a monitor window
+        begin_case("clk_mon_stopped_in_monitor");
+        write_register(ADDR_MON_WINDOW, 24'd2);
+        write_register(ADDR_MON_LOW, 24'd0);
+        write_register(ADDR_MON_HIGH, 24'hfffff);
+        write_register(ADDR_CTRL, CTRL_MON | CTRL_SPREAD);
+        wait_us(40.0);
+        mon_stopped = 1'b1;
+        wait_us(80.0);
+        check(mon_done === 1'b1, "mon_done");
+        check(mon_count == 20'd0, "count 0");
+        check(mon_pass === 1'b0, "mon_pass low");
+        mon_stopped = 1'b0;
+        end_case();
+
+        // The model's own divider, over the whole run
+        begin_case("divisions_follow_p_and_x");
+        $display("  %s: %0d of %0d divisions differ from 2^(2+x) + p", case_name,
+                 divisions_wrong, divisions_checked);
+        check(divisions_checked > 100000 && divisions_wrong == 0, "every division as set");
+        end_case();
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish_and_return(failures != 0);
+    end
+
+endmodule

@@ -1,0 +1,216 @@
+`timescale 1ns / 1ps
+
+// Furrow-Spread logic: registers, cold-start sequencer with band search and pump
+// trim, lock detector and monitor on clk_ref, the spread profile and divider
+// control on clk_div, and the two clk_mon counters.
+
+module furrow_logic (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        wr_en,
+    input  logic [2:0]  wr_addr,
+    input  logic [23:0] wr_data,
+    input  logic        clk_div,
+    input  logic        clk_mon,
+
+    output logic        lock,
+    output logic        cal_fail,
+    output logic        wr_err,
+    output logic [19:0] mon_count,
+    output logic        mon_done,
+    output logic        mon_pass,
+    output logic [5:0]  icp,
+    output logic        cp_en,
+    output logic        preset,
+    output logic        ring_en,
+    output logic [1:0]  force_sel,
+    output logic [3:0]  band,
+    output logic [3:0]  p,
+    output logic [1:0]  x
+);
+
+    logic ref_rst_n, div_rst_n, mon_rst_n;
+
+    logic [20:0] nfrac;
+    logic        spread_en, auto_relock, freq_written, mon_start;
+    logic [5:0]  mon_window;
+    logic [19:0] mon_low, mon_high;
+
+    logic        cal_count_start, cal_count_busy, cal_count_done, cal_count_timeout;
+    logic [16:0] cal_count_cycles;
+    logic [19:0] cal_count_value, count_lo, count_hi;
+    logic        trim_start, trim_done;
+
+    logic        lock_enable, lock_lost;
+    logic [7:0]  div_gray;
+
+    logic        mon_count_start, mon_count_done, mon_count_timeout;
+    logic [16:0] mon_count_cycles;
+    logic [19:0] mon_count_value;
+
+    logic [20:0] profile_step;
+    logic [20:0] nfrac_div, step_div, nfrac_profiled;
+    logic        spread_div, load_div, top_toggle;
+
+    // Reset release, one for each domain
+    reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+    reset_sync div_reset (.clk(clk_div), .rst_n(rst_n), .rst_n_sync(div_rst_n));
+    reset_sync mon_reset (.clk(clk_mon), .rst_n(rst_n), .rst_n_sync(mon_rst_n));
+
+    // clk_ref domain
+    furrow_registers registers (
+        .clk_ref      (clk_ref),
+        .rst_n        (ref_rst_n),
+        .wr_en        (wr_en),
+        .wr_addr      (wr_addr),
+        .wr_data      (wr_data),
+        .nfrac        (nfrac),
+        .spread_en    (spread_en),
+        .auto_relock  (auto_relock),
+        .mon_window   (mon_window),
+        .mon_low      (mon_low),
+        .mon_high     (mon_high),
+        .freq_written (freq_written),
+        .mon_start    (mon_start),
+        .wr_err       (wr_err)
+    );
+
+    calibration_sequencer sequencer (
+        .clk_ref       (clk_ref),
+        .rst_n         (ref_rst_n),
+        .nfrac         (nfrac),
+        .restart       (freq_written),
+        .auto_relock   (auto_relock),
+        .count_start   (cal_count_start),
+        .count_cycles  (cal_count_cycles),
+        .count_busy    (cal_count_busy),
+        .count_done    (cal_count_done),
+        .count_timeout (cal_count_timeout),
+        .count_value   (cal_count_value),
+        .trim_start    (trim_start),
+        .trim_done     (trim_done),
+        .count_lo      (count_lo),
+        .count_hi      (count_hi),
+        .lock_enable   (lock_enable),
+        .lock_lost     (lock_lost),
+        .cal_fail      (cal_fail),
+        .cp_en         (cp_en),
+        .preset        (preset),
+        .ring_en       (ring_en),
+        .force_sel     (force_sel),
+        .band          (band)
+    );
+
+    pump_trim trim (
+        .clk      (clk_ref),
+        .rst_n    (ref_rst_n),
+        .start    (trim_start),
+        .nfrac    (nfrac),
+        .count_lo (count_lo),
+        .count_hi (count_hi),
+        .done     (trim_done),
+        .code     (icp)
+    );
+
+    lock_detect lock_detector (
+        .clk_ref   (clk_ref),
+        .rst_n     (ref_rst_n),
+        .enable    (lock_enable),
+        .div_gray  (div_gray),
+        .lock      (lock),
+        .lock_lost (lock_lost)
+    );
+
+    frequency_monitor monitor (
+        .clk_ref       (clk_ref),
+        .rst_n         (ref_rst_n),
+        .start         (mon_start),
+        .window        (mon_window),
+        .bound_low     (mon_low),
+        .bound_high    (mon_high),
+        .top_toggle    (top_toggle),
+        .count_start   (mon_count_start),
+        .count_cycles  (mon_count_cycles),
+        .count_done    (mon_count_done),
+        .count_timeout (mon_count_timeout),
+        .count_value   (mon_count_value),
+        .mon_count     (mon_count),
+        .mon_done      (mon_done),
+        .mon_pass      (mon_pass)
+    );
+
+    // clk_mon counters, one for calibration and one for the monitor
+    frequency_counter calibration_counter (
+        .clk_ref   (clk_ref),
+        .ref_rst_n (ref_rst_n),
+        .start     (cal_count_start),
+        .cycles    (cal_count_cycles),
+        .busy      (cal_count_busy),
+        .done      (cal_count_done),
+        .timeout   (cal_count_timeout),
+        .count     (cal_count_value),
+        .clk_mon   (clk_mon),
+        .mon_rst_n (mon_rst_n)
+    );
+
+    frequency_counter monitor_counter (
+        .clk_ref   (clk_ref),
+        .ref_rst_n (ref_rst_n),
+        .start     (mon_count_start),
+        .cycles    (mon_count_cycles),
+        .busy      (),
+        .done      (mon_count_done),
+        .timeout   (mon_count_timeout),
+        .count     (mon_count_value),
+        .clk_mon   (clk_mon),
+        .mon_rst_n (mon_rst_n)
+    );
+
+    // Profile step, 0.5% of N.frac over 800 steps with 16 more fraction bits.
+    // 26844 / 2^32 is 1/160000 to 17 ppm of the spread depth.
+    logic [36:0] step_product;
+
+    assign step_product = {16'd0, nfrac} * 37'd26844;
+    assign profile_step = step_product[36:16];
+
+    // Registers into clk_div
+    register_crossing #(
+        .WIDTH       (43),
+        .RESET_VALUE ({1'b0, 21'd429504, 21'd1048576})
+    ) to_div (
+        .clk_ref   (clk_ref),
+        .ref_rst_n (ref_rst_n),
+        .data_ref  ({spread_en, profile_step, nfrac}),
+        .clk_div   (clk_div),
+        .div_rst_n (div_rst_n),
+        .data_div  ({spread_div, step_div, nfrac_div}),
+        .load_div  (load_div)
+    );
+
+    // clk_div domain
+    triangle_profile profile (
+        .clk_div    (clk_div),
+        .rst_n      (div_rst_n),
+        .load       (load_div),
+        .nfrac_in   (nfrac_div),
+        .step_in    (step_div),
+        .spread_in  (spread_div),
+        .nfrac_out  (nfrac_profiled),
+        .top_toggle (top_toggle)
+    );
+
+    divider_control control (
+        .clk_div (clk_div),
+        .rst_n   (div_rst_n),
+        .nfrac   (nfrac_profiled),
+        .p       (p),
+        .x       (x)
+    );
+
+    division_counter division_gray (
+        .clk_div (clk_div),
+        .rst_n   (div_rst_n),
+        .gray    (div_gray)
+    );
+
+endmodule
