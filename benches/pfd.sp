@@ -1,4 +1,4 @@
-pfd bench: reset pulse, polarity, dead zone and pump charge at code 20
+pfd bench: reset pulse, polarity, dead zone and static offset on the pump's charge at codes 10, 16 and 20
 vdd vdd 0 {vdd}
 
 * ref and div through 50 ohm, 0.5 ns edges, 20 ns period
@@ -20,95 +20,151 @@ rdiv divsrc div 50
 
 xdut vdd 0 ref div up dn pfd
 
-* pump at code 20, enabled, static inputs through buf_2 drivers
-vhigh high 0 {vdd}
-xbhigh high 0 0 vdd vdd bithigh sky130_fd_sc_hd__buf_2
-xblow 0 0 0 vdd vdd bitlow sky130_fd_sc_hd__buf_2
+* pump enabled, code bits set per run, each through a buf_2
+veni eni 0 {vdd}
+vc0i c0i 0 0
+vc1i c1i 0 0
+vc2i c2i 0 0
+vc3i c3i 0 0
+vc4i c4i 0 0
+vc5i c5i 0 0
+xben eni 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbc0 c0i 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbc1 c1i 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbc2 c2i 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbc3 c3i 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xbc4 c4i 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xbc5 c5i 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
 xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias
 cwreg ib_reg 0 20f
-xcp vdd 0 up dn bithigh ib_cp bitlow bitlow bithigh bitlow bithigh bitlow out cp
+xcp vdd 0 up dn en ib_cp c0 c1 c2 c3 c4 c5 out cp
 vsense out vctrl 0
 
 * loop filter with preset off, both capacitors starting at vmid
-xlpf vdd 0 vctrl vmid bitlow lpf
+xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2
+xlpf vdd 0 vctrl vmid presetlow lpf
 .ic v(vctrl)={0.6*vdd} v(xlpf.c1_top)={0.6*vdd}
 
 .control
 set num_threads=1
 option klu method=trap
-tran 10p 142n 0 20p
-let vh = v(vdd)[0] / 2
+op
+let vd = v(vdd)
+set vdval = $&vd
+let vh = vd / 2
 set half = $&vh
 
-* mid-level edges and pump charge of cycles 2 to 6, each starting at 20k + 1 ns
-foreach k 2 3 4 5 6
-  let t0 = 20n * $k + 1n
-  let t1 = t0 + 12n
-  let t2 = t0 + 20n
-  set from = $&t0
-  set to = $&t1
-  set end = $&t2
-  let ur{$k} = -1
-  let uf{$k} = -1
-  let dr{$k} = -1
-  let df{$k} = -1
-  let q{$k} = 1
-  meas tran ur{$k} when v(up)=$half rise=1 from=$from to=$to
-  meas tran uf{$k} when v(up)=$half fall=1 from=$from to=$to
-  meas tran dr{$k} when v(dn)=$half rise=1 from=$from to=$to
-  meas tran df{$k} when v(dn)=$half fall=1 from=$from to=$to
-  meas tran q{$k} integ i(vsense) from=$from to=$end
-end
+* running results live in shell variables, as every tran starts a new plot
+set ok = 1
+set up_lead = 1
+set dn_lead = 1
+set reset = -1
+set offset_worst = 0
+set gain_low = 100
+set gain_high = -100
 
-let ok = 1
-foreach k 2 3 4 5 6
-  let ok = ok & ur{$k} gt 0 & uf{$k} gt 0 & dr{$k} gt 0 & df{$k} gt 0 & q{$k} ne 1
-end
+foreach code 10 16 20
+  let rest = $code
+  foreach bit 0 1 2 3 4 5
+    let drive = (rest - 2 * floor(rest / 2)) * $vdval
+    let rest = floor(rest / 2)
+    alter vc{$bit}i dc = $&drive
+  end
 
-* overlap of the aligned cycle
-let both_start = ur2
-if dr2 gt ur2
-  let both_start = dr2
-end
-let both_end = uf2
-if df2 lt uf2
-  let both_end = df2
-end
-let reset_ns = (both_end - both_start) * 1e9
+  * The pump's current spikes at each edge are far larger than its net charge, so the step must
+  * stay at 5 ps. At 20 ps the aligned cycle's charge was off by 11 ps of pump current.
+  tran 5p 142n 0 5p
 
-let lead20_ps = ((uf3 - ur3) - (df3 - dr3)) * 1e12
-let lag20_ps = ((df4 - dr4) - (uf4 - ur4)) * 1e12
-let dead_zone_ok = lead20_ps gt 10 & lag20_ps gt 10
-let up_lead_ok = (uf5 - ur5) gt (df5 - dr5) + 0.5n
-let dn_lead_ok = (df6 - dr6) gt (uf6 - ur6) + 0.5n
+  * mid-level edges and pump charge of cycles 2 to 6, each from 20k + 1 ns
+  foreach k 2 3 4 5 6
+    let t0 = 20n * $k + 1n
+    let t1 = t0 + 12n
+    let t2 = t0 + 20n
+    set from = $&t0
+    set to = $&t1
+    set end = $&t2
+    let ur{$k} = -1
+    let uf{$k} = -1
+    let dr{$k} = -1
+    let df{$k} = -1
+    let q{$k} = 1
+    meas tran ur{$k} when v(up)=$half rise=1 from=$from to=$to
+    meas tran uf{$k} when v(up)=$half fall=1 from=$from to=$to
+    meas tran dr{$k} when v(dn)=$half rise=1 from=$from to=$to
+    meas tran df{$k} when v(dn)=$half fall=1 from=$from to=$to
+    meas tran q{$k} integ i(vsense) from=$from to=$end
+  end
 
-* pump current from the 1 ns leads, then the aligned cycle's charge in ps of that current
-let pump_ua = (q5 - q6) / 2n * 1e6
-let pump_offset_ps = q2 / (pump_ua * 1e-6) * 1e12
-let pump_offset_abs_ps = abs(pump_offset_ps)
-let ok = ok & pump_ua gt 1
+  let ok = $ok
+  foreach k 2 3 4 5 6
+    let ok = ok & ur{$k} gt 0 & uf{$k} gt 0 & dr{$k} gt 0 & df{$k} gt 0 & q{$k} ne 1
+  end
+
+  * overlap of the aligned cycle
+  let both_start = ur2
+  if dr2 gt ur2
+    let both_start = dr2
+  end
+  let both_end = uf2
+  if df2 lt uf2
+    let both_end = df2
+  end
+  if $code eq 16
+    let reset_ns = (both_end - both_start) * 1e9
+    set reset = $&reset_ns
+  end
+  let up_lead_ok = $up_lead & (uf5 - ur5) gt (df5 - dr5) + 0.5n
+  let dn_lead_ok = $dn_lead & (df6 - dr6) gt (uf6 - ur6) + 0.5n
+  set up_lead = $&up_lead_ok
+  set dn_lead = $&dn_lead_ok
+
+  * pump current from the 1 ns leads, then charges in ps of that current
+  let pump_ua = (q5 - q6) / 2n * 1e6
+  let ok = ok & pump_ua gt 1
+  let offset_ps = q2 / (pump_ua * 1e-6) * 1e12
+  let lead_gain = (q3 - q2) / (pump_ua * 1e-6 * 20p)
+  let lag_gain = (q2 - q4) / (pump_ua * 1e-6 * 20p)
+  echo "pump{$code}_ua = $&pump_ua"
+  echo "offset{$code}_ps = $&offset_ps"
+  echo "lead{$code}_gain = $&lead_gain"
+  echo "lag{$code}_gain = $&lag_gain"
+
+  set ok = $&ok
+  if abs(offset_ps) gt $offset_worst
+    let worst = abs(offset_ps)
+    set offset_worst = $&worst
+  end
+  if lead_gain lt $gain_low
+    set gain_low = $&lead_gain
+  end
+  if lag_gain lt $gain_low
+    set gain_low = $&lag_gain
+  end
+  if lead_gain gt $gain_high
+    set gain_high = $&lead_gain
+  end
+  if lag_gain gt $gain_high
+    set gain_high = $&lag_gain
+  end
+end
 
 * a missed edge or charge voids every figure
-if ok eq 0
-  let reset_ns = -1
-  let lead20_ps = -1
-  let lag20_ps = -1
-  let dead_zone_ok = 0
-  let up_lead_ok = 0
-  let dn_lead_ok = 0
-  let pump_offset_ps = 1e6
-  let pump_offset_abs_ps = 1e6
+if $ok eq 0
+  set reset = -1
+  set up_lead = 0
+  set dn_lead = 0
+  set gain_low = -100
+  set gain_high = 100
+  set offset_worst = 1e6
 end
 
-echo "measures_ok = $&ok"
-echo "reset_ns = $&reset_ns"
-echo "up_lead_ok = $&up_lead_ok"
-echo "dn_lead_ok = $&dn_lead_ok"
-echo "lead20_ps = $&lead20_ps"
-echo "lag20_ps = $&lag20_ps"
-echo "dead_zone_ok = $&dead_zone_ok"
-echo "pump_ua = $&pump_ua"
-echo "pump_offset_ps = $&pump_offset_ps"
-echo "pump_offset_abs_ps = $&pump_offset_abs_ps"
+echo "measures_ok = $ok"
+echo "reset_ns = $reset"
+echo "up_lead_ok = $up_lead"
+echo "dn_lead_ok = $dn_lead"
+echo "dead_zone_gain_min = $gain_low"
+echo "dead_zone_gain_max = $gain_high"
+echo "pump_offset_abs_ps = $offset_worst"
+rusage time
 .endc
 .end

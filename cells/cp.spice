@@ -1,4 +1,4 @@
-* cascoded charge pump with a 6-bit current DAC
+* cascoded current-steering charge pump with a 6-bit current DAC
 .subckt cp vdd vss up dn en ib_cp c0 c1 c2 c3 c4 c5 out
 
 * reference diode, ten DAC units
@@ -42,56 +42,49 @@ xncb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 
 * pmos reference, takes the DAC current
 xpsref psref vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always-on replica of the up switch
-xpmref pcref vbp psref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ moderate inversion leaves headroom at 1.30 V out
+xpmref pcref vbp psref vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ W/L of 32 keeps the headroom at 1.30 V out; L = 2 for matching
 xpcref vbp vcp pcref vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ wide, stays saturated at 1.30 V out
 
 * pmos copy into the nmos reference
 xpscopy pscopy vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always-on replica of the up switch
-xpmcopy pccopy vbp pscopy vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ moderate inversion leaves headroom at 1.30 V out
+xpmcopy pccopy vbp pscopy vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ W/L of 32 keeps the headroom at 1.30 V out; L = 2 for matching
 xpccopy vbn vcp pccopy vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ wide, stays saturated at 1.30 V out
 
 * nmos reference
-xncref vbn vcn ncref vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ short, little charge on its source node
-xnmref ncref vbn nsref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion, the down side has room
+xncref vbn vcn ncref vss sky130_fd_pr__nfet_01v8 w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of xncdn
+xnmref ncref vbn nsref vss sky130_fd_pr__nfet_01v8 w=6 l=5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ strong inversion and 30 um2 for matching, the down side has room
 xnsref nsref vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on replica of the down switch
 
 * DAC current into the cascode bias
-xnctrk vcp vcn nctrk vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ short, little charge on its source node
-xnmtrk nctrk vbn nstrk vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion, the down side has room
+xnctrk vcp vcn nctrk vss sky130_fd_pr__nfet_01v8 w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of xncdn
+xnmtrk nctrk vbn nstrk vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W/L of xnmref; only the cascode bias depends on it
 xnstrk nstrk vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on replica of the down switch
 
 * up branch
-xpsup psup upsw_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ source switch, small for little channel charge
-xpmup pcup vbp psup vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ moderate inversion leaves headroom at 1.30 V out
+* The mirror runs all the time and its current is steered by the gates of two matched cascodes, one
+* into out and one into a rail. Its drain then sits at nearly the same voltage in either state. The
+* step that is left at an edge comes mostly from the two cascodes' Vt mismatch and spreads the
+* static offset over mismatch samples.
+xpsup psup vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches xpsref
+xpmup pcup vbp psup vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ W/L of 32 keeps the headroom at 1.30 V out; L = 2 for matching
 xpcup out cgup pcup vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ wide, stays saturated at 1.30 V out
+xpdup vss cgupd pcup vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ dump cascode, a copy of xpcup
 
 * down branch
-xncdn out cgdn ncdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ short, little charge on its source node
-xnmdn ncdn vbn nsdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ strong inversion, the down side has room
-xnsdn nsdn dnsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ source switch, small for little channel charge
+xncdn out cgdn ncdn vss sky130_fd_pr__nfet_01v8 w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 4.2 um2, so its Vt matches the dump cascode's and ncdn barely moves at an edge
+xnddn vdd cgdnd ncdn vss sky130_fd_pr__nfet_01v8 w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ dump cascode, a copy of xncdn
+xnmdn ncdn vbn nsdn vss sky130_fd_pr__nfet_01v8 w=6 l=5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as xnmref
+xnsdn nsdn vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always on, matches xnsref
 
-* switch timing
-* Each source switch closes before its cascode opens and opens after the cascode has parked. The
-* charge between switch and cascode then stays put while the branch is idle, instead of draining
-* into out as a long tail, and the nodes come back at their on-state voltages.
+* steering logic
 xupenp1 upn up vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ gates up with en
 xupenp2 upn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ gates up with en
 xupenn1 upn up upen_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ gates up with en
 xupenn2 upen_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ gates up with en
 xuponp upon upn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ request
 xuponn upon upn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ request
-xupd1p upd1 upon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ non-overlap delay
-xupd1n upd1 upon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ non-overlap delay
-xupd2p upd upd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ non-overlap delay
-xupd2n upd upd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ non-overlap delay
-xupswp1 upsw_mid upon vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ up switch window; series pfets doubled
-xupswp2 upsw_n upd upsw_mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ up switch window; series pfets doubled
-xupswn1 upsw_n upon vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ up switch window; series pfets doubled
-xupswn2 upsw_n upd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ up switch window; series pfets doubled
-xupcasp1 upcas_n upon vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
-xupcasp2 upcas_n upd vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
-xupcasn1 upcas_n upon upcas_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
-xupcasn2 upcas_mid upd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
+xupcasp upcas_n upon vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ drives the cascode gate switches
+xupcasn upcas_n upon vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the cascode gate switches
 xupcasbp upcas upcas_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ drives the cascode gate switches
 xupcasbn upcas upcas_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the cascode gate switches
 
@@ -101,42 +94,43 @@ xdnenn1 dnn dn dnen_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.
 xdnenn2 dnen_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ gates dn with en
 xdnonp dnon dnn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ request
 xdnonn dnon dnn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ request
-xdnd1p dnd1 dnon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ non-overlap delay
-xdnd1n dnd1 dnon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ non-overlap delay
-xdnd2p dnd dnd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ non-overlap delay
-xdnd2n dnd dnd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ non-overlap delay
-xdnswp1 dnsw_mid dnon vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ down switch window; series pfets doubled
-xdnswp2 dnsw_n dnd dnsw_mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ down switch window; series pfets doubled
-xdnswn1 dnsw_n dnon vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ down switch window; series pfets doubled
-xdnswn2 dnsw_n dnd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ down switch window; series pfets doubled
-xdnswbp dnsw dnsw_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ drives the down switch gate
-xdnswbn dnsw dnsw_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the down switch gate
-xdncasp1 dncas_n dnon vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
-xdncasp2 dncas_n dnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
-xdncasn1 dncas_n dnon dncas_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
-xdncasn2 dncas_mid dnd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ cascode window
+xdncasp dncas_n dnon vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ drives the cascode gate switches
+xdncasn dncas_n dnon vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the cascode gate switches
 xdncasbp dncas dncas_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ drives the cascode gate switches
 xdncasbn dncas dncas_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ drives the cascode gate switches
 
 * cascode gate switches
 xgupoff cgup upcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ parks the up cascode off
-xgupon cgup upcas vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes vcp, far below vdd - vt
+xgupon cgup upcas vcp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes vcp; wide so the up cascode turns on as fast as the down one
 xgdnoff cgdn dncas_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the down cascode off
 xgdnonn cgdn dncas vcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt: vcn leaves little gate drive at ss, -40 C
 xgdnonp cgdn dncas_n vcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt at its minimum length, same reason
+xgupdoff cgupd upcas_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xgupoff, for the dump cascode
+xgupdon cgupd upcas_n vcp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xgupon
+xgdndoff cgdnd dncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xgdnoff, for the dump cascode
+xgdndonn cgdnd dncas_n vcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xgdnonn
+xgdndonp cgdnd dncas vcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xgdnonp
 
 * bias decoupling
-xdvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.25 pF holds the mirror gates against switching kicks
+xdvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.25 pF holds the mirror gates
 xdvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ as xdvbp
-xdvcp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF absorbs the up cascode gate charge
-xdvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ as xdvcp, for the down cascode
+* Every edge connects a cascode gate parked at a rail to vcp or vcn. With 0.8 pF on each the kick
+* moved the cascode bias by about 25 mV and left 0.4 fC of net charge a cycle, so each has 7.2 pF.
+xdvcp0 vdd vcp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF unit, the largest MIM the kit draws
+xdvcp1 vdd vcp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
+xdvcp2 vdd vcp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
+xdvcp3 vdd vcp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
+xdvcn0 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
+xdvcn1 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
+xdvcn2 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
+xdvcn3 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ unit
 
 * wire load estimates
 cwout out vss 20f
 cwvbp vbp vss 30f
 cwvbn vbn vss 20f
-cwupsw upsw_n vss 3f
-cwdnsw dnsw vss 3f
 cwcgup cgup vss 2f
 cwcgdn cgdn vss 2f
+cwcgupd cgupd vss 2f
+cwcgdnd cgdnd vss 2f
 .ends
