@@ -34,9 +34,10 @@ cclk_out clk_out 0 1p
 cck_div ck_div 0 25f
 cck_mon ck_mon 0 10f
 
-* clkbuf's coupling capacitor starts with its running charge. Its receiver is
-* biased through about 35 ns, which would otherwise hold ck_div still or skew it
-* for most of a run after the ring starts.
+* clkbuf's coupling capacitor starts with its running charge. The stopped ring
+* holds out at vreg and the running tap averages vreg / 2, so b starts half a
+* swing above the receiver's trip point. Its receiver is biased through about
+* 35 ns, which would otherwise hold ck_div still for most of a run.
 .param couple=0
 .ic v(xclk.b)={couple}
 cvlo vlo 0 50f
@@ -47,14 +48,13 @@ set num_threads=1
 option method=trap
 
 * Each record starts 20 ns after the ring starts, once vreg has recovered from
-* the change from the stop sink to the ring, and holds at least 20 cycles. The
-* step limit follows the frequency just measured: the next point is at most 1.3
-* times faster, and a run that proves faster than its limit is repeated.
+* the change from the stop sink to the ring, and holds about 14 cycles, of which
+* the post reads the last 60%. The step is a 50th of the period predicted from
+* the band before, and a point that runs faster than its step allows, or too
+* slowly for seven edges, is repeated. Values that cross runs are kept in
+* variables, because each run starts a new plot.
 set settle = 20e-9
-set cycles = 20
-set fhigh = 1.5e9
-set flow = 0.6e9
-set fband = 0
+set cycles = 14
 
 * receiver trip point, from the stopped ring
 op
@@ -73,46 +73,72 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bit2 = $&bit
   let bit = floor(code / 8)
   alterparam bit3 = $&bit
-  if $band gt 0
-    let estimate = $fband * 1.05
-    set fhigh = $&estimate
-    let estimate = $fband / 1.25
-    set flow = $&estimate
-  end
 
-  foreach point 0 1 2 3 4
+  foreach point 0 2 4
+    * predicted frequency from the point before and the band before
+    if $band eq 0
+      if $point eq 0
+        let upper = 1.6e9
+        let lower = 0.45e9
+      else
+        let upper = $found * 1.5
+        let lower = $found
+      end
+    else
+      if $point eq 0
+        let upper = $before0 * 1.02
+        let lower = $before0 / 1.3
+      end
+      if $point eq 2
+        let upper = $found * $before2 / $before0 * 1.05
+        let lower = $found * $before2 / $before0 / 1.1
+      end
+      if $point eq 4
+        let upper = $found * $before4 / $before2 * 1.05
+        let lower = $found * $before4 / $before2 / 1.1
+      end
+    end
+    set upper = $&upper
+    set lower = $&lower
+
     alterparam point = $point
-    let start = $trip - (0.52 + 0.04 * $point) * $supply / 2
+    let start = $trip + (0.52 + 0.04 * $point) * $supply / 2
     alterparam couple = $&start
     set tries = 0
-    while $tries lt 3
+    set found = 0
+    while $tries lt 4
       reset
-      let tmax = 1 / (50 * $fhigh)
-      set tmax = $&tmax
-      let tstop = $settle + $cycles / $flow
-      set tstop = $&tstop
-      tran $tmax $tstop $settle $tmax
+      let tmax = 1 / (50 * $upper)
+      let tstop = $settle + $cycles / $lower
+      tran $&tmax $&tstop $settle $&tmax
+
+      * five periods from the second edge of the record
       let level = (vecmax(v(ck_div)) + vecmin(v(ck_div))) / 2
-      let high = v(ck_div) gt level
-      let n = length(high)
-      let rises = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)
-      let found = rises / ($tstop - $settle)
-      if rises lt 6
-        echo error: band $band point $point, the ring does not run
-        let found = $flow
-        break
+      let span = -1
+      meas tran span trig v(ck_div) val=$&level rise=2 targ v(ck_div) val=$&level rise=7
+      if span gt 0
+        let found = 5 / span
+        set found = $&found
+        if $found le $upper
+          break
+        end
+        let upper = $found * 1.1
+        set upper = $&upper
+      else
+        set found = 0
+        let lower = $lower / 1.6
+        set lower = $&lower
       end
-      if found * 1.05 le $fhigh
-        break
-      end
-      let estimate = found * 1.1
-      set fhigh = $&estimate
       let tries = $tries + 1
       set tries = $&tries
     end
-    let found_mhz = found / 1e6
+    if $found eq 0
+      echo error: band $band point $point, the ring does not run
+    end
+    let found_mhz = $found / 1e6
     echo band $band point $point $&found_mhz MHz
     wrdata tune_b{$band}_k{$point}.dat v(ck_div)
+    set now{$point} = $found
 
     if $point eq 2
       let charge = integ(i(vdd_vco))
@@ -127,14 +153,12 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         print vco_ma_b15
       end
     end
-
-    if $point eq 0
-      set fband = $&found
-    end
-    let estimate = found * 1.3
-    set fhigh = $&estimate
-    set flow = $&found
   end
+  set before0 = $now0
+  set before2 = $now2
+  set before4 = $now4
 end
+
+rusage time
 .endc
 .end

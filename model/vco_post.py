@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure
 
 BANDS = 16
-POINTS = 5
+POINTS = (0, 2, 4)
 CENTRE_HZ = 599e6
 
 
@@ -25,7 +25,7 @@ def main():
     bands = []
     for band in range(BANDS):
         found = []
-        for point in range(POINTS):
+        for point in POINTS:
             t, v = measure.load_real(folder / f"tune_b{band}_k{point}.dat")
             found.append(measure.frequency(t, v))
             table.append((band, point, fraction(point) * vdd, found[-1]))

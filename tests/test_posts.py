@@ -20,7 +20,7 @@ def vco_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     for band in range(16):
-        for point in range(5):
+        for point in vco_post.POINTS:
             write_square(tmp_path / f"tune_b{band}_k{point}.dat", band_frequency(band, point))
     return tmp_path
 
@@ -64,6 +64,15 @@ def loop_gain(f, gain, pole1, pole2):
     return gain / ((1 + s / pole1) * (1 + s / pole2))
 
 
+LOAD_TEXT = """current_a 0.00152
+stopped_a 0.000905
+conductance_s 0.0041
+switched_f 1.37e-12
+vreg_v 0.889
+frequency_hz 536e6
+"""
+
+
 @pytest.fixture
 def reg_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -75,6 +84,8 @@ def reg_run(tmp_path, monkeypatch):
     for band in range(16):
         for end in ("lo", "hi"):
             write_complex(f"lg_b{band}_{end}.dat", loop_gain(f, 1000.0, 1e5, 1e9))
+            write_complex(f"lg_b{band}_{end}_run.dat", loop_gain(f, 1000.0, 1e5, 1e9))
+            (tmp_path / f"load_b{band}_{end}.txt").write_text(LOAD_TEXT)
         write_complex(f"psr_b{band}.dat", 0.05 * np.ones_like(f) + 0j)
     write_complex("lg_b5_hi.dat", loop_gain(f, 1000.0, 1e5, 1e8))
     write_complex("lg_stop.dat", loop_gain(f, 1000.0, 1e5, 5e8))
@@ -91,13 +102,85 @@ def test_reg_post_takes_the_worst_case(reg_run, capsys):
     f = np.logspace(3, 10, 141)
     expected = measure.phase_margin(f, loop_gain(f, 1000.0, 1e5, 1e8))[0]
     assert found["pm_min_deg"] == pytest.approx(expected, abs=0.01)
-    assert "worst case b5_hi" in out
+    assert "worst case b5_hi\n" in out
     assert found["psr_1mhz_db"] == pytest.approx(20 * np.log10(5), abs=0.01)
     assert found["window_lo_v"] == pytest.approx(0.6)
     assert found["window_hi_v"] == pytest.approx(1.35, abs=0.011)
 
 
+def test_reg_post_takes_a_running_case_when_it_is_worst(reg_run, capsys):
+    f = np.logspace(3, 10, 141)
+    values = loop_gain(f, 1000.0, 1e5, 6e7)
+    np.savetxt(reg_run / "lg_b3_lo_run.dat", np.column_stack([f, values.real, values.imag]))
+    reg_post.main()
+    out = capsys.readouterr().out
+    expected = measure.phase_margin(f, values)[0]
+    assert expected < measure.phase_margin(f, loop_gain(f, 1000.0, 1e5, 1e8))[0] - 5
+    assert figures(out)["pm_min_deg"] == pytest.approx(expected, abs=0.01)
+    assert "worst case b3_lo_run\n" in out
+
+
+def test_reg_post_reads_the_lowest_unity_gain(reg_run, capsys):
+    # gain 300 over a pole at 100 kHz crosses near 30 MHz, the others near 100 MHz
+    f = np.logspace(3, 10, 141)
+    values = loop_gain(f, 300.0, 1e5, 1e10)
+    np.savetxt(reg_run / "lg_b12_hi_run.dat", np.column_stack([f, values.real, values.imag]))
+    reg_post.main()
+    out = capsys.readouterr().out
+    assert figures(out)["ugf_min_mhz"] == pytest.approx(30.0, rel=0.03)
+    assert "lowest unity gain in case b12_hi_run" in out
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_worst_picks_the_least_in_either_order(values):
+    assert reg_post.worst(values) == ("a", 1.0)
+
+
+def test_worst_fails_without_cases():
+    with pytest.raises(measure.MeasureError):
+        reg_post.worst({})
+
+
+def test_load_equivalent_reads_every_figure(tmp_path):
+    path = tmp_path / "load.txt"
+    path.write_text(LOAD_TEXT)
+    load = reg_post.load_equivalent(path)
+    assert load["current_a"] == pytest.approx(1.52e-3)
+    assert load["conductance_s"] == pytest.approx(4.1e-3)
+    assert load["switched_f"] == pytest.approx(1.37e-12)
+    assert load["frequency_hz"] == pytest.approx(536e6)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        LOAD_TEXT.replace("switched_f 1.37e-12\n", ""),
+        LOAD_TEXT.replace("0.0041", "four"),
+        LOAD_TEXT.replace("0.0041", "nan"),
+        LOAD_TEXT.replace("conductance_s 0.0041", "conductance_s 0"),
+        LOAD_TEXT + "spare 1 2\n",
+    ],
+)
+def test_load_equivalent_fails_on_bad_data(tmp_path, text):
+    path = tmp_path / "load.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        reg_post.load_equivalent(path)
+
+
 def test_reg_post_fails_on_a_garbled_file(reg_run):
     (reg_run / "lg_stop.dat").write_text("1 2 3\n4 five 6\n")
+    with pytest.raises(measure.MeasureError):
+        reg_post.main()
+
+
+def test_reg_post_fails_on_a_missing_running_case(reg_run):
+    (reg_run / "lg_b15_hi_run.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        reg_post.main()
+
+
+def test_reg_post_fails_on_a_missing_load(reg_run):
+    (reg_run / "load_b7_lo.txt").unlink()
     with pytest.raises(measure.MeasureError):
         reg_post.main()
