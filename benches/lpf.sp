@@ -47,5 +47,6 @@ end
 
 let preset_us = worst_us
 print preset_us
+rusage time
 .endc
 .end

@@ -22,14 +22,19 @@ xc11 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 * zero resistor
 xr vctrl c1_top vss sky130_fd_pr__res_high_po_1p41 l=24.81 $ 6 kOhm, same unit as R_ref in the bias
 
-* C1, 5 rows of 12 units, 109 pF
-* fz sits near 240 kHz so that the slow tail of a phase step settles within the lock
-* test; at 240 pF it still moved 40 ps a microsecond, 3 us after a 2 ns step.
+* C1, 11 rows of 12 units, 240 pF: fz about 110 kHz at tt, 150 kHz at ff_cold
+* A smaller C1 lifts the peaking over 2 dB at ff_cold, where R and C are both low.
 xc1_row0 c1_top vss lpf_mim_row $ 21.8 pF
 xc1_row1 c1_top vss lpf_mim_row $ 21.8 pF
 xc1_row2 c1_top vss lpf_mim_row $ 21.8 pF
 xc1_row3 c1_top vss lpf_mim_row $ 21.8 pF
 xc1_row4 c1_top vss lpf_mim_row $ 21.8 pF
+xc1_row5 c1_top vss lpf_mim_row $ 21.8 pF
+xc1_row6 c1_top vss lpf_mim_row $ 21.8 pF
+xc1_row7 c1_top vss lpf_mim_row $ 21.8 pF
+xc1_row8 c1_top vss lpf_mim_row $ 21.8 pF
+xc1_row9 c1_top vss lpf_mim_row $ 21.8 pF
+xc1_row10 c1_top vss lpf_mim_row $ 21.8 pF
 
 * C2
 xc2_0 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ 1.5 pF, four make 6 pF

@@ -5,6 +5,7 @@ Usage: loop.py lock | power | full. Run by signoff as a command bench.
 
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -22,27 +23,34 @@ PERIOD_REF = 1 / F_REF
 BANDS = 16
 BRACKET = (0.52, 0.60, 0.68)
 COUNT_CYCLES = 128
-CROSSOVER_RAD = 2 * math.pi * 0.8e6
-R_FILTER = 6e3
+PRESCALE = 8
 PUMP_LSB_PER_VOLT = 0.5e-6 / 1.8
-PUMP_CODES = (10, 45)
 
 LOCK_NFRAC = 15.8
-LOCK_CORNERS = ("tt",)
 SETTLE_S = 1.5e-6
 STEP_S = 2e-9
-AFTER_STEP_S = 4e-6
+AFTER_STEP_S = 8e-6
 
-# transistor run: start-up, then ten reference cycles
-WARM_S = 100e-9
+# transistor run: pump-off start, two cycles with the pump on, step, ten judged cycles
+START_S = 50e-9
+WARM_CYCLES = 2
 CYCLES = 10
 LEAST_ERROR_S = 0.2e-9
-C1_F = 109e-12
+SLOPE_LEAST_SPREAD_S = 0.5e-9
+
+# nominal filter; the corner's values are measured
+C1_F = 240e-12
 C2_F = 6e-12
 
+# power: the lock run's start, then ten cycles in lock
 POWER_NFRAC = 16.0
+POWER_CYCLES = 10
 
 SPEED_OPTIONS = "option method=trap bypass=1"
+
+OSDI = ROOT / "build" / "model" / "oscillator.osdi"
+OSCILLATOR_INSTANCE = "nosc {vctrl} p0 p1 p2 p3 x0 x1 {div} phase finish start ratio flag furrow_osc"
+WORD = ("x1", "x0", "p3", "p2", "p1", "p0")
 
 
 class RunError(Exception):
@@ -51,26 +59,30 @@ class RunError(Exception):
 
 # trim and preset
 
-def pump_constant():
-    """K of the trim rule icp = K N / (count_hi - count_lo).
-
-    The counts span 0.16 VDD of vctrl over 128 reference cycles and the pump's
-    LSB scales with VDD, so VDD drops out of K.
-    """
-    span = BRACKET[2] - BRACKET[0]
-    return CROSSOVER_RAD * span * COUNT_CYCLES / (R_FILTER * F_REF * PUMP_LSB_PER_VOLT)
+def monitor_count(frequency):
+    """clk_mon (VCO/8) edges over 128 reference cycles, as the logic's counter floors them."""
+    return math.floor(frequency / PRESCALE * COUNT_CYCLES / F_REF)
 
 
-def counts(frequency):
-    return math.floor(frequency * COUNT_CYCLES / F_REF)
+def nfrac_code(nfrac):
+    return int(round(nfrac * 65536))
 
 
-def pump_code(f_low, f_high, nfrac):
-    spread = counts(f_high) - counts(f_low)
-    if spread <= 0:
-        raise RunError("the band does not tune upward with vctrl")
-    code = round(pump_constant() * nfrac / spread)
-    return min(max(code, PUMP_CODES[0]), PUMP_CODES[1])
+def trim_code(nfrac, count_low, count_high, program=None):
+    """Pump code from the logic's own trim, run in Icarus on the two counts."""
+    program = program or ROOT / "build" / "rtl" / "trim_run.vvp"
+    if not Path(program).is_file():
+        raise RunError(f"{program} is missing: run make rtl")
+    arguments = [f"+nfrac_code={nfrac_code(nfrac)}", f"+count_lo={count_low}", f"+count_hi={count_high}"]
+    result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
+    return parse_trim(result.returncode, result.stdout)
+
+
+def parse_trim(returncode, text):
+    found = re.findall(r"^code = (\d+)\s*$", text, re.MULTILINE)
+    if returncode != 0 or len(found) != 1:
+        raise RunError(f"the trim run failed (exit {returncode}): {text.strip()[-200:]}")
+    return int(found[0])
 
 
 def choose_band(mid_frequencies, target):
@@ -78,10 +90,21 @@ def choose_band(mid_frequencies, target):
     return int(np.argmin(np.abs(np.asarray(mid_frequencies) - target)))
 
 
+def oscillator_model(fit, vmid, delay, vdd):
+    fmid, slope, bend = fit
+    return (f".model furrow_osc furrow_oscillator fmid={fmid:.9g} slope={slope:.9g} bend={bend:.9g}"
+            f" vmid={vmid:.6g} delay={delay:.6g} vdd={vdd:.6g}")
+
+
 def quadratic(volts, frequencies):
     """f = fmid + slope (v - vmid) + bend (v - vmid)^2 through the band's three points."""
     bend, slope, fmid = np.polyfit(np.asarray(volts) - volts[1], frequencies, 2)
     return fmid, slope, bend
+
+
+def gain_at(fit, vmid, volts):
+    fmid, slope, bend = fit
+    return slope + 2 * bend * (volts - vmid)
 
 
 def vctrl_for(volts, frequencies, target):
@@ -128,10 +151,63 @@ def correction_errors(phase_errors, charge_steps, least):
     return sum(1 for e, q in judged if np.sign(e) != np.sign(q)), len(judged)
 
 
+def charge_slope(phase_errors, charge_steps, least_spread=SLOPE_LEAST_SPREAD_S):
+    """Least-squares slope of each cycle's pump charge against its phase error, in amperes."""
+    errors = np.asarray(phase_errors, float)
+    charges = np.asarray(charge_steps, float)
+    if len(errors) != len(charges) or len(errors) < 4:
+        raise RunError("too few cycles to fit the pump's slope")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise RunError("a cycle's phase error or charge is not a number")
+    if np.ptp(errors) < least_spread:
+        raise RunError(f"the phase errors span only {np.ptp(errors) * 1e12:.0f} ps, too little to fit a slope")
+    return float(np.polyfit(errors, charges, 1)[0])
+
+
+def side_currents(phase_errors, charge_steps, least=LEAST_ERROR_S):
+    """Mean pump current of the cycles with a late divider (up) and with an early one (down).
+
+    Each is the side's total charge over its total phase error, so both read as the
+    pump current when the pump is linear.
+    """
+    errors = np.asarray(phase_errors, float)
+    charges = np.asarray(charge_steps, float)
+    late = errors >= least
+    early = errors <= -least
+    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 2:
+        raise RunError("too few cycles on one side of zero to compare the pump's up and down currents")
+    return float(charges[late].sum() / errors[late].sum()), float(charges[early].sum() / errors[early].sum())
+
+
+def ring_gain(division_edges, counts, vctrl_times, vctrl):
+    """Slope of each division's mean frequency against its mean vctrl, in Hz per volt."""
+    edges = np.asarray(division_edges, float)
+    counts = np.asarray(counts, float)
+    if len(counts) != len(edges) - 1 or len(counts) < 4:
+        raise RunError("too few divisions to fit the ring's gain")
+    frequencies = counts / np.diff(edges)
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (vctrl_times > start) & (vctrl_times < stop)
+        t = np.concatenate(([start], vctrl_times[inside], [stop]))
+        v = np.interp(t, vctrl_times, vctrl)
+        means.append(np.trapezoid(v, t) / (stop - start))
+    means = np.asarray(means)
+    if np.ptp(means) < 1e-4:
+        raise RunError(f"vctrl moved only {np.ptp(means) * 1e3:.3f} mV over the divisions, too little to fit a gain")
+    return float(np.polyfit(means, frequencies, 1)[0])
+
+
 def ratio_of(levels):
     """Divider ratio from sampled x1 x0 p3 p2 p1 p0 levels (0 or 1), M = 2^(2 + x) + p."""
     x1, x0, p3, p2, p1, p0 = levels
     return (4 << (2 * x1 + x0)) + 8 * p3 + 4 * p2 + 2 * p1 + p0
+
+
+def counts_from_phase(phase_at_edges):
+    """VCO cycles in each division of the phase-domain oscillator, from its phase at the divider's edges."""
+    whole = np.round(np.asarray(phase_at_edges, float))
+    return np.diff(whole).astype(int)
 
 
 # ngspice
@@ -164,7 +240,7 @@ def run_deck(corner, name, text):
     bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
     if result.returncode != 0 or bad:
         raise RunError(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
-    print(f"{name}: {cpu:.0f} s of CPU")
+    print(f"{name}: {cpu:.0f} s of CPU", flush=True)
     return cpu
 
 
@@ -183,7 +259,13 @@ def link_logic(corner, name):
     return f"./{name}"
 
 
-def tune_deck(corner, cases):
+def check_osdi():
+    """signoff loads the oscillator into every run through its .spiceinit ([spice] osdi)."""
+    if not OSDI.is_file():
+        raise RunError(f"{OSDI} is missing: run make osdi")
+
+
+def tune_deck(corner, cases, bias):
     """The vco with its bias and clock buffer, one transient a (band, vctrl) case.
 
     The buffer's outputs carry capacitors for the divider, prescaler and pad, which
@@ -208,6 +290,7 @@ def tune_deck(corner, cases):
         "cout clk_out 0 1p",
         "cdiv ck_div 0 25f",
         "cmon ck_mon 0 10f",
+        *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
         ".control",
         "set num_threads=1",
         SPEED_OPTIONS,
@@ -221,27 +304,137 @@ def tune_deck(corner, cases):
             f"wrdata {label}.dat v(ck_div)",
             "destroy all",
         ]
-    lines += [".endc", ".end", ""]
+    lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def bias_deck(corner, code):
+    """Operating point of the bias and the pump on their own, with the filter preset."""
+    lines = [
+        f"* bias and pump operating point at {corner.name}",
+        corner.includes("model/stand_ins.spice"),
+        "vdd vdd 0 {vdd}",
+        "vref ref_in 0 dc 0",
+        "vdiv div 0 dc 0",
+    ]
+    lines += [f"vpc{i} pc{i} 0 dc {level * corner.vdd}" for i, level in enumerate(bits(code, 6))]
+    lines += [
+        "vpen pen 0 dc 0",
+        "vppr ppr 0 dc {vdd}",
+        "xf vdd 0 ref_in div vctrl " + " ".join(f"pc{i}" for i in range(6)) + " pen ppr furrow_settle",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "set filetype=binary",
+        "write bias_op.raw",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def settled_bias(corner, code):
+    """Node voltages of the settled bias and pump, for .ic in the larger decks.
+
+    The whole deck's operating point can leave the bias's amplifier and the pump's
+    mirrors far from their steady state (the pump gave 44 uA down and 19 uA up at
+    code 15 instead of 7.5 uA, still settling after 100 ns), while the small deck's
+    reaches it, so the larger decks start from the small deck's values.
+    """
+    run_deck(corner, f"bias_op_{code}", bias_deck(corner, code))
+    vectors, kinds = measure.read_raw(corner.folder / "bias_op.raw", least_points=1)
+    nodes = {}
+    for name, values in vectors.items():
+        inner = name[2:-1] if name.startswith("v(") and name.endswith(")") else ""
+        if kinds[name] == "voltage" and "#" not in inner and (
+                inner.startswith(("xf.xbias.", "xf.xcp.")) or inner == "xf.ib_cp"):
+            nodes[inner] = float(values[0])
+    if len(nodes) < 20:
+        raise RunError(f"only {len(nodes)} bias and pump nodes in the operating point")
+    return nodes
+
+
+def initial_lines(nodes, prefix="xf."):
+    """.ic lines for the given nodes, renamed from the xf. hierarchy to prefix."""
+    items = [f"v({prefix}{name[3:]})={value:.6f}" for name, value in sorted(nodes.items())]
+    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+
+
+def filter_deck(corner, preset):
+    """The loop filter and its bias alone, charged by 1 uA: its capacitance at this corner."""
+    return "\n".join([
+        f"* loop filter capacitance at {corner.name}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "vpreset preset 0 dc 0",
+        "xlpf vdd 0 vctrl vmid preset lpf",
+        "iin 0 vctrl pwl(0 0 100n 0 101n 1u)",
+        f".ic v(vctrl)={preset:.4f} v(xlpf.c1_top)={preset:.4f}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        "tran 1n 1.1u 0 5n",
+        "wrdata filter.dat v(vctrl) v(xlpf.c1_top)",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def filter_capacitance(corner, preset):
+    """C1 and C2 at the corner, the nominal ones scaled by the measured total."""
+    run_deck(corner, "filter", filter_deck(corner, preset))
+    data = measure.load_columns(corner.folder / "filter.dat", 4)
+    total = charging_capacitance(data[:, 0], data[:, 3], 1e-6, 0.6e-6)
+    scale = total / (C1_F + C2_F)
+    print(f"filter capacitance {total * 1e12:.1f} pF, {scale:.3f} of nominal")
+    return C1_F * scale, C2_F * scale
+
+
+def charging_capacitance(t, volts, current, after):
+    """Capacitance that a constant current charges at the slope of volts after a time."""
+    t = np.asarray(t, float)
+    volts = np.asarray(volts, float)
+    late = t > after
+    if np.count_nonzero(late) < 10:
+        raise RunError("too few points to fit the filter's charging slope")
+    if not np.all(np.isfinite(volts[late])):
+        raise RunError("the filter's voltage is not a number")
+    slope = np.polyfit(t[late], volts[late], 1)[0]
+    if slope <= 0:
+        raise RunError("the filter does not charge")
+    return current / slope
+
+
 def tune(corner, nfrac):
-    """Band search and bracket counts, measured on the transistors at this corner."""
+    """Band search, bracket counts and trim, measured on the transistors at this corner."""
     target = nfrac * F_REF
     volts = [fraction * corner.vdd for fraction in BRACKET]
-    run_deck(corner, "tune_mid", tune_deck(corner, [(band, volts[1], f"mid_b{band}") for band in range(BANDS)]))
+    bias = settled_bias(corner, 16)
+    run_deck(corner, "tune_mid", tune_deck(corner, [(band, volts[1], f"mid_b{band}") for band in range(BANDS)], bias))
     mids = [measure.frequency(*measure.load_real(corner.folder / f"mid_b{band}.dat")) for band in range(BANDS)]
     band = choose_band(mids, target)
 
-    run_deck(corner, "tune_ends", tune_deck(corner, [(band, volts[0], "end_lo"), (band, volts[2], "end_hi")]))
+    run_deck(corner, "tune_ends", tune_deck(corner, [(band, volts[0], "end_lo"), (band, volts[2], "end_hi")], bias))
     f_low = measure.frequency(*measure.load_real(corner.folder / "end_lo.dat"))
     f_high = measure.frequency(*measure.load_real(corner.folder / "end_hi.dat"))
     frequencies = [f_low, mids[band], f_high]
     preset = vctrl_for(volts, frequencies, target)
-    code = pump_code(f_low, f_high, nfrac)
+    count_low, count_high = monitor_count(f_low), monitor_count(f_high)
+    code = trim_code(nfrac, count_low, count_high)
+    fit = quadratic(volts, frequencies)
     print(f"band {band}: {f_low / 1e6:.1f}, {mids[band] / 1e6:.1f}, {f_high / 1e6:.1f} MHz at VLO, VMID, VHI")
-    print(f"preset vctrl {preset:.4f} V, pump code {code}")
-    return band, preset, code, quadratic(volts, frequencies), volts[1]
+    print(f"count_lo = {count_low}")
+    print(f"count_hi = {count_high}")
+    print(f"pump_code = {code}")
+    print(f"preset_v = {preset:.4f}")
+    print(f"tuning_gain_mhz_per_v = {gain_at(fit, volts[1], preset) / 1e6:.0f}")
+    return band, preset, code, fit, volts[1], settled_bias(corner, code)
 
 
 def control_sources(corner, band, code):
@@ -263,7 +456,8 @@ def logic_lines(corner, nfrac, vvp, inputs, outputs):
     ]
 
 
-def transistor_deck(corner, nfrac, band, preset, code, stop, save, first_edge=10e-9, pump_at=0.0):
+def transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge=10e-9, pump_at=0.0,
+                    step_at=None, raw="run.raw"):
     """The whole IP on transistors with the MASH and divider control in d_cosim.
 
     The pump is enabled at pump_at (never if None), so the phase detector's
@@ -274,24 +468,28 @@ def transistor_deck(corner, nfrac, band, preset, code, stop, save, first_edge=10
         f"vcp_en cp_en 0 pwl(0 0 {pump_at * 1e9:.1f}n 0 {pump_at * 1e9 + 0.5:.1f}n {corner.vdd})")
     sources = [enable if line.startswith("vcp_en ") else line for line in sources]
     order = "c0 c1 c2 c3 c4 c5 cp_en preset f0 f1 ring_en b0 b1 b2 b3 p0 p1 p2 p3 x0 x1"
+    reference = reference_pwl(corner.vdd, stop, step_at, STEP_S if step_at is not None else 0.0, first_edge)
     lines = [
         f"* whole loop on transistors at {corner.name}, N = {nfrac}",
         corner.includes("cells/divider.spice", "cells/furrow.spice"),
         "vdd vdd 0 {vdd}",
-        f"vref ref_src 0 pwl({reference_pwl(corner.vdd, stop, first=first_edge)})",
+        f"vref ref_src 0 pwl({reference})",
         "rref ref_src ref_in 50",
-        *logic_lines(corner, nfrac, "loop_logic.vvp", "div_out", ["x1", "x0", "p3", "p2", "p1", "p0"]),
+        *logic_lines(corner, nfrac, "loop_logic.vvp", "div_out", list(WORD)),
         *sources,
         f"xf vdd 0 ref_in clk_out div_out mon_out {order} furrow",
         "cout clk_out 0 1p",
         "cmon mon_out 0 5f",
         f".ic v(xf.vctrl)={preset:.4f} v(xf.xlpf.c1_top)={preset:.4f} v(xf.vreg)={preset:.4f}",
+        *initial_lines(bias),
         f".save {' '.join(save)}",
         ".control",
         "set num_threads=1",
         SPEED_OPTIONS,
         f"tran 25p {stop * 1e9:.1f}n 0 25p",
-        f"wrdata run.dat {' '.join(save)}",
+        "set filetype=binary",
+        f"write {raw} {' '.join(save)}",
+        "rusage time",
         ".endc",
         ".end",
         "",
@@ -299,36 +497,35 @@ def transistor_deck(corner, nfrac, band, preset, code, stop, save, first_edge=10
     return "\n".join(lines)
 
 
-def settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, first_edge=10e-9, pump=1):
-    """Transistor bias, pfd, pump and filter; oscillator fitted at this corner; divider in the logic."""
-    fmid, slope, bend = fit
-    save = ["v(ref_in)", "v(div)", "v(clk_out)", "v(xf.vctrl)"]
+def settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, first_edge):
+    """Transistor bias, pfd, pump and filter around the phase-domain oscillator and divider."""
+    save = ["v(ref_in)", "v(div)", "v(phase)", "v(vctrl)"]
+    names = " ".join(f"pc{i}" for i in range(6))
     lines = [
-        f"* settling run at {corner.name}, N = {nfrac}: fitted oscillator and divider",
+        f"* settling run at {corner.name}, N = {nfrac}: phase-domain oscillator and divider",
         corner.includes("model/stand_ins.spice"),
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 pwl({reference_pwl(corner.vdd, stop, SETTLE_S, STEP_S, first_edge)})",
         "rref ref_src ref_in 50",
-        *logic_lines(corner, nfrac, "loop_model_logic.vvp", "ck_div", ["div_early"]),
-        "adelay div_early_d div_late_d divider_delay",
-        f".model divider_delay d_buffer(rise_delay={divider_delay * 1e12:.0f}p fall_delay={divider_delay * 1e12:.0f}p)",
-        "adiv [div_late_d] [div] logic_out",
+        *logic_lines(corner, nfrac, "loop_logic.vvp", "div", list(WORD)),
+        oscillator_model(fit, vmid, divider_delay, corner.vdd),
+        OSCILLATOR_INSTANCE.format(vctrl="vctrl", div="div"),
+        ".ic v(phase)=0 v(finish)=16 v(start)=0 v(ratio)=16 v(flag)=0",
     ]
-    names = " ".join(f"pc{i}" for i in range(6))
     lines += [f"vpc{i} pc{i} 0 dc {level * corner.vdd}" for i, level in enumerate(bits(code, 6))]
     lines += [
-        f"vpen pen 0 dc {pump * corner.vdd}",
+        f"vpen pen 0 dc {corner.vdd}",
         "vppr ppr 0 dc 0",
-        f"xf vdd 0 ref_in clk_out ck_div div {names} pen ppr furrow_settle"
-        f" fmid={fmid:.6g} slope={slope:.6g} bend={bend:.6g} vmid={vmid:.4f}",
-        "cout clk_out 0 1p",
-        f".ic v(xf.vctrl)={preset:.4f} v(xf.xlpf.c1_top)={preset:.4f}",
+        f"xf vdd 0 ref_in div vctrl {names} pen ppr furrow_settle",
+        f".ic v(vctrl)={preset:.4f} v(xf.xlpf.c1_top)={preset:.4f}",
         f".save {' '.join(save)}",
         ".control",
         "set num_threads=1",
         SPEED_OPTIONS,
-        f"tran 25p {stop * 1e9:.1f}n 0 25p",
-        f"wrdata settle.dat {' '.join(save)}",
+        f"tran 1n {stop * 1e9:.1f}n 0 1n",
+        "set filetype=binary",
+        f"write settle.raw {' '.join(save)}",
+        "rusage time",
         ".endc",
         ".end",
         "",
@@ -336,160 +533,237 @@ def settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, f
     return "\n".join(lines)
 
 
-def edges_of(data, column, vdd):
-    return measure.crossings(data[:, 2 * column], data[:, 2 * column + 1], vdd / 2)
+def edges(vectors, name, vdd):
+    return measure.crossings(vectors["time"], vectors[name], vdd / 2)
 
 
-def phase_and_frequency(data, vdd, after):
-    """The VCO's frequency and the divider's mean phase within a reference period, after a time."""
-    keep = data[:, 0] > after
-    vco = measure.crossings(data[keep, 4], data[keep, 5], vdd / 2)
-    div = measure.crossings(data[keep, 2], data[keep, 3], vdd / 2)
-    if len(vco) < 20 or len(div) < 3:
-        raise RunError("the oscillator or the divider did not run")
+def start_run(corner, nfrac, band, preset, code, bias, fit, vmid):
+    """The first 50 ns with the pump off: the VCO's frequency at the preset and the divider's phase.
+
+    The preset is corrected to the target by the tuning fit's gain, and the
+    divider's last edge of the start is moved to where the corrected VCO puts it.
+    The reference starts on that edge and the pump two nanoseconds later, so the
+    phase detector has been reset by both inputs when the pump comes on.
+    Returns the corrected preset, the first reference edge and the pump's start.
+    """
+    save = ["v(div_out)", "v(clk_out)"]
+    run_deck(corner, "transistors_start", transistor_deck(corner, nfrac, band, preset, code, bias, START_S, save,
+                                                         pump_at=None, raw="start.raw"))
+    vectors = measure.load_raw(corner.folder / "start.raw", ["time", *save])
+    vco = edges(vectors, "v(clk_out)", corner.vdd)
+    div = edges(vectors, "v(div_out)", corner.vdd)
+    vco = vco[vco > 10e-9]
+    if len(vco) < 10 or len(div) < 2:
+        raise RunError("the oscillator or the divider did not run in the pump-off start")
     found = (len(vco) - 1) / (vco[-1] - vco[0])
-    angle = np.angle(np.mean(np.exp(2j * np.pi * div / PERIOD_REF)))
-    return found, (angle / (2 * np.pi)) % 1.0 * PERIOD_REF
+    division = np.count_nonzero((vco > div[-2]) & (vco <= div[-1]))
+    if division != 16:
+        raise RunError(f"the start's last division counted {division} VCO edges, not the 16 of the reset word")
+    target = nfrac * F_REF
+    corrected = preset + (target - found) / gain_at(fit, vmid, preset)
+
+    # the ring starts near t = 0, so its edges stretch by found / target once corrected
+    last = div[-1] * found / target
+    print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V: preset {corrected:.4f} V, "
+          f"divider edge expected at {last * 1e9:.2f} ns")
+    return corrected, last - 0.25e-9, last + 2e-9
 
 
-def start_in_lock(found, phase, target, preset, gain):
-    """Preset corrected to the target frequency, and the first reference edge on the divider's phase.
+def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitance):
+    """Two cycles with the pump on, a 2 ns reference step, then ten judged cycles on transistors alone.
 
-    The reference source's edge reaches the phase detector's input a quarter of a
-    nanosecond after it starts, at the middle of its 0.5 ns ramp.
+    Every division's count, the sign of every correction, the slope of the pump's
+    charge against phase error and the ring's gain come from the judged cycles.
+    The reference source's edge reaches the phase detector a quarter of a nanosecond
+    after it starts, at the middle of its 0.5 ns ramp.
     """
-    return preset + (target - found) / gain, phase + PERIOD_REF - 0.25e-9
+    preset, first_edge, pump_at = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
+    step_at = first_edge + WARM_CYCLES * PERIOD_REF - 1e-9
+    stop = step_at + (CYCLES + 0.6) * PERIOD_REF
+    save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.div)", "v(xf.xlpf.c1_top)", "v(xf.vctrl)"]
+    save += [f"v(xf.{name}_buf)" for name in WORD]
+    run_deck(corner, "transistors", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge,
+                                                    pump_at, step_at))
+    vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
+    t = vectors["time"]
+    ref = edges(vectors, "v(ref_in)", corner.vdd)
+    div = edges(vectors, "v(div_out)", corner.vdd)
+    vco = edges(vectors, "v(clk_out)", corner.vdd)
+    inner = edges(vectors, "v(xf.div)", corner.vdd)
+    c1, c2 = capacitance
+    charge = c1 * vectors["v(xf.xlpf.c1_top)"] + c2 * vectors["v(xf.vctrl)"]
 
-
-def transistor_run(corner, nfrac, band, preset, code, fit, vmid):
-    """Ten reference cycles on transistors alone: the count of each division and the sign of each correction.
-
-    A first run with the pump off finds the VCO's frequency at the preset and the
-    divider's phase, so the judged run starts in lock but for the modulator's phase.
-    """
-    fmid, slope, bend = fit
-    gain = slope + 2 * bend * (preset - vmid)
-    pump_at = 60e-9
-    save = ["v(ref_in)", "v(div_out)", "v(clk_out)"]
-    run_deck(corner, "transistors_align", transistor_deck(corner, nfrac, band, preset, code, 160e-9, save, pump_at=None))
-    found, phase = phase_and_frequency(measure.load_columns(corner.folder / "run.dat", 6), corner.vdd, pump_at)
-    preset, first_edge = start_in_lock(found, phase, nfrac * F_REF, preset, gain)
-    print(f"transistor VCO {found / 1e6:.2f} MHz: preset {preset:.4f} V, first reference edge {first_edge * 1e9:.2f} ns")
-
-    stop = WARM_S + (CYCLES + 1) * PERIOD_REF
-    save += ["v(xf.xlpf.c1_top)", "v(xf.vctrl)"]
-    save += [f"v(xf.{name}_buf)" for name in ("x1", "x0", "p3", "p2", "p1", "p0")]
-    run_deck(corner, "transistors", transistor_deck(corner, nfrac, band, preset, code, stop, save, first_edge, pump_at))
-    data = measure.load_columns(corner.folder / "run.dat", 2 * len(save))
-    ref, div, vco = (edges_of(data, i, corner.vdd) for i in range(3))
-    t = data[:, 0]
-    charge = C1_F * data[:, 7] + C2_F * data[:, 9]
-    div = div[div > WARM_S - PERIOD_REF]
-    if len(div) < CYCLES:
-        raise RunError(f"only {len(div)} divider edges in the transistor run")
+    # state at the step
+    step_edge = ref[ref > step_at][0] if np.any(ref > step_at) else None
+    if step_edge is None:
+        raise RunError("no reference edge after the step")
+    before = div[div < step_edge]
+    words = []
+    for edge in before[-3:]:
+        words.append(ratio_of([int(np.interp(edge + 4e-9, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
+                               for name in WORD]))
+    state = {
+        "band": band,
+        "code": code,
+        "step_s": step_edge,
+        "vctrl_v": float(np.interp(step_edge, t, vectors["v(xf.vctrl)"])),
+        "c1_top_v": float(np.interp(step_edge, t, vectors["v(xf.xlpf.c1_top)"])),
+        "divider_phase_s": float(before[-1] - ref[ref <= before[-1]][-1]) if len(before) else float("nan"),
+        "last_ratios": words,
+    }
+    (corner.folder / "step_state.txt").write_text("".join(f"{key} = {value}\n" for key, value in state.items()))
+    print("state at the step: " + ", ".join(f"{key} {value}" for key, value in state.items()))
 
     # count: each division against the ratio the logic set
-    settle = 4e-9
+    div = div[div > pump_at - PERIOD_REF / 2]
+    if len(div) < CYCLES:
+        raise RunError(f"only {len(div)} divider edges in the transistor run")
     commanded = []
     for edge in div[:-1]:
-        levels = [int(np.interp(edge + settle, t, data[:, 2 * column + 1]) > corner.vdd / 2) for column in range(5, 11)]
-        commanded.append(ratio_of(levels))
+        commanded.append(ratio_of([int(np.interp(edge + 4e-9, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
+                                   for name in WORD]))
     measured = [int(count) for count in measure.moduli(div, vco)]
     wrong_counts, divisions = count_errors(commanded, measured, 2)
     distinct = len(set(commanded))
 
-    # correction: the filter's charge over each cycle against that cycle's phase error
-    partners = measure.pair_reference(div, ref)
-    errors = div - partners
+    # correction, slope and gain over the judged cycles
+    judged = div[(div > step_edge - PERIOD_REF / 2) & (div < step_edge + (CYCLES - 0.5) * PERIOD_REF)]
+    partners = measure.pair_reference(judged, ref)
+    errors = judged - partners
     half = PERIOD_REF / 2
-    steps = [np.interp(p + half, t, charge) - np.interp(p - half, t, charge) for p in partners]
-    wrong_signs, judged = correction_errors(errors, steps, LEAST_ERROR_S)
+    steps = np.array([np.interp(p + half, t, charge) - np.interp(p - half, t, charge) for p in partners])
+    wrong_signs, cycles_judged = correction_errors(errors, steps, LEAST_ERROR_S)
+    icp = code * PUMP_LSB_PER_VOLT * corner.vdd
+    slope = charge_slope(errors, steps)
+    try:
+        sides = "pump_up_ua = {:.3f}\npump_down_ua = {:.3f}".format(*(1e6 * i for i in side_currents(errors, steps)))
+    except RunError as reason:
+        sides = f"pump up and down currents not compared: {reason}"
+    span = div[(div >= judged[0]) & (div <= judged[-1])]
+    gain = ring_gain(span, measure.moduli(span, vco), t, vectors["v(xf.vctrl)"])
 
-    delays = [edge - vco[np.searchsorted(vco, edge) - 1] for edge in div]
+    delays = [edge - vco[np.searchsorted(vco, edge) - 1] for edge in inner]
     print(f"transistor run divisions: commanded {commanded}")
     print(f"transistor run divisions: counted {measured}")
+    print(f"transistor run phase errors (ns): {' '.join(f'{e * 1e9:.3f}' for e in errors)}")
+    print(f"transistor run charges (fC): {' '.join(f'{q * 1e15:.2f}' for q in steps)}")
     print(f"transistors_count_errors = {wrong_counts}")
     print(f"transistors_divisions = {divisions}")
     print(f"transistors_ratio_values = {distinct}")
     print(f"transistors_sign_errors = {wrong_signs}")
-    print(f"transistors_cycles_judged = {judged}")
+    print(f"transistors_cycles_judged = {cycles_judged}")
+    print(f"pump_slope_ua = {slope * 1e6:.3f}")
+    print(f"pump_icp_ua = {icp * 1e6:.3f}")
+    print(sides)
+    print(f"slope_ratio = {slope / icp:.3f}")
+    print(f"ring_gain_mhz_per_v = {gain / 1e6:.0f}")
+    print(f"divider_delay_ps = {np.median(delays) * 1e12:.0f}")
     return wrong_counts == 0 and distinct >= 2 and wrong_signs == 0, float(np.median(delays))
 
 
-def align(corner, nfrac, code, fit, vmid, preset, divider_delay):
-    """A short run with the pump off: the model's own frequency and its divider's phase.
-
-    The fitted oscillator's integration moves its frequency by about 0.1%, so the
-    preset is corrected to the target, and the reference is placed on the divider's
-    mean phase, so the loop starts locked but for the modulator's phase.
-    """
-    stop = 300e-9
-    run_deck(corner, "align", settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, pump=0))
-    found, phase = phase_and_frequency(measure.load_columns(corner.folder / "settle.dat", 8), corner.vdd, 100e-9)
-    fmid, slope, bend = fit
-    corrected, first_edge = start_in_lock(found, phase, nfrac * F_REF, preset, slope + 2 * bend * (preset - vmid))
-    print(f"model oscillator {found / 1e6:.2f} MHz at {preset:.4f} V: preset {corrected:.4f} V, first reference edge {first_edge * 1e9:.2f} ns")
-    return corrected, first_edge
-
-
 def settling_run(corner, nfrac, code, fit, vmid, preset, divider_delay):
-    preset, first_edge = align(corner, nfrac, code, fit, vmid, preset, divider_delay)
+    """Settle 1.5 us, a 2 ns reference step, then 8 us more on the phase-domain oscillator.
+
+    The model starts at the preset, which is exactly the target on its own fit,
+    and its first divider edge is known, so the reference starts on it.
+    """
+    check_osdi()
+    target = nfrac * F_REF
+    first_edge = 16 / target + divider_delay - 0.25e-9
     stop = SETTLE_S + AFTER_STEP_S
     run_deck(corner, "settle", settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, first_edge))
-    data = measure.load_columns(corner.folder / "settle.dat", 8)
-    ref, div, vco = (edges_of(data, i, corner.vdd) for i in range(3))
-    figures = measure.lock_figures(ref, div, vco, nfrac, stop)
-    times, partners, error = measure.loop_phase_error(ref, div, vco, nfrac, 0.2e-6)
+    vectors = measure.load_raw(corner.folder / "settle.raw", ["time", "v(ref_in)", "v(div)", "v(phase)", "v(vctrl)"])
+    ref = edges(vectors, "v(ref_in)", corner.vdd)
+    div = edges(vectors, "v(div)", corner.vdd)
+    counts = counts_from_phase(np.interp(div, vectors["time"], vectors["v(phase)"]))
+    figures = measure.lock_figures(ref, div, counts, nfrac, stop)
+    times, partners, error = measure.loop_phase_error(ref, div, counts, nfrac, 0.2e-6)
     np.savetxt(corner.folder / "phase_error.txt", np.column_stack([times, partners, error]),
                header="div_edge_s ref_edge_s phase_error_s")
+    keep = slice(None, None, max(1, len(vectors["time"]) // 20000))
+    np.savetxt(corner.folder / "vctrl.txt", np.column_stack([vectors["time"][keep], vectors["v(vctrl)"][keep]]),
+               header="time_s vctrl_v")
     print(f"settle_frequency_error_pct = {figures['frequency_error_pct']:.5f}")
     print(f"settle_phase_error_ps = {figures['phase_error_ps']:.1f}")
     print(f"settle_phase_moved_ps = {figures['phase_moved_ps']:.1f}")
     return measure.locked(figures)
 
 
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+class Progress:
+    """Copies the bench's output to progress.log in its folder as it comes, since signoff
+    passes a command's output on only when it ends (make lock follows the file)."""
+
+    def __init__(self, stream, path):
+        self.stream = stream
+        self.file = open(path, "w", buffering=1)
+
+    def write(self, text):
+        self.stream.write(text)
+        self.file.write(text)
+
+    def flush(self):
+        self.stream.flush()
+        self.file.flush()
+
+
 def lock(corner):
-    if corner.name not in LOCK_CORNERS and not os.environ.get("LOOP_ALL_CORNERS"):
-        raise RunError(f"not run at {corner.name}: CI runs the two-run lock at {', '.join(LOCK_CORNERS)} only for now "
-                       "(set LOOP_ALL_CORNERS=1 to run it here)")
-    band, preset, code, fit, vmid = tune(corner, LOCK_NFRAC)
-    transistors_ok, divider_delay = transistor_run(corner, LOCK_NFRAC, band, preset, code, fit, vmid)
-    print(f"divider delay {divider_delay * 1e12:.0f} ps")
+    band, preset, code, fit, vmid, bias = tune(corner, LOCK_NFRAC)
+    capacitance = filter_capacitance(corner, preset)
+    transistors_ok, divider_delay = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid, capacitance)
     settled = settling_run(corner, LOCK_NFRAC, code, fit, vmid, preset, divider_delay)
     print(f"locked = {int(transistors_ok and settled)}")
 
 
 def power(corner):
-    band, preset, code, fit, vmid = tune(corner, POWER_NFRAC)
-    average_from = WARM_S
-    stop = WARM_S + CYCLES * PERIOD_REF
-    save = ["v(div_out)", "i(vdd)"]
-    run_deck(corner, "power", transistor_deck(corner, POWER_NFRAC, band, preset, code, stop, save))
-    data = measure.load_columns(corner.folder / "run.dat", 4)
-    t, current = data[:, 2], data[:, 3]
-    window = t >= average_from
+    band, preset, code, fit, vmid, bias = tune(corner, POWER_NFRAC)
+    preset, first_edge, pump_at = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid)
+    stop = pump_at + POWER_CYCLES * PERIOD_REF
+    save = ["v(clk_out)", "i(vdd)"]
+    run_deck(corner, "power", transistor_deck(corner, POWER_NFRAC, band, preset, code, bias, stop, save,
+                                              first_edge, pump_at))
+    vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
+    watts = supply_power(vectors["time"], vectors["i(vdd)"], corner.vdd, pump_at)
+    vco = edges(vectors, "v(clk_out)", corner.vdd)
+    vco = vco[vco >= pump_at]
+    if len(vco) < 100:
+        raise RunError("the oscillator did not run through the averaging window")
+    print(f"power_vco_mhz = {(len(vco) - 1) / (vco[-1] - vco[0]) / 1e6:.1f}")
+    print(f"total_mw = {watts * 1e3:.3f}")
+
+
+def supply_power(t, current, vdd, after):
+    """Mean power drawn from the supply after a time; ngspice's source current flows out of it, so negative."""
+    t = np.asarray(t, float)
+    window = t >= after
     if np.count_nonzero(window) < 100:
         raise RunError("too few points in the averaging window")
-    mean = np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
-    print(f"total_mw = {-mean * corner.vdd * 1e3:.3f}")
+    mean = np.trapezoid(np.asarray(current, float)[window], t[window]) / (t[window][-1] - t[window][0])
+    if mean >= 0:
+        raise RunError("the supply delivers no current")
+    return -mean * vdd
 
 
 def full(corner):
-    """The whole transistor loop through settle, step and 4 us more: a long make target, not in CI."""
-    band, preset, code, fit, vmid = tune(corner, LOCK_NFRAC)
+    """The whole transistor loop through settle, step and 8 us more: a long make target, not in CI."""
+    band, preset, code, fit, vmid, bias = tune(corner, LOCK_NFRAC)
     stop_ns = os.environ.get("LOOP_STOP_NS")
     stop = float(stop_ns) * 1e-9 if stop_ns else SETTLE_S + AFTER_STEP_S
     save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.vctrl)"]
-    text = transistor_deck(corner, LOCK_NFRAC, band, preset, code, stop, save)
-    text = text.replace(f"pwl({reference_pwl(corner.vdd, stop)})", f"pwl({reference_pwl(corner.vdd, stop, SETTLE_S, STEP_S)})")
-    cpu = run_deck(corner, "full", text)
+    cpu = run_deck(corner, "full", transistor_deck(corner, LOCK_NFRAC, band, preset, code, bias, stop, save,
+                                                   step_at=SETTLE_S))
     print(f"full_cpu_s = {cpu:.1f}")
     if stop_ns:
         print(f"timing run of {stop_ns} ns only: no lock verdict")
         return
-    data = measure.load_columns(corner.folder / "run.dat", 8)
-    ref, div, vco = (edges_of(data, i, corner.vdd) for i in range(3))
-    figures = measure.lock_figures(ref, div, vco, LOCK_NFRAC, stop)
+    vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
+    ref = edges(vectors, "v(ref_in)", corner.vdd)
+    div = edges(vectors, "v(div_out)", corner.vdd)
+    vco = edges(vectors, "v(clk_out)", corner.vdd)
+    figures = measure.lock_figures(ref, div, measure.moduli(div, vco), LOCK_NFRAC, stop)
     print(f"full_frequency_error_pct = {figures['frequency_error_pct']:.5f}")
     print(f"full_phase_error_ps = {figures['phase_error_ps']:.1f}")
     print(f"full_phase_moved_ps = {figures['phase_moved_ps']:.1f}")
@@ -501,9 +775,14 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         sys.exit("usage: loop.py lock|power|full")
     try:
-        modes[sys.argv[1]](Corner())
+        corner = Corner()
+        sys.stdout = Progress(sys.stdout, corner.folder / "progress.log")
+        modes[sys.argv[1]](corner)
     except (RunError, measure.MeasureError) as problem:
-        sys.exit(f"loop bench failed: {problem}")
+        print(f"loop bench failed: {problem}")
+        sys.exit(1)
+    finally:
+        print(f"cpu_s = {children_cpu():.0f}")
 
 
 if __name__ == "__main__":

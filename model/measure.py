@@ -35,6 +35,61 @@ def load_columns(path, columns):
     return data
 
 
+def load_raw(path, names, least_points=2):
+    """Real vectors by name from an ngspice binary raw file (write, filetype=binary)."""
+    vectors, _ = read_raw(path, least_points)
+    found = {}
+    for name in names:
+        if name.lower() not in vectors:
+            raise MeasureError(f"{path}: no vector {name}")
+        found[name] = vectors[name.lower()]
+    return found
+
+
+def read_raw(path, least_points=2):
+    """Every real vector of an ngspice binary raw file, by its lower-case name, and each one's type."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    blob = path.read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:mark].decode(errors="replace").splitlines()
+    fields = {}
+    variables = []
+    kinds = []
+    in_variables = False
+    for line in header:
+        if in_variables and line.startswith(("\t", " ")):
+            parts = line.split()
+            if len(parts) >= 3:
+                variables.append(parts[1].lower())
+                kinds.append(parts[2].lower())
+            continue
+        in_variables = line.startswith("Variables:")
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, expected real")
+    try:
+        count = int(fields["No. Points"])
+        width = int(fields["No. Variables"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no point or variable count") from None
+    if width != len(variables):
+        raise MeasureError(f"{path}: {len(variables)} variables listed, {width} declared")
+    body = blob[mark + len("Binary:\n"):]
+    if len(body) < count * width * 8:
+        raise MeasureError(f"{path}: {len(body)} bytes of data, expected {count * width * 8}")
+    if count < least_points:
+        raise MeasureError(f"{path}: {count} points, expected at least {least_points}")
+    data = np.frombuffer(body[: count * width * 8], dtype="<f8").reshape(count, width)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return {name: data[:, i] for i, name in enumerate(variables)}, dict(zip(variables, kinds))
+
+
 def load_complex(path):
     """wrdata of one complex vector: scale, real, imaginary."""
     data = load_columns(path, 3)
@@ -178,23 +233,26 @@ def pair_reference(div_edges, ref_edges):
     return np.where(div_edges - earlier < later - div_edges, earlier, later)
 
 
-def loop_phase_error(ref_edges, div_edges, vco_edges, nfrac, t_from):
+def loop_phase_error(ref_edges, div_edges, counts, nfrac, t_from):
     """Phase error at each divider edge after t_from, with the MASH's known phase removed.
 
     The raw error (divider edge less its reference edge) carries the modulator's
-    quantisation phase, up to a few VCO periods. The moduli are counted from the
-    VCO edges, and their running sum less k N.frac, taken about its mean over the
-    record, is removed in units of the ideal VCO period. What is left is the VCO's
-    own phase error, as the phase detector sees it on average.
+    quantisation phase, up to a few VCO periods. counts holds the VCO cycles of
+    each division (one fewer than the divider edges), and their running sum less
+    k N.frac, taken about its mean over the record, is removed in units of the
+    ideal VCO period. What is left is the VCO's own phase error, as the phase
+    detector sees it on average.
     Returns the divider edge times, their reference edges and the errors.
     """
     ref_edges = np.asarray(ref_edges, float)
     div_edges = np.asarray(div_edges, float)
-    vco_edges = np.asarray(vco_edges, float)
-    if len(ref_edges) < 4 or len(div_edges) < 4 or len(vco_edges) < 4:
+    counts = np.asarray(counts, float)
+    if len(ref_edges) < 4 or len(div_edges) < 4:
         raise MeasureError("too few edges")
+    if len(counts) != len(div_edges) - 1:
+        raise MeasureError(f"{len(counts)} division counts for {len(div_edges)} divider edges")
     period_vco = np.median(np.diff(ref_edges)) / nfrac
-    residue = np.concatenate(([0.0], np.cumsum(moduli(div_edges, vco_edges) - nfrac)))
+    residue = np.concatenate(([0.0], np.cumsum(counts - nfrac)))
     keep = div_edges >= t_from
     if np.count_nonzero(keep) < 8:
         raise MeasureError("too few divider edges after the start of the record")
@@ -204,18 +262,17 @@ def loop_phase_error(ref_edges, div_edges, vco_edges, nfrac, t_from):
     return times, partners, times - partners - period_vco * (residue - residue.mean())
 
 
-def lock_figures(ref_edges, div_edges, vco_edges, nfrac, t_end, window=1e-6):
+def lock_figures(ref_edges, div_edges, counts, nfrac, t_end, window=1e-6):
     """Divider frequency error, mean phase error and its movement, over the last two windows.
 
     The divider's mean period is the reference period plus the slope of the
     corrected phase error, so the modulator's sequence drops out of it too.
     """
-    times, partners, error = loop_phase_error(ref_edges, div_edges, vco_edges, nfrac, t_end - 2 * window)
+    times, partners, error = loop_phase_error(ref_edges, div_edges, counts, nfrac, t_end - 2 * window)
     last = times > t_end - window
     before = ~last
     if np.count_nonzero(last) < 8 or np.count_nonzero(before) < 8:
         raise MeasureError("too few divider edges in a window")
-    period_ref = float(np.median(np.diff(np.asarray(ref_edges, float))))
     slope = np.polyfit(partners[last], error[last], 1)[0]
     mean_last = float(np.mean(error[last]))
     mean_before = float(np.mean(error[before]))

@@ -43,16 +43,19 @@ def tuning():
 
 def lock(corner="tt"):
     folder = RUNS / "loop" / corner
-    data = measure.load_columns(folder / "settle.dat", 8)
+    for name in ("vctrl.txt", "phase_error.txt"):
+        if not (folder / name).is_file():
+            raise SystemExit(f"{folder / name} is missing: run make signoff")
+    vctrl = np.loadtxt(folder / "vctrl.txt")
     error = np.loadtxt(folder / "phase_error.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    top.plot(data[:, 6] * 1e6, data[:, 7], linewidth=0.8)
+    top.plot(vctrl[:, 0] * 1e6, vctrl[:, 1], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    bottom.plot(error[:, 0] * 1e6, error[:, 2] * 1e9, marker=".", linewidth=0.8)
+    bottom.plot(error[:, 0] * 1e6, error[:, 2] * 1e9, marker=".", markersize=2, linewidth=0.8)
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time (us)")
     top.set_title(f"loop bench, settling run at {corner}: N = 15.8, 2 ns step at 1.5 us\n"
-                  "(transistor bias, pfd, pump and filter; oscillator and divider fitted)", fontsize=9)
+                  "(transistor bias, pfd, pump and filter; phase-domain oscillator and divider)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "lock.png", dpi=80)
 

@@ -1,28 +1,33 @@
-import math
-
+import numpy as np
 import pytest
 
 from model import loop
 
 
-def test_pump_constant_sets_the_crossover():
-    # 800 MHz at N = 16 with a gain of 1.5 f per volt across 0.16 of 1.8 V:
-    # icp = wc N / (R Kvco) = 2 pi 0.8 MHz 16 / (6 kOhm 1.2 GHz/V) = 11.2 uA, code 22
-    span = 1.5 * 800e6 * 0.16 * 1.8
-    code = loop.pump_code(800e6 - span / 2, 800e6 + span / 2, 16.0)
-    assert code == pytest.approx(22, abs=1)
+def test_monitor_count_floors_the_prescaled_count():
+    # 800 MHz / 8 over 128 cycles of 50 MHz is 256 clk_mon edges; a hair less floors to 255
+    assert loop.monitor_count(800e6) == 256
+    assert loop.monitor_count(800e6 - 1.0) == 255
+    assert loop.monitor_count(400e6) == 128
 
 
-def test_pump_code_scales_with_n_and_inversely_with_gain():
-    low = loop.pump_code(600e6, 900e6, 8.0)
-    high = loop.pump_code(600e6, 900e6, 16.0)
-    assert high == pytest.approx(2 * low, abs=1)
-    assert loop.pump_code(600e6, 1200e6, 16.0) == pytest.approx(high / 2, abs=1)
+def test_trim_code_comes_from_the_logic():
+    # 154 * 15.8 / 60 = 40.55, so 41; twice the span halves it (20.3, so 20)
+    assert loop.trim_code(15.8, 230, 290) == 41
+    assert loop.trim_code(15.8, 230, 350) == 20
+    assert loop.trim_code(7.96, 230, 290) == round(154 * 7.96 / 60)
 
 
-def test_pump_code_refuses_a_band_that_does_not_tune():
+def test_trim_output_must_hold_exactly_one_code():
+    assert loop.parse_trim(0, "code = 17\n") == 17
     with pytest.raises(loop.RunError):
-        loop.pump_code(800e6, 790e6, 16.0)
+        loop.parse_trim(0, "error: +count_lo=<n> is missing\n")
+    with pytest.raises(loop.RunError):
+        loop.parse_trim(2, "code = 17\n")
+    with pytest.raises(loop.RunError):
+        loop.parse_trim(0, "code = 17\ncode = 18\n")
+    with pytest.raises(loop.RunError):
+        loop.trim_code(15.8, 230, 290, program="/nonexistent/trim_run.vvp")
 
 
 def test_choose_band_picks_the_nearest_in_either_order():
@@ -79,8 +84,90 @@ def test_correction_errors_catch_a_swapped_sign_and_skip_small_errors():
         loop.correction_errors(errors[:2], right[:2], 0.2e-9)
 
 
-def test_start_in_lock_moves_the_preset_toward_the_target():
-    preset, first = loop.start_in_lock(780e6, 3e-9, 790e6, 1.05, 2e9)
-    assert preset == pytest.approx(1.055)
-    assert first == pytest.approx(3e-9 + 20e-9 - 0.25e-9)
-    assert loop.start_in_lock(800e6, 3e-9, 790e6, 1.05, 2e9)[0] < 1.05
+def test_charge_slope_is_the_pump_current():
+    errors = np.array([2.1e-9, 1.4e-9, 0.9e-9, -0.3e-9, 0.6e-9, 1.1e-9, -0.8e-9])
+    icp = 8e-6
+    charges = icp * errors + 0.4e-15
+    assert loop.charge_slope(errors, charges) == pytest.approx(icp, rel=1e-6)
+    assert loop.charge_slope(errors, charges / 2) == pytest.approx(icp / 2, rel=1e-6)
+    assert loop.charge_slope(errors, -charges) < 0
+
+
+def test_charge_slope_refuses_too_few_or_too_alike_cycles():
+    with pytest.raises(loop.RunError):
+        loop.charge_slope([1e-9, 2e-9, 3e-9], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(loop.RunError):
+        loop.charge_slope([1.00e-9, 1.01e-9, 1.02e-9, 1.03e-9], [1e-15, 2e-15, 3e-15, 4e-15])
+    with pytest.raises(loop.RunError):
+        loop.charge_slope([1e-9, 2e-9, float("nan"), 3e-9], [1e-15, 2e-15, 3e-15, 4e-15])
+
+
+def test_ring_gain_from_divisions_against_vctrl():
+    # 1.8 GHz/V about 790 MHz; vctrl steps between divisions
+    gain = 1.8e9
+    levels = [1.05, 1.06, 1.045, 1.07, 1.055, 1.04]
+    edges = [0.0]
+    counts = []
+    times, volts = [], []
+    for level in levels:
+        frequency = 790e6 + gain * (level - 1.05)
+        counts.append(16)
+        start = edges[-1]
+        edges.append(start + 16 / frequency)
+        times += [start + 1e-12, edges[-1] - 1e-12]
+        volts += [level, level]
+    found = loop.ring_gain(edges, counts, np.array(times), np.array(volts))
+    assert found == pytest.approx(gain, rel=0.01)
+    assert loop.ring_gain(edges, counts, np.array(times), 2.1 - np.array(volts)) == pytest.approx(-gain, rel=0.01)
+
+
+def test_ring_gain_refuses_a_still_vctrl_and_mismatched_counts():
+    edges = np.arange(8) * 20e-9
+    times = np.linspace(0, 140e-9, 50)
+    with pytest.raises(loop.RunError):
+        loop.ring_gain(edges, [16] * 7, times, np.full(50, 1.05))
+    with pytest.raises(loop.RunError):
+        loop.ring_gain(edges, [16] * 6, times, np.linspace(1.0, 1.1, 50))
+
+
+def test_counts_from_phase_round_the_oscillator_phase():
+    # edges trail their whole cycle by the divider delay (0.12 of a cycle here)
+    phase = np.array([16, 32, 47, 64, 79]) + 0.12
+    assert list(loop.counts_from_phase(phase)) == [16, 15, 17, 15]
+
+
+def test_charging_capacitance_from_the_slope():
+    t = np.linspace(0, 1.1e-6, 500)
+    volts = 1.05 + np.clip(t - 0.1e-6, 0, None) * 1e-6 / 246e-12
+    assert loop.charging_capacitance(t, volts, 1e-6, 0.6e-6) == pytest.approx(246e-12, rel=1e-6)
+    assert loop.charging_capacitance(t, volts, 2e-6, 0.6e-6) == pytest.approx(492e-12, rel=1e-6)
+    with pytest.raises(loop.RunError):
+        loop.charging_capacitance(t, 2.1 - volts, 1e-6, 0.6e-6)
+    with pytest.raises(loop.RunError):
+        loop.charging_capacitance(t, volts, 1e-6, 1.2e-6)
+    broken = volts.copy()
+    broken[-3] = np.nan
+    with pytest.raises(loop.RunError):
+        loop.charging_capacitance(t, broken, 1e-6, 0.6e-6)
+
+
+def test_supply_power_averages_after_the_warm_up():
+    t = np.linspace(0, 220e-9, 2201)
+    # 4 mA drawn, with a 10 mA start-up burst before 20 ns and a ripple that averages out
+    current = -(4e-3 + 1e-3 * np.sin(2 * np.pi * t / 20e-9)) - np.where(t < 20e-9, 10e-3, 0.0)
+    assert loop.supply_power(t, current, 1.8, 20e-9) == pytest.approx(7.2e-3, rel=1e-3)
+    assert loop.supply_power(t, 2 * current, 1.8, 20e-9) == pytest.approx(14.4e-3, rel=1e-3)
+    with pytest.raises(loop.RunError):
+        loop.supply_power(t, -current, 1.8, 20e-9)
+    with pytest.raises(loop.RunError):
+        loop.supply_power(t, current, 1.8, 219.99e-9)
+
+
+def test_side_currents_tell_up_from_down():
+    errors = np.array([1.2e-9, -0.8e-9, 2.0e-9, -1.5e-9, 0.05e-9, 0.6e-9])
+    charges = np.where(errors > 0, 7e-6, 21e-6) * errors
+    up, down = loop.side_currents(errors, charges)
+    assert up == pytest.approx(7e-6) and down == pytest.approx(21e-6)
+    assert loop.side_currents(-errors, -charges) == pytest.approx((21e-6, 7e-6))
+    with pytest.raises(loop.RunError):
+        loop.side_currents(np.abs(errors), np.abs(charges))

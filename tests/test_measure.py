@@ -168,24 +168,32 @@ def test_moduli_follow_the_modulator():
 
 def test_a_locked_loop_is_locked_and_its_offset_has_the_right_sign():
     ref, div, vco, end = loop_edges(15.8, cycles=160, offset=60e-12)
-    figures = measure.lock_figures(ref, div, vco, 15.8, end)
+    figures = measure.lock_figures(ref, div, measure.moduli(div, vco), 15.8, end)
     assert figures["frequency_error_pct"] < 1e-3
     assert figures["phase_moved_ps"] < 1.0
-    lagging = measure.lock_figures(*loop_edges(15.8, cycles=160, offset=260e-12)[:3], 15.8, end)
+    ref, div, vco, _ = loop_edges(15.8, cycles=160, offset=260e-12)
+    lagging = measure.lock_figures(ref, div, measure.moduli(div, vco), 15.8, end)
     assert lagging["phase_error_ps"] - figures["phase_error_ps"] == pytest.approx(200, abs=2)
     assert measure.locked(figures) == (1 if abs(figures["phase_error_ps"]) <= 150 else 0)
 
 
 def test_a_frequency_error_or_a_drift_is_not_lock():
     ref, div, vco, end = loop_edges(15.8, cycles=160, vco_error=2e-4)
-    figures = measure.lock_figures(ref, div, vco, 15.8, end)
+    figures = measure.lock_figures(ref, div, measure.moduli(div, vco), 15.8, end)
     assert figures["frequency_error_pct"] == pytest.approx(0.02, rel=0.05)
     assert measure.locked(figures) == 0
-    slow = measure.lock_figures(*loop_edges(15.8, cycles=160, vco_error=3e-5)[:3], 15.8, end)
+    ref, div, vco, _ = loop_edges(15.8, cycles=160, vco_error=3e-5)
+    slow = measure.lock_figures(ref, div, measure.moduli(div, vco), 15.8, end)
     assert slow["phase_moved_ps"] > 20
 
 
 def test_lock_figures_fail_on_a_short_record():
     ref, div, vco, end = loop_edges(15.8, cycles=30)
     with pytest.raises(MeasureError):
-        measure.lock_figures(ref, div, vco, 15.8, end)
+        measure.lock_figures(ref, div, measure.moduli(div, vco), 15.8, end)
+
+
+def test_lock_figures_refuse_counts_that_do_not_match_the_edges():
+    ref, div, vco, end = loop_edges(15.8, cycles=160)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, div, measure.moduli(div, vco)[:-1], 15.8, end)
