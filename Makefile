@@ -7,17 +7,18 @@ CORNER ?= tt
 BUILD := build
 
 RTL := rtl/mash11.sv rtl/divider_control.sv
+LOGIC_RTL := $(RTL) rtl/reset_sync.sv rtl/furrow_registers.sv rtl/calibration_sequencer.sv \
+	rtl/pump_trim.sv rtl/frequency_counter.sv rtl/lock_detect.sv rtl/division_counter.sv \
+	rtl/register_crossing.sv rtl/triangle_profile.sv rtl/frequency_monitor.sv rtl/furrow_logic.sv
 
-.PHONY: all rtl rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
+.PHONY: all rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
 	vco reg loop power pfd cp bias lpf clkbuf divider prescaler
 
 all: rtl
 
 # logic for the transistor decks
-rtl: $(BUILD)/rtl/loop_logic.vvp $(BUILD)/rtl/loop_model_logic.vvp $(BUILD)/rtl/tb_mash.vvp
-
-$(BUILD)/rtl/loop_model_logic.vvp: model/loop_model_logic.v model/divider_model.v benches/loop_logic.v $(RTL) | $(BUILD)/rtl
-	iverilog -g2012 -o $@ $^
+rtl: $(BUILD)/rtl/loop_logic.vvp $(BUILD)/rtl/tb_mash.vvp \
+	$(BUILD)/rtl/trim_run.vvp $(BUILD)/rtl/tb_furrow_logic.vvp $(BUILD)/rtl/tb_furrow_reset.vvp
 
 $(BUILD)/rtl/loop_logic.vvp: benches/loop_logic.v $(RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
@@ -25,36 +26,82 @@ $(BUILD)/rtl/loop_logic.vvp: benches/loop_logic.v $(RTL) | $(BUILD)/rtl
 $(BUILD)/rtl/tb_mash.vvp: benches/tb_mash.sv $(RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
+# the logic's own pump trim, for the loop bench's code
+$(BUILD)/rtl/trim_run.vvp: benches/trim_run.v rtl/pump_trim.sv | $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+# the whole logic, its closed-loop bench and its reset test
+$(BUILD)/rtl/tb_furrow_logic.vvp: benches/tb_furrow_logic.sv $(LOGIC_RTL) | $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/tb_furrow_reset.vvp: benches/tb_furrow_reset.sv $(LOGIC_RTL) | $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
 $(BUILD)/rtl:
+	mkdir -p $@
+
+# the phase-domain oscillator, which signoff/furrow.toml loads into every ngspice run
+osdi: $(BUILD)/model/oscillator.osdi
+
+$(BUILD)/model/oscillator.osdi: model/oscillator.va | $(BUILD)/model
+	openvaf $< -o $@
+
+$(BUILD)/model:
 	mkdir -p $@
 
 # tests
 unit:
 	$(PYTHON) -m pytest -q tests
 
-logic: $(BUILD)/rtl/tb_mash.vvp
+logic: $(BUILD)/rtl/tb_mash.vvp $(BUILD)/rtl/tb_furrow_logic.vvp $(BUILD)/rtl/tb_furrow_reset.vvp
 	vvp -n $<
+	$(PYTHON) model/logic_bench.py
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration in signoff/, each run whole; a failed one fails the target after the rest have run
+CONFIGS := $(filter-out signoff/dev_% %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl osdi
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: rtl rtl-synth unit logic signoff
 
 # one bench at one corner while working: make vco CORNER=ss_hot
-vco reg loop power pfd cp bias lpf clkbuf divider prescaler cosim_check: rtl
-	LOOP_ALL_CORNERS=1 signoff sim $(CONFIG) $@ --corner $(CORNER)
+vco reg loop power pfd cp bias lpf clkbuf divider prescaler cosim_check: rtl osdi
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the typical-corner lock on transistors
-lock: rtl
-	signoff sim $(CONFIG) loop --corner tt
+# signoff sim of one bench at one corner, its progress shown as it comes: config, bench, corner, out folder.
+# signoff passes a command bench's output on only at its end, so the bench's own progress.log is followed.
+define follow
+	@out=$(4); log=$$out/spec/$(2)/$(3)/progress.log; rm -f $$log; mkdir -p $$out; \
+	signoff sim $(1) $(2) --corner $(3) -j 1 --out $$out > $$out.txt 2>&1 & sim=$$!; \
+	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 2; done; \
+	if [ -f $$log ]; then tail -n +1 -F --pid=$$sim $$log 2>/dev/null; fi; \
+	wait $$sim; echo; grep -E '^(row |error|Error)' $$out.txt || true; echo "signoff's output: $$out.txt"
+endef
+
+# the lock of the whole loop at the typical corner
+lock: rtl osdi
+	@echo "make lock: the loop bench at tt, about 15 minutes of one core; its steps follow as they finish"
+	$(call follow,$(CONFIG),loop,tt,$(BUILD)/signoff/lock)
+	@if grep -qx 'locked = 1' $(BUILD)/signoff/lock/spec/loop/tt/progress.log 2>/dev/null; \
+	then echo "make lock: LOCKED at tt (locked = 1)"; \
+	else echo "make lock: NOT LOCKED at tt, or the bench failed"; exit 1; fi
 
 # 100 ns of the whole transistor deck, for its CPU time
 loop-time: rtl
-	LOOP_STOP_NS=100 signoff sim benches/loop_full.toml loop-full --corner $(CORNER)
+	@echo "make loop-time: tuning and 100 ns of the whole transistor loop at $(CORNER), about 10 minutes of one core"
+	$(call follow,benches/loop_full.toml,loop-full,$(CORNER),$(BUILD)/signoff/loop_time)
+	@if grep -q '^full_cpu_s = ' $(BUILD)/signoff/loop_time/spec/loop-full/$(CORNER)/progress.log 2>/dev/null; \
+	then echo "make loop-time: done, $$(grep '^full_cpu_s' $(BUILD)/signoff/loop_time/spec/loop-full/$(CORNER)/progress.log)"; \
+	else echo "make loop-time: the run failed"; exit 1; fi
 
-# the whole transistor loop through settle and step: hours a corner, recorded by hand
+# the whole transistor loop through settle, step and 8 us more: about five hours a corner, recorded by hand
 loop-full: rtl
-	signoff sim benches/loop_full.toml loop-full --corner $(CORNER)
+	@echo "make loop-full: the whole transistor loop at $(CORNER) for 9.5 us, about five hours of one core"
+	$(call follow,benches/loop_full.toml,loop-full,$(CORNER),$(BUILD)/signoff/loop_full)
+	@if grep -qx 'full_locked = 1' $(BUILD)/signoff/loop_full/spec/loop-full/$(CORNER)/progress.log 2>/dev/null; \
+	then echo "make loop-full: LOCKED at $(CORNER) (full_locked = 1)"; \
+	else echo "make loop-full: NOT LOCKED at $(CORNER), or the run failed"; exit 1; fi
 
 plots:
 	$(PYTHON) model/plots.py
@@ -62,5 +109,10 @@ plots:
 clean:
 	rm -rf $(BUILD)
 
-rtl-synth:
-	yosys -q -p 'read_slang $(RTL); synth -top divider_control; check -assert'
+# the whole top; any latch or flop with an asynchronous load or set-reset pair fails
+SYNTH := read_slang $(LOGIC_RTL); synth -top furrow_logic; check -assert; \
+	select -assert-none t:$$_DLATCH* t:$$_ALDFF* t:$$_DFFSR* t:$$_SR_*; \
+	tee -o $(BUILD)/rtl/furrow_logic_synth.txt stat
+
+rtl-synth: | $(BUILD)/rtl
+	yosys -q -p '$(SYNTH)'

@@ -69,8 +69,11 @@ part stands in ``signoff/pending``.
      - moderate
      - pfet_01v8_lvt has no model below L = 0.35 um, and the standard pfet's
        threshold near 1.0 V would not run the ring at VLO.
-     - Ring pfet_01v8_lvt at L = 0.35 um and nfet_01v8 at L = 0.3 um.
-     - vco bench at every corner.
+     - Ring pfet_01v8_lvt at L = 0.35 um. The planned nfet_01v8 at L = 0.3 um
+       left band 0 at 725 MHz at ss_hot, so the ring's nfets are
+       nfet_01v8_lvt at L = 0.15 um as built.
+     - vco bench at every corner (range_high). The shorter nfet's flicker
+       noise goes into the noise budget (R23).
    * - R8
      - moderate
      - With gm6 of 10 to 20 mS the regulator's crossover rises to 65 to 110 MHz,
@@ -161,5 +164,147 @@ part stands in ``signoff/pending``.
      - C1 = 109 pF (fz = 243 kHz) and a crossover of 0.8 MHz: the linear response
        moves 7 ps or less for crossovers of 0.6 to 1.0 MHz. The peaking is 1.5 to
        1.9 dB from 0.7 to 1.0 MHz and 2.2 dB at 0.6 MHz.
-     - loop bench at tt (locked). The peaking over the trim's spread is pending
-       with the linear bench.
+     - Superseded by R15 and R16: C1 is back at 240 pF and the settling run goes
+       8 us past the step.
+
+Findings on the first transistor loop
+-------------------------------------
+
+The first all-transistor loop was reviewed from its netlists, benches and
+waveforms, with hand calculations and small numpy checks of the loop, and the
+plan was reviewed once more after it changed. R15 to R23 come from the first
+reading and R24 to R28 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - R15
+     - serious
+     - ff_cold with C1 = 109 pF: the trim holds ICP R but not the zero, which
+       moves to 333 kHz with low R and C, so the peaking is 2.37 dB at a 0.8 MHz
+       crossover, over the 2 dB limit. C1 had been cut only to pass the lock
+       test's settling rule (S5).
+     - C1 back to 240 pF (fz about 110 kHz at tt). The lock rule is mended
+       instead (R16).
+     - lpf bench (lpf_preset) at every corner. The bandwidth and peaking rows
+       over bands and corners, and the half-length resistor fault, are pending
+       with the linear model.
+   * - R16
+     - serious
+     - With 240 pF every corner moves 31 to 44 ps between the last two 1 us
+       windows 4 us after the 2 ns step, so locked = 0 on a working loop. The
+       ten transistor cycles only judged the sign of cycles with more than
+       0.2 ns of error, so a pump at the wrong code still passed.
+     - The settling run goes 8 us past the step on the phase-domain oscillator.
+       The transistor cycles start with the same step, and the slope of pump
+       charge against phase error must lie within 25% of the ICP that the code
+       sets.
+     - loop bench at tt, ss_hot and ff_cold: locked (lock_typical,
+       lock_corners) and slope_ratio (loop_pump_slope).
+   * - R17
+     - serious
+     - At code 16 the kit's mismatch constants give about 8.7% sigma of UP
+       against DN, and each sigma adds about 62 ps of static offset. The pump
+       rows were judged on nominal devices at code 20 only.
+     - Larger gate area in the pump's mirrors. Mismatch and offset are judged
+       at codes 10, 16 and 20, nominal and over 10 fixed-seed samples.
+     - cp and pfd benches at every corner and with 10 samples at tt.
+   * - R18
+     - serious (latent)
+     - The loop bench counted VCO edges (K = 1235) while the logic counts
+       clk_mon, VCO/8. The logic's rule with the bench's K gives code 45 and a
+       2.3 MHz crossover.
+     - K = 154 for clk_mon counts over 128 reference cycles. The loop bench
+       takes its code from the RTL trim run in Icarus on prescaled counts.
+     - loop bench prints the counts and the code. Logic bench cold-start cases
+       check band and code against values worked from the tuning curves.
+   * - R19
+     - moderate
+     - The regulator's margin was read at the ring's DC point (every stage at
+       its trip point, about 0.1 mA), not at the running ring's 0.5 to 3 mA.
+     - The reg bench also replaces the ring by its running equivalent at each
+       band at VLO and VHI (average current, incremental conductance and
+       switched capacitance from a transient in the same bench).
+       pm_min_deg is the worst of every case.
+     - reg bench at every corner (reg_pm, reg_ugf, window rows).
+   * - R20
+     - serious
+     - CI took 27 to 66 minutes. The settling run resolved every 790 MHz edge
+       of the behavioural oscillator (680 s of CPU for 5.5 us), so a cold
+       start or a monitor window could not run in the model.
+     - A phase-domain oscillator in Verilog-A: the divider's edge is a
+       threshold on the integrated phase, moved by the logic's ratio.
+     - oscillator test (edges against the analytic integral over 256 us), the
+       loop bench's CPU time, CI time printed by ``.ci/run``.
+   * - R21
+     - moderate
+     - Band 0 reaches 1016 MHz at ss_hot and VHI with 4 fF of wire on each
+       ring node, and an extracted ring runs at 0.45 to 0.8 of its schematic.
+       The 10 pF decap was one MIM larger than the kit's unit allows.
+     - Wire loads estimated from a floorplan of the vco. The decap is an array
+       of units.
+     - vco bench at every corner (range_high). The extracted vco is pending
+       with its layout.
+   * - R22
+     - minor
+     - The clock buffer's duty came from an ideal symmetric tap, the dead zone
+       was judged on the detector's output widths, and the pump's offset at
+       code 20 only.
+     - clkbuf bench driven by the ring, dead zone judged on the pump's charge,
+       offset at the codes in use.
+     - clkbuf, pfd and cp benches at every corner.
+   * - R23
+     - minor
+     - This table still gave the ring as nfet_01v8 at L = 0.3 um, with no
+       flicker estimate.
+     - R7 states the ring as built. The ring's flicker noise goes into the
+       noise budget.
+     - R7 above. The noise budget is pending (jitter).
+   * - R24
+     - serious
+     - A phase integrator at 790 MHz placed its edges up to 186 ps off with
+       ngspice's own time steps, and a DC path on the phase node drifts it.
+     - The oscillator bounds its step by the time left to the next threshold
+       (``$bound_step``), and its phase node is set by .ic with no DC path.
+     - oscillator test: every divider edge within 2 ps of the analytic
+       integral over 256 us with vctrl ramping.
+   * - R25
+     - serious
+     - A constant pump offset current large enough to keep the detector on one
+       side of zero (about 0.45 uA at code 16) settles the loop about 1.1 ns
+       off, which fails the lock rule's 150 ps.
+     - No offset current. The MASH residue that pump mismatch folds into the
+       loop band is a source of its own in the noise budget.
+     - Settled: the pump carries no offset current (cells/cp.spice). The
+       folded term is pending with the noise budget.
+   * - R26
+     - serious
+     - Once the vco has a layout, a fault that patches only cells/vco.spice
+       leaves the extracted netlist as it was, so the Rz fault would no longer
+       reach reg_pm.
+     - The Rz fault shorts Rz in the layout script and the schematic in one
+       patch, with a build step that remakes the GDS.
+     - Pending with the vco layout.
+   * - R27
+     - serious
+     - The settling run shares the model's oscillator and divider, so
+       comparing the model with it cancels every error in the oscillator path.
+     - The ten transistor cycles start with the 2 ns step, and the model will
+       run from the same state with the same step. The ring's gain is fitted
+       from those cycles' edges.
+     - loop bench prints the state at the step and the fitted ring gain. The
+       comparison (model_agreement) is pending with the model.
+   * - R28
+     - serious
+     - From measured floors the whole run came to about 275 CPU-minutes, over
+       the 240 that 30 minutes on 8 cores allow.
+     - A 40 ns pump-off start in place of the 160 ns alignment run, shorter
+       warm-ups in the loop and power benches, a faster vco bench. Every bench
+       prints its CPU time.
+     - CI time printed by ``.ci/run``, and the README's table of CPU times.

@@ -4,7 +4,7 @@ Each entry gives what failed, the cause and the fix. Figures name their run.
 
 ## Two Icarus instances in one deck
 
-A loop deck with the logic and a behavioural divider as two d_cosim instances stopped with "This VVP simulation has already run and can not be reused" and then a segmentation fault. ngspice's Icarus interface runs one simulation a process. The behavioural divider was moved into the same Verilog top as the divider control (model/loop_model_logic.v), and the transistor loop has the logic as its only d_cosim instance.
+A loop deck with the logic and a behavioural divider as two d_cosim instances stopped with "This VVP simulation has already run and can not be reused" and then a segmentation fault. ngspice's Icarus interface runs one simulation a process. The behavioural divider was moved into the same Verilog top as the divider control, and the transistor loop has the logic as its only d_cosim instance. The settling run now keeps its divider in the phase-domain oscillator (model/oscillator.va), so it too has one d_cosim instance.
 
 ## Stand-in oscillator without a DC path
 
@@ -28,7 +28,7 @@ With the NAND driving RESET_B directly the reset pulse was 0.18, 0.25 and 0.35 n
 
 ## Static offset of the source-switched pump
 
-The first pump showed 700 to 900 ps of static phase offset at code 20 and tt (pfd bench). After each pulse the charge stored between each source switch and its cascode drained into the output for tens of nanoseconds. The cascode gates now park at the rail while a branch is idle, and a non-overlap sequence closes each source switch before its cascode opens and opens it after the cascode has parked. The offset is 5 to 23 ps at code 20. At code 10 it is still up to 99 ps at tt, from about 0.5 fC of leftover charge a cycle.
+The first pump showed 700 to 900 ps of static phase offset at code 20 and tt (pfd bench). After each pulse the charge stored between each source switch and its cascode drained into the output for tens of nanoseconds. The cascode gates now park at the rail while a branch is idle, and a non-overlap sequence closes each source switch before its cascode opens and opens it after the cascode has parked. The offset then read 5 to 23 ps at code 20 and up to 99 ps at code 10 (tt), but those figures came from a 20 ps time step that integrated the pump's edge spikes badly (see Offset read at too coarse a step).
 
 ## Pump mismatch at the top code
 
@@ -89,3 +89,75 @@ A tap buffer on vreg ahead of the coupling capacitor had uneven edges at vreg = 
 ## Delay inside Verilog under d_cosim
 
 A delay inside the divider bench's Verilog let Icarus run ahead of a time step that ngspice then rejected ("time reversal in Icarus Shim VPI"), and signoff voids such a run. The Verilog is zero-delay, and the update delay is d_cosim's delay parameter. An adc_bridge with unequal thresholds passed each edge through an unknown state and so twice, so its thresholds are equal.
+
+## Pump mismatch with device mismatch
+
+With PMOS mirrors of 16/0.5 um and NMOS mirrors of 3/0.5 um, UP and DN differed by up to 18.0% at code 10 and 15.4% at code 16 over 10 fixed-seed samples (cp bench, tt, sigma 4.7% and 4.0%), and DN spread twice as much as UP because it passes two more mirrors. The PMOS mirrors are now 64/2 um and the NMOS mirrors 6/5 um, at the same W/L, so the headroom at 1.30 V out is unchanged. The worst sample is 2.1%.
+
+## Offset read at too coarse a step
+
+The pfd bench read 11.2 ps of static offset at code 20 and tt with a 20 ps time step. At 5 ps and 2 ps the same pump read -0.25 and -0.62 ps, because the 35 uA spikes at the switching edges were integrated badly. At 5 ps the old pump read 65.9, 16.8 and -0.25 ps at codes 10, 16 and 20. The bench now runs at 5 ps.
+
+## Large mirrors in the source-switched pump
+
+With the 64 um PMOS mirrors behind source switches the offset was 672 ps at code 10 and tt, and the dead-zone charge gains were -5.8 and 13 (pfd bench). The idle mirror's nodes sat about 0.1 V from their on-state values and dumped their charge at every pulse. Clamping the idle drains to the reference branch instead dropped the pump current to 0.16 uA at code 10, because the floating mirror source drained about 0.7 pF of gate charge into the reference every cycle. The pump now steers current: the mirrors run all the time, and each mirror's drain feeds an output cascode and a matched dump cascode into a rail, whose gates switch in opposite phase.
+
+## Cascode gate kicks in the steering pump
+
+With 0.8 pF on vcp and vcn the steering pump's offsets were -72, -47 and -44 ps at codes 10, 16 and 20 (tt) and down to -95 ps at ss_hot, with dead-zone gains of 0.52 to 1.63 (pfd bench). Each gate parked at a rail kicked vcp by about 25 mV. Diode loads on the dump drains gave -44 and -22 ps at tt. Cascodes of 4/0.15 and 1/0.15 um gave -185 and -83 ps and cut the current to 4.3 uA. 3.6 pF of decoupling gave -40 and -20 ps at tt but -95 and -57 ps at ss_hot, because a 2 um switch pulled the up cascode's gate down slowly, and a 6 um switch with 3.6 pF left dead-zone gains of 0.43 to 1.35 at ss_hot. The up cascode's switch is 6 um and vcp and vcn carry 7.2 pF each.
+
+## Offset spread from the cascode pair
+
+With 3/0.35 um NMOS cascodes the offset ranged from -75 to +96 ps over 10 samples at tt (worst at code 10), because the Vt mismatch between the output and dump cascodes moves the mirror drain at each edge (13 mV in the worst sample). At 6/0.7 um the worst sample reads 64.9 ps.
+
+## Ring speed after the floorplan's wire estimates
+
+With wire loads estimated from a floorplan of the vco (15 fF on each ring node in place of 4 fF) band 0 at ss_hot and VHI fell from 1018 to 902 MHz (vco bench, schematic), which leaves room for only 11% extraction loss. Ring devices 1.25 times wider gave 984 MHz, but band 15 at VLO and ff_cold rose from 310 to 374 MHz and the bands spanned only 2.7 to 1. With the bank 1.2 times larger too, band 0 reaches 971 MHz, band 15 at ff_cold 326 MHz, and the bands span 3.1 to 1.
+
+## Coupling node's initial charge in the vco bench
+
+The clock buffer's coupling node started half a swing below the receiver's trip point instead of above, so ck_div was stuck for about 25 ns at ss_hot and the deck's own edge count read two thirds of the true frequency. The figures survived only because the post read the last 60% of each record. The sign is fixed and the deck times five periods with a measure.
+
+## Duty read too early in the clock buffer bench
+
+Driven by the ring, the clock buffer's duty read 20 ns after the ring started was 0.5 points lower than at 80 ns (ss_hot), because the receiver's bias still creeps for about 35 ns. Each case is read from 60 ns.
+
+## Load model left on between regulator cases
+
+The first running-load reg bench carried one case's load model into the next band's transients, and band 15's stopped current read 2.36 mA instead of 0.93 mA. Every case now clears it first. In ngspice's control language a vector made with let is gone after the next analysis, so values that cross runs are kept with set.
+
+## Stale count after a FREQ write
+
+In the logic bench, a FREQ write during the VLO count at N = 12.0 picked band 9 instead of 5, because the running count finished late and was taken as band 8's search count. The settle states now wait for the counter to be idle. The same case then locked at 36.1 us, over 30 us, because the settle timer kept counting while it waited and wrapped to 511 cycles. It now holds at zero while it waits, and the case locks at 26.4 us.
+
+## Ratio read on the divider edge in the logic bench's model
+
+The monitor case at 8 periods read 25283 against 25280. A model step that landed exactly on a divider edge read the old p and x, so about one division in 20,000 ran at the previous ratio. The model reads the ratio 10 ps after the edge, and a case checks every model division against 2^(2+x) + p.
+
+## Reset edge missing in the logic bench
+
+In the first logic bench run the cold start at N = 16 never locked, because rst_n started at 0 from its declaration and no falling edge reached the clk_div domain's asynchronous reset, so p stayed unknown. The bench drives rst_n from unknown to 0. FREQ writes made right after reset release were also dropped, because the clk_ref reset synchroniser holds the registers for two cycles, so writes are taken from the third clk_ref cycle after rst_n rises.
+
+## Registers of the first phase-domain oscillator
+
+OpenVAF keeps no state between time points, so the oscillator holds its next threshold and its two pending ratios on nodes. In the first version those nodes were pulled to the nearest integer and settled halfway (a threshold of 368.67), and the output stopped after 21 edges in a 4 us trial. They are now bare capacitors between updates, read by rounding. The output flag also went high in the first step after the crossing, so edges came up to 7 ps early; it is now set at the top of the rising ramp.
+
+## Step bound of the oscillator
+
+A `$bound_step` that shrank toward the next threshold made ngspice reject steps and restart at 1 ps, for 143 steps a division and 81 s of CPU for the 256 us oscillator test. A floor of a third of a VCO period on the bound gives 56 steps a division and 34 to 39 s, with every edge within 0.003 ps of the analytic integral.
+
+## Pump kick at the start of the transistor cycles
+
+In the first judged transistor run at tt the reference started after the pump was enabled, while an early divider edge had already set DN. vctrl fell 136 mV, the first cycle read -9.9 ns and -219 fC, and slope_ratio was 1.98. The reference now starts on the divider's edge and the pump 2 ns later. At ff_cold a 40 ns pump-off start held no whole division (divider start-up edges at 0, 5.8, 10.7 and 20.7 ns), so the start is 50 ns.
+
+## Bias operating point of the whole deck
+
+In the whole transistor deck the operating point left ib_cp at 0.86 V instead of 0.62 V and vbn at 1.05 V instead of 0.78 V, still settling after 100 ns, so the pump gave 44 uA down and 19 uA up at code 15 (7.5 uA) and slope_ratio read 2.16, 1.68 and 1.77 at tt, ss_hot and ff_cold. A small deck of bias, phase detector, pump and filter reaches the steady state first, and its node voltages set the .ic of the bias and pump nodes in the larger decks. slope_ratio is now 0.93, 0.81 and 1.14.
+
+## Oscillator output edge near the reference's falling edge
+
+In the settling run at ff_cold the model's square divider output fell within 0.2 ns of the reference's falling edge. DN then came on for 10 ns at 8.93 us (about 100 fC), and the run read 0.035% of frequency error, 226 ps of movement and locked = 0. The model's output now stays high for one VCO cycle, as the transistor divider's pulse does.
+
+## Power bench without a start run
+
+With no start run the power bench's VCO ran at 766.9 MHz in its window (7.43 mW at tt). With the loop bench's pump-off start it runs at 794.1 MHz (7.67 mW). Ten cycles after the pump is enabled are still too few for the loop to remove the last 0.7% of the preset's error.
