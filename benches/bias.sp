@@ -52,6 +52,6 @@ let bias_ma = i(vsense_bias)[last] * 1e3
 let r_filter = v(r_probe)[last] / 10u
 let icp_r_mv_per_v = icp_final * r_filter / v(vdd)[last] * 1e3
 print start_us ib_cp_ua ib_reg_ua vmid_frac vlo_frac vhi_frac bias_ma icp_r_mv_per_v
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

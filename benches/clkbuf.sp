@@ -267,7 +267,7 @@ echo "duty_max_pct = $duty_max"
 echo "delay_ps = $delay_max"
 echo "edge_ps = $edge_max"
 
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -76,7 +76,7 @@ let ratio_max = vecmax(run)
 let divisions = length(run)
 let undefined_levels = mean(middle) * length(middle)
 print mean_ratio first_ratio reset_ratio ratio_min ratio_max divisions undefined_levels
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -101,6 +101,6 @@ if $failed eq 1
 end
 echo "mismatch_max_pct = $mismatch"
 echo "measures_failed = $failed"
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

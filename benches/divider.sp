@@ -57,7 +57,7 @@ set wr_vecnames
 shell iverilog -g2012 -o divider_seq.vvp $ROOT/benches/divider_seq.v
 tran 20p 820n
 wrdata divider_edges.txt v(ck_div) v(fout)
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

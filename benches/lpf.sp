@@ -47,6 +47,6 @@ end
 
 let preset_us = worst_us
 print preset_us
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -165,6 +165,6 @@ echo "dn_lead_ok = $dn_lead"
 echo "dead_zone_gain_min = $gain_low"
 echo "dead_zone_gain_max = $gain_high"
 echo "pump_offset_abs_ps = $offset_worst"
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

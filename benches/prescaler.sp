@@ -53,7 +53,7 @@ end
 let fmax_mhz = $fmax / 1e6
 echo "pass_1200 = $pass_1200"
 echo "fmax_mhz = $&fmax_mhz"
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

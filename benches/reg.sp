@@ -287,6 +287,6 @@ dc vctrl 0.6 1.45 0.005
 let err = v(vreg) - v(vctrl)
 wrdata dcw.dat err
 
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -159,6 +159,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set before4 = $now4
 end
 
-rusage time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
