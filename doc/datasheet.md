@@ -1,46 +1,109 @@
 # Furrow-Spread datasheet
 
-Furrow-Spread makes the core clock of a many-core accelerator on SKY130. A 50 MHz reference is multiplied by N.frac = 7.96 to 16 in a type-II, third-order charge-pump PLL, and a MASH 1-1 modulator dithers the divider between ratios 6 and 17. The oscillator is a five-stage inverter ring on a regulated supply (vreg). The loop filter's voltage (vctrl) drives a two-stage Miller amplifier whose PMOS pass device makes vreg, so the loop tunes the ring through its supply. A 4-bit bank of MIM capacitors on every ring node sets 16 overlapping bands, band 0 being the fastest.
+Furrow-Spread makes the core clock of a many-core accelerator on SKY130. A 50 MHz reference is multiplied by N.frac = 7.96 to 16 in a type-II, third-order charge-pump PLL, and a MASH 1-1 modulator dithers the divider between ratios 6 and 17. With spread on, N.frac follows a 0.5% triangle down from its set value over 1600 reference cycles (31.25 kHz). The oscillator is a five-stage inverter ring on a regulated supply (vreg). The loop filter's voltage (vctrl) drives a two-stage Miller amplifier whose PMOS pass device makes vreg, so the loop tunes the ring through its supply. A 4-bit bank of MIM capacitors on every ring node sets 16 overlapping bands, band 0 being the fastest. The logic calibrates the band and the pump current at every start, declares lock, and carries a frequency monitor for self-test.
+
+```
+ ref_in ─► PFD ─► CP ─► LPF ─ vctrl ─► REG (OTA + pass device, Cc, Rz) ─ vreg ─► RING + BAND BANK ─► CLKBUF ─► clk_out
+            ▲      ▲ icp[5:0]   ▲ preset                ▲ force_sel                   ▲ band[3:0]        ├─► DIVIDER ─► clk_div
+            │      │            │                       │                             │                  └─► ÷8 ─► clk_mon
+            └──────┴────────────┴───────────────────────┴─── furrow_logic ◄───────────┴── clk_div, clk_mon
+ BIAS (beta multiplier, V/R pump reference, VLO/VMID/VHI ladder) feeds CP, REG and the LPF preset.
+```
 
 ## How the loop works
 
-The phase detector is built from two `dfrtp_1` flops with a reset delay of about 0.7 ns, long enough that the pump turns fully on for any phase error. The pump is cascoded with its switches at the sources, and its current is a 6-bit code times 0.5 uA. The pump's reference current is a fraction of VDD forced across a `res_high_po` resistor matched to the loop filter's, so the product of pump current and filter resistance follows VDD and nothing else. The loop filter is R = 6 kOhm, C1 = 109 pF and C2 = 6 pF, which puts the zero near 240 kHz and the pole near 4.7 MHz.
+The phase detector is built from two `dfrtp_1` flops with a reset delay of about 0.7 ns, long enough that the pump turns fully on for any phase error. The pump steers current. Its PMOS and NMOS mirrors run all the time, and each mirror's drain feeds two matched cascodes, one into vctrl and one into a rail, whose gates switch in opposite phase. The mirror nodes therefore never move, which keeps the static offset inside a few tens of picoseconds at every code. The pump's current is a 6-bit code times 0.5 uA, and its reference is a fraction of VDD forced across a `res_high_po` resistor matched to the loop filter's, so the product of pump current and filter resistance follows VDD and nothing else. The loop filter is R = 6 kOhm, C1 = 240 pF and C2 = 6 pF, which puts the zero near 110 kHz and the pole near 4.5 MHz.
 
-The calibration points VLO, VMID and VHI are 0.52, 0.60 and 0.68 of VDD. The band search picks the band whose frequency at VMID is nearest the target, and the pump code is set from the frequency counts at VLO and VHI by icp = round(K N / (count_hi - count_lo)) with K = 1235, which holds the crossover near 0.8 MHz whatever the band's gain. A smaller C1 than a classic 72-degree design keeps the slow tail of a phase step short, at the cost of about 1.7 dB of peaking. In this release the band, the code and the preset are found by the loop bench from the transistor blocks at each corner. The sequencer and the band search in logic come later.
+The calibration points VLO, VMID and VHI are 0.52, 0.60 and 0.68 of VDD. The pump code is set from clk_mon counts (VCO/8) over 128 reference cycles at VLO and VHI by icp = floor(154 N / (count_hi - count_lo) + 1/2), clamped to 10..45. The counts, the pump's LSB and the bracket all scale with VDD, so VDD, R and the oscillator's gain cancel from the loop gain, and the crossover stays near 0.8 MHz whatever the band.
 
-The regulator follows vctrl within a few millivolts from 0.6 to 1.45 V. Its compensation is Cc = 1.25 pF in series with Rz = 2.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
+The regulator follows vctrl within 10 mV from 0.6 to 1.45 V. Its compensation is Cc = 1.25 pF in series with Rz = 2.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
 
 The divider is four TSPC 2/3 cells, dividing by M = 2^(2+x) + p. The logic registers p and x together on the divider's rising edge, and the divider takes the new word at its next rising edge for the division after that, so each ratio acts two divisions after the MASH produced it.
 
+## Cold start
+
+After rst_n rises the logic runs the start-up sequence on clk_ref. Every count has a timeout in clk_ref, so a ring or prescaler that has stopped ends the sequence in cal_fail instead of a hang.
+
+| Step | What happens | Time |
+|---|---|---|
+| start | bias and regulator start, vctrl and C1 preset to VMID, ring running | 1.5 us |
+| search | 4 successive-approximation steps at VMID, each 0.3 us of settling and a clk_mon count over 64 reference cycles against 8 N; the band whose count lies nearest the target is kept | 6.3 us |
+| trim | clk_mon counts over 128 cycles at VLO and VHI, the bracket check, the pump code | 6.1 us |
+| acquire | preset released, pump enabled | 8 us |
+| declare | divider and reference counts equal in 4 windows of 32 cycles | 2.6 us |
+
+cal_fail rises, and lock stays low, only when the target count over 128 cycles (16 N) lies outside the chosen band's counts at VLO and VHI, which can only happen at band 0 or 15. The lock detector samples the divider's Gray count on the falling edge of clk_ref, 10 ns away from the edge that the phase detector lines up, so the modulator's few nanoseconds of edge movement never split a window. One window that differs at all drops lock. With auto-relock set the sequencer then starts again from the preset. A FREQ write also starts a new calibration. In the logic bench at tt (behavioural ring from the vco bench's tuning curves) the cold start reaches lock in 25.8 to 25.9 us at N = 16, 15.8, 12 and 7.96.
+
 ## Ports
 
-| Port | Direction | Description |
+| Port | Dir | Description |
 |---|---|---|
-| ref_in | in | 50 MHz reference, CMOS levels |
+| ref_in | in | 50 MHz reference, CMOS levels (benches drive it through 50 Ohm with 0.5 ns edges) |
+| rst_n | in | asynchronous reset, active low |
+| wr_en, wr_addr[2:0], wr_data[23:0] | in | register write, sampled on ref_in |
 | clk_out | out | core clock, 1 pF load |
-| div_out | out | divider output, clock of the MASH and divider control |
-| mon_out | out | VCO / 8, clock of the frequency counter |
-| c0 to c5 | in | pump code, 0.5 uA a step |
-| cp_en | in | pump enable |
-| preset | in | ties vctrl and C1 to VMID |
-| f0, f1 | in | regulator input select: vctrl, VLO, VMID or VHI |
-| ring_en | in | runs the ring; low stops it and switches on the 0.5 mA sink |
-| b0 to b3 | in | band |
-| p0 to p3, x0, x1 | in | divider word |
+| lock | out | lock flag |
+| cal_fail | out | no band brackets the target, or a count timed out |
+| wr_err | out | the last write was refused (held until a good write) |
+| mon_count[19:0], mon_done, mon_pass | out | monitor result |
 | vdd, vss | supply | 1.8 V |
 
-Every digital input passes a `sky130_fd_sc_hd__buf_2` at the top level (`cells/furrow.spice`).
+Inside the IP the logic (`furrow_logic`) drives the analog blocks through `sky130_fd_sc_hd__buf_2` cells: the pump code icp[5:0], cp_en, preset, ring_en, force_sel[1:0] (0 vctrl, 1 VLO, 2 VMID, 3 VHI into the regulator), band[3:0] and the divider word p[3:0], x[1:0].
+
+## Registers
+
+| Addr | Register | Reset | Function |
+|---|---|---|---|
+| 0 | FREQ | 16.0 | N.frac in 5.16 fixed point, 7.96 to 16 (codes 521667 to 1048576), or 8.0 to 16 with spread on; a write starts a new calibration |
+| 1 | CTRL | 0 | bit 0 spread_en, bit 1 monitor start (acted on when written, not stored), bit 2 auto-relock; bits 3 to 23 must be 0 |
+| 2 | MON_WINDOW | 8 | monitor window in whole profile periods of 1600 reference cycles, 1 to 40 |
+| 3 | MON_LOW | 0 | lowest passing count |
+| 4 | MON_HIGH | 2^20 - 1 | highest passing count |
+
+A write outside these ranges, a write to addresses 5 to 7, FREQ under 8.0 with spread on, and spread on while FREQ is under 8.0 are refused. A refused write leaves every register as it was and sets wr_err until the next good write. Writes are taken from the third ref_in cycle after rst_n rises, because the reset synchroniser holds the registers for two cycles.
+
+The monitor waits for the top of the triangle and counts clk_mon over MON_WINDOW whole profile periods, so spread averages out exactly: the count is 200 N a period (25,600 for 8 periods at N = 16) and 0.25% lower with spread on. mon_done falls at a start and rises at the end, and mon_pass is set when the count lies within MON_LOW and MON_HIGH. A start during a count is ignored. A stopped clk_mon, or a top that never comes, ends the run with count 0 and mon_pass low.
+
+## Floorplan and wire estimates
+
+The vco (regulator, Cc, Rz, decap, ring and band bank) is planned as one block of about 160 by 130 um, and its schematic carries wire loads estimated from that plan until it is drawn. The five ring stages sit in a row in the order 1, 5, 2, 4, 3, so every ring node spans one or two stage pitches. Each 20 um column holds the stage's pfet (8 fingers) and nfet (4 fingers), with its band bank below (about 18 by 18 um) and the four switches along the bank's lower edge. vreg runs along the pfet row on met3, and vss and the band lines run along the bottom on met1. The regulator's first stage, the 40-finger pass device, Cc, Rz, the minimum load and the stop sink sit beside the ring, and the 10 pF decap is six 28.7 um MIM units in two rows of three above the regulator.
+
+The estimates use the kit's nominal capacitances to substrate from Magic's technology file. A 0.3 um met2 track with a neighbour 0.6 um away on each side is taken at 0.19 fF/um (81 aF/um to substrate and about 55 aF/um of sidewall to each neighbour).
+
+| Layer | Area (aF/um²) | Fringe (aF/um, each edge) |
+|---|---|---|
+| poly | 106 | 55 |
+| li | 37 | 41 |
+| met1 | 25.8 | 40.6 |
+| met2 | 17.5 | 37.8 |
+| met3 | 12.4 | 41.0 |
+| met4 | 8.4 | 36.7 |
+
+| Node | Basis | Estimate |
+|---|---|---|
+| each ring node | met1 drain straps 3.5 fF, poly and li gate strap 2.2 fF, 40 um of met2 route 7.7 fF, met4 strap and vias on the bank 1.9 fF | 15 fF |
+| out, added | 30 um of met2 to the clock buffer | 6 fF |
+| bank bottom plates p0 to p3 | met3 plate area and edge, a 5 um tap to the switch | 1.2, 1.8, 2.8, 3.8 fF |
+| b0 to b3 | 100 um of met1 and the switch gates | 10 fF each |
+| vreg | 110 um met3 rail 3 um wide, met2 drops, feed from the pass device | 30 fF |
+| ng | strap over the pass device's 40 gates and routes | 6 fF |
+
+With these loads the ring was widened by 1.25 (stage nfet 15/0.15 um, pfet 30/0.35 um) and the bank by 1.2 (unit 28.9 fF), so band 0 at ss_hot and VHI reaches 971 MHz on the schematic. An extracted ring can then still lose 17.6% against the estimate (run at 0.82 of this schematic) before range_high fails, which we take as room for contact and local coupling capacitance and the estimate's own error (about 6% of a 135 fF node). The bands span 3.1 to 1 at ff_cold.
 
 ## Measured figures
 
-The figures and the runs that made them are in the README's table of results. In short, on the schematic at tt, ss_hot and ff_cold: the 16 bands cover 127 to 2078 MHz with 76% least overlap, the regulator's least phase margin is 73.6 degrees, the loop locks at tt by the two-run lock test, and the whole IP takes 7.3 mW at 800 MHz (tt, logic not included).
+Every figure, with the run that made it and its source, is in the README's table of results.
 
 ## Plots
 
-Tuning curves from the vco bench in the same CI run (schematic):
+Tuning curves from the vco bench (schematic):
 
 ![Tuning curves](plots/tuning.png)
 
-The settling run of the loop bench at tt in the same CI run:
+The settling run of the loop bench at tt (phase-domain oscillator around the transistor bias, phase detector, pump and filter):
 
 ![Lock transient](plots/lock.png)
+
+## Known limits
+
+The power bench averages 10 reference cycles right after the pump is enabled, with the VCO at about 794 MHz rather than 800 MHz. With auto-relock set, a loop that never declares lock after a calibration stays in acquisition with lock low and does not search again. The vco is not drawn yet, so every figure comes from schematics with estimated wire loads.
