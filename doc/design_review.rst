@@ -192,9 +192,10 @@ reading and R24 to R28 from the second.
        test's settling rule (S5).
      - C1 back to 240 pF (fz about 110 kHz at tt). The lock rule is mended
        instead (R16).
-     - lpf bench (lpf_preset) at every corner. The bandwidth and peaking rows
-       over bands and corners, and the half-length resistor fault, are pending
-       with the linear model.
+     - lpf bench at every corner: lpf_preset 1.12, 1.55 and 0.79 us at tt,
+       ss_hot and ff_cold (met). The bandwidth and peaking rows over bands and
+       corners, and the half-length resistor fault, are pending with the linear
+       model.
    * - R16
      - serious
      - With 240 pF every corner moves 31 to 44 ps between the last two 1 us
@@ -205,8 +206,9 @@ reading and R24 to R28 from the second.
        The transistor cycles start with the same step, and the slope of pump
        charge against phase error must lie within 25% of the ICP that the code
        sets.
-     - loop bench at tt, ss_hot and ff_cold: locked (lock_typical,
-       lock_corners) and slope_ratio (loop_pump_slope).
+     - loop bench at tt, ss_hot and ff_cold: locked = 1 at each (lock_typical,
+       lock_corners met), moved 6.6, 5.3 and 8.6 ps, slope_ratio 0.93, 0.81 and
+       1.14 (loop_pump_slope met).
    * - R17
      - serious
      - At code 16 the kit's mismatch constants give about 8.7% sigma of UP
@@ -214,7 +216,10 @@ reading and R24 to R28 from the second.
        rows were judged on nominal devices at code 20 only.
      - Larger gate area in the pump's mirrors. Mismatch and offset are judged
        at codes 10, 16 and 20, nominal and over 10 fixed-seed samples.
-     - cp and pfd benches at every corner and with 10 samples at tt.
+     - cp and pfd benches at every corner and with 10 samples at tt: mismatch
+       0.24% at worst nominal and 2.1% over the samples, offset 32.5 ps at worst
+       nominal and 64.9 ps over the samples (all met). The pump now steers
+       current between matched cascodes (doc/failures.md).
    * - R18
      - serious (latent)
      - The loop bench counted VCO edges (K = 1235) while the logic counts
@@ -222,8 +227,9 @@ reading and R24 to R28 from the second.
        2.3 MHz crossover.
      - K = 154 for clk_mon counts over 128 reference cycles. The loop bench
        takes its code from the RTL trim run in Icarus on prescaled counts.
-     - loop bench prints the counts and the code. Logic bench cold-start cases
-       check band and code against values worked from the tuning curves.
+     - loop bench: counts 179/341, 169/311 and 169/321 give codes 15, 17 and
+       16 at tt, ss_hot and ff_cold. Logic bench cold-start cases check band,
+       counts and code against values worked from the tuning curves (met).
    * - R19
      - moderate
      - The regulator's margin was read at the ring's DC point (every stage at
@@ -232,7 +238,9 @@ reading and R24 to R28 from the second.
        band at VLO and VHI (average current, incremental conductance and
        switched capacitance from a transient in the same bench).
        pm_min_deg is the worst of every case.
-     - reg bench at every corner (reg_pm, reg_ugf, window rows).
+     - reg bench at every corner: least margin 73.2 degrees (stopped ring,
+       ff_cold), running-load cases 84.2 degrees or more, ugf 22.2 MHz at least,
+       window 0.60 to 1.45 V at band 0's running load (all met).
    * - R20
      - serious
      - CI took 27 to 66 minutes. The settling run resolved every 790 MHz edge
@@ -240,8 +248,9 @@ reading and R24 to R28 from the second.
        start or a monitor window could not run in the model.
      - A phase-domain oscillator in Verilog-A: the divider's edge is a
        threshold on the integrated phase, moved by the logic's ratio.
-     - oscillator test (edges against the analytic integral over 256 us), the
-       loop bench's CPU time, CI time printed by ``.ci/run``.
+     - oscillator test in CI (worst edge 0.003 ps over 256 us), the loop
+       bench's CPU time (11 to 15 minutes a corner), CI time printed by
+       ``.ci/run``.
    * - R21
      - moderate
      - Band 0 reaches 1016 MHz at ss_hot and VHI with 4 fF of wire on each
@@ -249,8 +258,9 @@ reading and R24 to R28 from the second.
        The 10 pF decap was one MIM larger than the kit's unit allows.
      - Wire loads estimated from a floorplan of the vco. The decap is an array
        of units.
-     - vco bench at every corner (range_high). The extracted vco is pending
-       with its layout.
+     - vco bench at every corner: band 0 at ss_hot and VHI reaches 971 MHz with
+       the wire estimates, room for 17.6% more extraction loss (range_high
+       met). The extracted vco is pending with its layout.
    * - R22
      - minor
      - The clock buffer's duty came from an ideal symmetric tap, the dead zone
@@ -258,7 +268,8 @@ reading and R24 to R28 from the second.
        code 20 only.
      - clkbuf bench driven by the ring, dead zone judged on the pump's charge,
        offset at the codes in use.
-     - clkbuf, pfd and cp benches at every corner.
+     - clkbuf, pfd and cp benches at every corner: duty 50.3 to 53.9% with the
+       ring driving the buffer, dead-zone charge gains 0.90 to 1.19 (met).
    * - R23
      - minor
      - This table still gave the ring as nfet_01v8 at L = 0.3 um, with no
@@ -272,8 +283,8 @@ reading and R24 to R28 from the second.
        ngspice's own time steps, and a DC path on the phase node drifts it.
      - The oscillator bounds its step by the time left to the next threshold
        (``$bound_step``), and its phase node is set by .ic with no DC path.
-     - oscillator test: every divider edge within 2 ps of the analytic
-       integral over 256 us with vctrl ramping.
+     - oscillator test in CI: every divider edge within 2 ps of the analytic
+       integral over 256 us with vctrl ramping (worst 0.003 ps).
    * - R25
      - serious
      - A constant pump offset current large enough to keep the detector on one

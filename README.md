@@ -6,54 +6,95 @@ Furrow-Spread is a spread-spectrum clock generator IP for SKY130. It is a fracti
  ref_in ─► PFD ─► CP ─► LPF ─ vctrl ─► REG (OTA + pass device, Cc, Rz) ─ vreg ─► RING + BAND BANK ─► CLKBUF ─► clk_out
             ▲      ▲ icp[5:0]          ▲ force                              ▲ band[3:0]             ├─► DIVIDER (4 × 2/3) ─► clk_div
             │      │                   │                                    │                       └─► PRESCALER ÷8 ─► clk_mon
-            └──────┴───────────────────┴──── logic: MASH 1-1 and divider control (clk_div) ◄─────────────────┘
+            └──────┴───────────────────┴──── logic: registers, calibration, lock, profile, MASH 1-1, monitor ◄─┘
  BIAS (beta multiplier, V/R pump reference, VLO/VMID/VHI ladder) feeds CP, REG and the LPF preset.
 ```
 
-The circuits are hand-written SPICE subcircuits in `cells/`, one block a file. The logic is SystemVerilog in `rtl/` and enters the transistor decks through Icarus (ngspice's d_cosim) and `sky130_fd_sc_hd__buf_2` cells. The benches are plain ngspice decks in `benches/`, and the Python that measures, fits and runs the loop is in `model/`. The design's own notes are in `doc/`: the datasheet, the design review table (`doc/design_review.rst`) and the design failures met so far (`doc/failures.md`).
+The circuits are hand-written SPICE subcircuits in `cells/`, one block a file. The logic is SystemVerilog in `rtl/` (top `furrow_logic`: registers, cold-start calibration with band search and pump trim, lock detector, spread profile, MASH 1-1 and divider control, frequency monitor) and enters the transistor decks through Icarus (ngspice's d_cosim) and `sky130_fd_sc_hd__buf_2` cells. The benches are plain ngspice decks in `benches/`, and the Python that measures, fits and runs the loop is in `model/`. The design's own notes are in `doc/`: the datasheet, the design review table (`doc/design_review.rst`) and the design failures met so far (`doc/failures.md`).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d8afb36 (`signoff run signoff/furrow.toml`, whole, 66 minutes on 8 cores), on the schematic netlists with estimated wire loads. That run's verdict was FAIL only because lock_corners was not yet in `signoff/pending`; it is listed now. The divider, clock buffer and prescaler rows were added after it, from `signoff sim` runs of their benches. Nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). Mismatch rows ran 10 fixed-seed samples at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7f4d5e3 with an empty HOME (`signoff run signoff/furrow.toml`, whole, 28 minutes on 8 cores; verdict SIGNOFF OPEN, every failed item on the pending list). Everything is simulated on the schematic netlists with wire loads estimated from the vco's floorplan; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). Mismatch rows ran 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| range_low (vco.cover_low_mhz) | at most 398 MHz | 194.1 | 127.0 | 319.1 | vco bench, transistors |
-| range_high (vco.cover_high_mhz) | at least 800 MHz | 1449 | 1016 | 2078 | vco bench, transistors |
-| band_overlap (vco.overlap_min_pct) | at least 10% | 77.3 | 76.0 | 79.0 | vco bench, transistors |
-| band_overlap_mismatch | at least 10% | least 77.05 over 10 samples | | | vco bench, transistors |
-| reg_pm (reg.pm_min_deg) | at least 60 deg | 75.7 | 79.8 | 73.6 | reg bench, Middlebrook, transistors |
-| reg_pm_mismatch | at least 60 deg | least 74.6 over 10 samples | | | reg bench, transistors |
-| reg_psr, stretch (reg.psr_1mhz_db) | at least 20 dB | 32.6 | 30.1 | 35.0 | reg bench, transistors |
-| power (power.total_mw) | at most 25 mW | 7.31 | | | power bench, whole IP on transistors at 800 MHz, logic not included |
+| range_low (vco.cover_low_mhz) | at most 398 MHz | 201.5 | 133.3 | 325.6 | vco bench, schematic |
+| range_high (vco.cover_high_mhz) | at least 800 MHz | 1374 | 971.0 | 1945 | vco bench, schematic |
+| band_overlap (vco.overlap_min_pct) | at least 10% | 80.0 | 78.5 | 81.6 | vco bench, schematic |
+| band_overlap_mismatch | at least 10% | least 79.6 over 10 samples | | | vco bench, schematic |
+| reg_pm (reg.pm_min_deg) | at least 60 deg | 75.4 | 79.3 | 73.2 | reg bench, Middlebrook, schematic; worst case the stopped ring at every corner |
+| reg_pm_mismatch | at least 60 deg | least 74.9 over 10 samples | | | reg bench, schematic |
+| reg_psr, stretch (reg.psr_1mhz_db) | at least 20 dB | 32.6 | 30.1 | 35.0 | reg bench, schematic |
+| power (power.total_mw) | at most 25 mW | 7.67 | | | power bench, whole IP on the schematic in lock (VCO at 794 MHz in the window), logic not included |
 | lock_typical (loop.locked) | 1 | 1 | | | loop bench, two-run form (below) |
-| lock_corners | 1 | 1 | not run | not run | loop bench, tt only in CI for now |
-| loop_bw_low, loop_bw_high, loop_peaking, cold_start, spread_profile, monitor_accuracy, monitor_spread_flag, jitter, model_agreement, logic and flow rows | | pending | | | parts not built yet |
+| lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop bench, two-run form (below) |
+| logic_bench (logic.failures) | 0 | 0 | | | logic bench, RTL around a behavioural loop, no corner |
+| logic_cases (logic.cases) | at least 8 | 33 | | | the same run |
+| logic_reset (logic.reset_unknowns) | 0 | 0 | | | reset test in Icarus, RTL |
+| loop_bw_low, loop_bw_high, loop_peaking, cold_start, spread_profile, monitor_accuracy, monitor_spread_flag, jitter, model_agreement, flow rows | | pending | | | parts not built yet (`signoff/pending`) |
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bias_start (bias.start_us, from a 1 us ramp from 0 V) | at most 2.0 us | 1.26 | 1.34 | 1.18 |
-| pump_reference_tracking (bias.icp_r_mv_per_v) | 16.3 to 17.0 mV/V | 16.63 | 16.54 | 16.57 |
-| lpf_preset (lpf.preset_us) | at most 2.0 us | 0.52 | 0.72 | 0.37 |
+| loop_pump_slope (loop.slope_ratio) | 0.75 to 1.25 | 0.925 | 0.810 | 1.135 |
+| bias_start (bias.start_us, from a 1 us ramp from 0 V) | at most 2.0 us | 1.26 | 1.31 | 1.19 |
+| bias_start_crossings (both ends of temperature and supply) | at most 2.0 us | 1.06 to 1.61 over the 12 crossings | | |
+| pump_reference_tracking (bias.icp_r_mv_per_v) | 16.3 to 17.0 mV/V | 16.60 | 16.63 | 16.57 |
+| lpf_preset (lpf.preset_us) | at most 2.0 us | 1.12 | 1.55 | 0.79 |
 | pfd_reset_pulse (pfd.reset_ns) | 0.4 to 1.2 ns | 0.71 | 0.99 | 0.52 |
-| cp_static_offset (pfd.pump_offset_abs_ps, code 20) | at most 50 ps | 11.2 | 23.3 | 4.9 |
-| cp_mismatch (cp.mismatch_max_pct) | at most 5% | 0.36 | 0.47 | 0.38 |
-| reg_ugf (reg.ugf_min_mhz) | at least 20 MHz | 33.4 | 25.9 | 40.7 |
-| reg_window_low, reg_window_high (vreg within 10 mV of vctrl) | 0.80 to 1.30 V inside | 0.60 to 1.45 | 0.60 to 1.45 | 0.60 to 1.45 |
-| cosim_mean_ratio (cosim_check.mean_ratio, N.frac = 15.8) | 15.79 to 15.80 | 15.796 | 15.796 | 15.796 |
+| pfd_dead_zone, pfd_dead_zone_gain_high (pump charge for a 20 ps lead over its ideal, codes 10, 16, 20) | 0.75 to 1.25 | 0.91 to 1.12 | 0.90 to 1.12 | 1.03 to 1.19 |
+| cp_static_offset (pfd.pump_offset_abs_ps, worst of codes 10, 16, 20) | at most 50 ps | 13.0 | 32.5 | 10.0 |
+| cp_static_offset_samples | at most 150 ps | worst 64.9 over 10 samples | | |
+| cp_mismatch (cp.mismatch_max_pct, codes 10, 16, 20, 45, 0.80 to 1.30 V) | at most 5% | 0.18 | 0.24 | 0.19 |
+| cp_mismatch_samples | at most 5% | worst 2.11 over 10 samples | | |
+| reg_ugf (reg.ugf_min_mhz, DC-point, running and stopped loads) | at least 20 MHz | 30.7 | 22.2 | 37.8 |
+| reg_window_low, reg_window_high (vreg within 10 mV of vctrl, band 0's running load) | 0.80 to 1.30 V inside | 0.60 to 1.45 | 0.60 to 1.45 | 0.60 to 1.45 |
+| clkbuf duty (ring driving the buffer near 400 and 800 MHz) | 45 to 55% | 51.1 to 52.4 | 52.0 to 53.9 | 50.3 to 51.1 |
+| clkbuf_edge (clkbuf.edge_ps, 10-90% into 1 pF) | at most 200 ps | 159 | 180 | 133 |
+| divider_counts (miscounts over 60 divisions and the 6 to 17 sweep at 960 MHz) | 0 | 0 | 0 | 0 |
+| cosim_mean_ratio (N.frac = 15.8) | 15.79 to 15.80 | 15.796 | 15.796 | 15.796 |
+
+The planted faults were both caught in the same run: Rz shorted (`tests/faults/rz_shorted.patch`) fails reg_pm, and the inverted band-search comparison (`tests/faults/band_search_inverted.patch`) fails logic_bench.
 
 ### How the lock is judged
 
-The whole transistor deck (about 800 MOSFETs, with the MASH 1-1 and divider control in Icarus through d_cosim) runs at about 2 s of CPU a nanosecond at tt, so the full 5.5 us lock run would take about three hours a corner (timed over 30 ns and 310 ns, see `doc/failures.md`). The loop bench therefore uses the two-run form, at tt in CI for now:
+The whole transistor deck (about 800 MOSFETs, with the MASH 1-1 and divider control in Icarus through d_cosim) runs at about 2 s of CPU a nanosecond, so the full run through settling, the 2 ns step and 8 us more would take about five hours a corner. The loop bench therefore uses the two-run form at tt, ss_hot and ff_cold:
 
-1. The bench measures the 16 bands at VMID and the chosen band at VLO and VHI on the transistor vco, bias and clock buffer, picks the band nearest 790 MHz, sets the preset vctrl and the pump code by the trim rule.
-2. Ten reference cycles on the whole transistor deck, started in lock (a first run with the pump off finds the VCO's frequency and the divider's phase, and the judged run puts the reference on that phase). Every division's count of VCO edges must equal the ratio that the logic set two divisions earlier, at least two ratios must occur, and the filter's charge over each cycle must have the sign of that cycle's phase error. At tt: 9 divisions checked with no miscount, ratios 15 and 17, and 10 cycles judged with no wrong sign (606 s of CPU for the judged run).
-3. The settling run: transistor bias, phase detector, pump and filter, with the oscillator fitted to the tuning points just measured and the divider in the logic's Icarus model with its delay from step 2. It settles 1.5 us, takes a 2 ns reference step and runs 4 us more. locked needs the divider's mean frequency within 0.01% of the reference, the mean phase error within 150 ps and less than 20 ps of movement between the last two 1 us windows, with the MASH's known phase removed. At tt: frequency error 0.00004%, mean phase error 14.5 ps, moved 7.3 ps, so locked = 1. The plot `doc/plots/lock.png` shows this run.
+1. The bench measures the 16 bands at VMID and the chosen band at VLO and VHI on the transistor vco, bias and clock buffer, picks the band nearest 790 MHz, and takes the pump code from clk_mon counts (VCO/8 over 128 reference cycles, with the counter's floor) through the logic's own trim, run in Icarus (`build/rtl/trim_run.vvp`).
+2. Ten reference cycles on the whole transistor deck, started in lock. A 50 ns pump-off start finds the VCO's frequency and the divider's phase, the reference starts on the divider's edge, and after two cycles the reference steps 2 ns late. Every division's count of VCO edges must equal the ratio the logic set two divisions earlier, at least two ratios must occur, every cycle's filter charge must have the sign of its phase error, and the slope of charge against phase error must lie within 25% of the code's current (slope_ratio, row loop_pump_slope). The bench also fits the ring's gain from those cycles' edges against vctrl and saves the state at the step (band, code, vctrl, phase, last ratios) for the model's comparison.
+3. The settling run: transistor bias, phase detector, pump and filter around the phase-domain oscillator (`model/oscillator.va`, built with OpenVAF), whose divider edge is a threshold on the integrated phase that the logic's ratio moves. It settles 1.5 us, takes the 2 ns step and runs 8 us more. locked needs the divider's mean frequency within 0.01% of the reference over the last 1 us, the mean phase error within 150 ps, and less than 20 ps of movement from the 1 us before, with the MASH's known phase removed.
 
-`make loop-full CORNER=tt` runs the whole transistor loop through settle and step. It was not run to the end here. `make loop-time` times its first 100 ns.
+| Loop bench (schematic; step 3 on the model oscillator) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, pump code (counts at VLO / VHI) | 2, 15 (179 / 341) | 0, 17 (169 / 311) | 7, 16 (169 / 321) |
+| preset vctrl | 1.069 V | 1.049 V | 1.150 V |
+| transistor cycles: count errors, sign errors | 0 of 10, 0 of 9 | 0 of 10, 0 of 10 | 0 of 10, 0 of 10 |
+| slope_ratio | 0.925 | 0.810 | 1.135 |
+| ring gain from the cycles' edges / from the tuning fit | 1559 / 1756 MHz/V | 1590 / 1619 MHz/V | 1555 / 1575 MHz/V |
+| settling run: frequency error, phase error, moved | 0.00036%, 28.9 ps, 6.6 ps | 0.00025%, 24.6 ps, 5.3 ps | 0.00046%, 25.1 ps, 8.6 ps |
+| locked | 1 | 1 | 1 |
 
+`make lock` runs the loop bench at tt (about 15 minutes of one core) and shows its steps as they finish. It exits 0 and prints `make lock: LOCKED at tt (locked = 1)` when the bench printed locked = 1, and exits 1 with NOT LOCKED when the loop did not lock or the bench failed. signoff's own verdict is not the exit status, because model_agreement is a row of the same bench and has no figure until the model's comparison is built, so signoff reports that row as not measured even when the loop locks. `make loop-full CORNER=tt` runs the whole transistor loop to the end (about five hours; not run here), and `make loop-time` times its first 100 ns.
+
+### CPU time
+
+Each run is one ngspice (or Icarus) process on one core. Decks print `cpu_s` for their whole ngspice run, and command benches for all their child runs. From the same CI run:
+
+| Bench | tt | ss_hot | ff_cold | Samples at tt | Runs in CI |
+|---|---|---|---|---|---|
+| loop | 635 | 594 | 757 | | 3 |
+| power | 406 | | | | 1 |
+| reg | 190 | 179 | 210 | 1699 in all | 13, and 3 more for the Rz fault |
+| vco | 134 | 108 | 145 | 1187 in all | 13 |
+| divider | 356 | 334 | 434 | | 3 |
+| pfd | 91 | 93 | 86 | 932 in all | 13 |
+| clkbuf | 110 | 93 | 152 | | 3 |
+| logic (Icarus, no corner) | 45 | | | | 1, and 1 more for the search fault |
+| prescaler, cosim_check, lpf, cp, bias | 15 or less | | | | 3 each, and 22 more for bias and 10 for cp |
+| oscillator test (pytest) | about 40 | | | | 1 |
+
+The whole run took 1681 s (28 minutes) on 8 cores, about 165 CPU-minutes.
 
 ## Getting started
 
@@ -63,7 +104,7 @@ On a fresh machine with the tools below on the path, this runs the main job, the
 apt-get install -y make && python3 -m pip install -r requirements.txt && make lock
 ```
 
-and this passes the tests, which are the measurement code's unit tests, the logic's Icarus bench and `signoff run signoff/furrow.toml` whole:
+and this passes the tests, which are the measurement code's unit tests, the synthesis check of the whole logic, the logic's Icarus benches and `signoff run` whole on each configuration in `signoff/`:
 
 ```
 apt-get install -y make && python3 -m pip install -r requirements.txt && make test
@@ -78,8 +119,9 @@ While working, run one bench at one corner, for example `make vco CORNER=ss_hot`
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command: it runs every bench at the corners and judges each figure against the specification's limits in `signoff/furrow.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
-| ngspice 45 with d_cosim and OpenVAF | circuit simulation, with the logic in Icarus |
-| Icarus Verilog 13, Yosys with read_slang | logic bench and synthesis check |
+| ngspice 45 with d_cosim and OSDI | circuit simulation, with the logic in Icarus |
+| Icarus Verilog 13, Yosys with read_slang | logic benches and synthesis check |
+| OpenVAF | compiles the phase-domain oscillator (`model/oscillator.va`) for ngspice |
 | SKY130A in `$PDK_ROOT` | device models and `sky130_fd_sc_hd` cells |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement, fitting, plots and tests (`requirements.txt`) |
 

@@ -92,15 +92,15 @@ With these loads the ring was widened by 1.25 (stage nfet 15/0.15 um, pfet 30/0.
 
 ## Measured figures
 
-Every figure, with the run that made it and its source, is in the README's table of results.
+Every figure, with its source, is in the README's table of results, from one `.ci/run` on a clean clone of commit 7f4d5e3. In short, on the schematic with estimated wire loads at tt, ss_hot and ff_cold: the 16 bands cover 133 to 1945 MHz inside the calibration bracket with at least 78% overlap, the regulator's least phase margin is 73.2 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, and the whole IP takes 7.7 mW near 800 MHz at tt (logic not included).
 
 ## Plots
 
-Tuning curves from the vco bench (schematic):
+Tuning curves from the vco bench in the same CI run (schematic):
 
 ![Tuning curves](plots/tuning.png)
 
-The settling run of the loop bench at tt (phase-domain oscillator around the transistor bias, phase detector, pump and filter):
+The settling run of the loop bench at tt in the same CI run (phase-domain oscillator around the transistor bias, phase detector, pump and filter):
 
 ![Lock transient](plots/lock.png)
 
