@@ -161,3 +161,11 @@ In the settling run at ff_cold the model's square divider output fell within 0.2
 ## Power bench without a start run
 
 With no start run the power bench's VCO ran at 766.9 MHz in its window (7.43 mW at tt). With the loop bench's pump-off start it runs at 794.1 MHz (7.67 mW). Ten cycles after the pump is enabled are still too few for the loop to remove the last 0.7% of the preset's error.
+
+## Division spanning a reset in the logic bench
+
+With the tuning curves of the resized ring, the logic bench at tt failed its check that every model division follows p and x, with 1 of 204,806 divisions wrong (7 ring cycles against a ratio of 16, at the start of the stopped-clk_mon case). The model reads p and x just after the clk_div rising edge and the check read them at the falling edge, and the reset that sets the word to 16 fell between the two. The division that spans a reset is left out of the check, and 0 of 204,800 are wrong.
+
+## CPU time of decks that reset
+
+The decks first printed their CPU time with ngspice's `rusage time`, which restarts its count at every `reset`, so the vco bench reported 2 s for a run of over 100 s. Each deck now ends with `benches/cpu_time.sh`, which reads the CPU time of the whole ngspice process and prints it as cpu_s.
