@@ -304,7 +304,7 @@ def tune_deck(corner, cases, bias):
             f"wrdata {label}.dat v(ck_div)",
             "destroy all",
         ]
-    lines += ["rusage time", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -327,7 +327,6 @@ def bias_deck(corner, code):
         "op",
         "set filetype=binary",
         "write bias_op.raw",
-        "rusage time",
         ".endc",
         ".end",
         "",
@@ -379,7 +378,6 @@ def filter_deck(corner, preset):
         "option method=trap",
         "tran 1n 1.1u 0 5n",
         "wrdata filter.dat v(vctrl) v(xlpf.c1_top)",
-        "rusage time",
         ".endc",
         ".end",
         "",
@@ -489,7 +487,6 @@ def transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_e
         f"tran 25p {stop * 1e9:.1f}n 0 25p",
         "set filetype=binary",
         f"write {raw} {' '.join(save)}",
-        "rusage time",
         ".endc",
         ".end",
         "",
@@ -525,7 +522,6 @@ def settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, f
         f"tran 1n {stop * 1e9:.1f}n 0 1n",
         "set filetype=binary",
         f"write settle.raw {' '.join(save)}",
-        "rusage time",
         ".endc",
         ".end",
         "",
@@ -598,10 +594,11 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     if step_edge is None:
         raise RunError("no reference edge after the step")
     before = div[div < step_edge]
-    words = []
-    for edge in before[-3:]:
-        words.append(ratio_of([int(np.interp(edge + 4e-9, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
-                               for name in WORD]))
+    def commanded_ratio(edge):
+        return ratio_of([int(np.interp(edge + 4e-9, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
+                         for name in WORD])
+
+    words = [commanded_ratio(edge) for edge in before[-3:]]
     state = {
         "band": band,
         "code": code,
@@ -618,10 +615,7 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     div = div[div > pump_at - PERIOD_REF / 2]
     if len(div) < CYCLES:
         raise RunError(f"only {len(div)} divider edges in the transistor run")
-    commanded = []
-    for edge in div[:-1]:
-        commanded.append(ratio_of([int(np.interp(edge + 4e-9, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
-                                   for name in WORD]))
+    commanded = [commanded_ratio(edge) for edge in div[:-1]]
     measured = [int(count) for count in measure.moduli(div, vco)]
     wrong_counts, divisions = count_errors(commanded, measured, 2)
     distinct = len(set(commanded))
