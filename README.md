@@ -14,7 +14,7 @@ The circuits are hand-written SPICE subcircuits in `cells/`, one block a file. T
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7f4d5e3 with an empty HOME (`signoff run signoff/furrow.toml`, whole, 28 minutes on 8 cores; verdict SIGNOFF OPEN, every failed item on the pending list). Everything is simulated on the schematic netlists with wire loads estimated from the vco's floorplan; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). Mismatch rows ran 10 fixed-seed samples at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f6993ee with an empty HOME (`signoff run signoff/furrow.toml`, whole, 27 minutes on 8 cores; verdict SIGNOFF OPEN, every failed item on the pending list). An earlier clean-clone run of 7f4d5e3, before a tidy-up of the loop bench's code, gave the same figures. Everything is simulated on the schematic netlists with wire loads estimated from the vco's floorplan; nothing is extracted yet. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). Mismatch rows ran 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The whole transistor deck (about 800 MOSFETs, with the MASH 1-1 and divider cont
 
 ### CPU time
 
-Each run is one ngspice (or Icarus) process on one core. Decks print `cpu_s` for their whole ngspice run, and command benches for all their child runs. From the same CI run:
+Each run is one ngspice (or Icarus) process on one core. Decks print `cpu_s` for their whole ngspice run, and command benches for all their child runs. From the clean-clone CI run of 7f4d5e3 (the run of f6993ee took 605, 558 and 711 s for the loop bench and 371 s for power):
 
 | Bench | tt | ss_hot | ff_cold | Samples at tt | Runs in CI |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Each run is one ngspice (or Icarus) process on one core. Decks print `cpu_s` for
 | prescaler, cosim_check, lpf, cp, bias | 15 or less | | | | 3 each, and 22 more for bias and 10 for cp |
 | oscillator test (pytest) | about 40 | | | | 1 |
 
-The whole run took 1681 s (28 minutes) on 8 cores, about 165 CPU-minutes.
+That whole run took 1681 s (28 minutes) on 8 cores, about 165 CPU-minutes, and the run of f6993ee 1595 s.
 
 ## Getting started
 

@@ -92,7 +92,7 @@ With these loads the ring was widened by 1.25 (stage nfet 15/0.15 um, pfet 30/0.
 
 ## Measured figures
 
-Every figure, with its source, is in the README's table of results, from one `.ci/run` on a clean clone of commit 7f4d5e3. In short, on the schematic with estimated wire loads at tt, ss_hot and ff_cold: the 16 bands cover 133 to 1945 MHz inside the calibration bracket with at least 78% overlap, the regulator's least phase margin is 73.2 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, and the whole IP takes 7.7 mW near 800 MHz at tt (logic not included).
+Every figure, with its source, is in the README's table of results, from one `.ci/run` on a clean clone of commit f6993ee. In short, on the schematic with estimated wire loads at tt, ss_hot and ff_cold: the 16 bands cover 133 to 1945 MHz inside the calibration bracket with at least 78% overlap, the regulator's least phase margin is 73.2 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, and the whole IP takes 7.7 mW near 800 MHz at tt (logic not included).
 
 ## Plots
 
