@@ -18,7 +18,8 @@ all: rtl
 
 # logic for the transistor decks
 rtl: $(BUILD)/rtl/loop_logic.vvp $(BUILD)/rtl/tb_mash.vvp \
-	$(BUILD)/rtl/trim_run.vvp $(BUILD)/rtl/tb_furrow_logic.vvp $(BUILD)/rtl/tb_furrow_reset.vvp
+	$(BUILD)/rtl/trim_run.vvp $(BUILD)/rtl/tb_furrow_logic.vvp $(BUILD)/rtl/tb_furrow_reset.vvp \
+	$(BUILD)/rtl/calibration_run.vvp $(BUILD)/rtl/mash_sequence.vvp $(BUILD)/rtl/model_logic.vvp
 
 $(BUILD)/rtl/loop_logic.vvp: benches/loop_logic.v $(RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
@@ -26,8 +27,16 @@ $(BUILD)/rtl/loop_logic.vvp: benches/loop_logic.v $(RTL) | $(BUILD)/rtl
 $(BUILD)/rtl/tb_mash.vvp: benches/tb_mash.sv $(RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
+# the ratios the MASH sets after reset, for the noise budget
+$(BUILD)/rtl/mash_sequence.vvp: benches/mash_sequence.sv $(RTL) | $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
 # the logic's own pump trim, for the loop bench's code
 $(BUILD)/rtl/trim_run.vvp: benches/trim_run.v rtl/pump_trim.sv | $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+# band search and trim on a table of counts, for the linear bench's band and code
+$(BUILD)/rtl/calibration_run.vvp: benches/calibration_run.sv rtl/calibration_sequencer.sv rtl/pump_trim.sv | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
 # the whole logic, its closed-loop bench and its reset test
@@ -37,13 +46,21 @@ $(BUILD)/rtl/tb_furrow_logic.vvp: benches/tb_furrow_logic.sv $(LOGIC_RTL) | $(BU
 $(BUILD)/rtl/tb_furrow_reset.vvp: benches/tb_furrow_reset.sv $(LOGIC_RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
+# the whole logic for the model bench's d_cosim, with its register writes
+$(BUILD)/rtl/model_logic.vvp: benches/model_logic.v $(LOGIC_RTL) | $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
 $(BUILD)/rtl:
 	mkdir -p $@
 
 # the phase-domain oscillator, which signoff/furrow.toml loads into every ngspice run
-osdi: $(BUILD)/model/oscillator.osdi
+osdi: $(BUILD)/model/oscillator.osdi $(BUILD)/model/ring_model.osdi
 
 $(BUILD)/model/oscillator.osdi: model/oscillator.va | $(BUILD)/model
+	openvaf $< -o $@
+
+# the banded ring with clk_mon, for the model bench
+$(BUILD)/model/ring_model.osdi: model/ring_model.va | $(BUILD)/model
 	openvaf $< -o $@
 
 $(BUILD)/model:

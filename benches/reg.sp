@@ -80,6 +80,9 @@ reset
 op
 let stop_vreg = v(vreg)
 print stop_vreg
+* kept as a variable, because a later v(vdd) reads whatever plot is current
+let supply = v(vdd)
+set supply = $&supply
 ac dec 20 1k 10g
 let tl = -v(vreg) / v(vfb)
 wrdata lg_stop.dat tl
@@ -149,7 +152,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alterparam shift = $&shift
       alterparam running = 1
       alterparam stopped_start = 1
-      let half = ((0.52 + 0.04 * $point) * v(vdd) + shift) / 2
+      let half = ((0.52 + 0.04 * $point) * $supply + shift) / 2
       set half = $&half
 
       set tries = 0

@@ -1,6 +1,6 @@
 """Closed loop at one corner: lock by the two-run form, and supply power in lock.
 
-Usage: loop.py lock | power | full. Run by signoff as a command bench.
+Usage: loop.py lock | power | full | model. Run by signoff as a command bench.
 """
 
 import math
@@ -764,10 +764,16 @@ def full(corner):
     print(f"full_locked = {measure.locked(figures)}")
 
 
+def model(corner):
+    """The behavioural model bench: cold start, spread and monitor runs at this corner."""
+    from model import behavioural
+    behavioural.model_bench(corner)
+
+
 def main():
-    modes = {"lock": lock, "power": power, "full": full}
+    modes = {"lock": lock, "power": power, "full": full, "model": model}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        sys.exit("usage: loop.py lock|power|full")
+        sys.exit("usage: loop.py lock|power|full|model")
     try:
         corner = Corner()
         sys.stdout = Progress(sys.stdout, corner.folder / "progress.log")

@@ -1,0 +1,466 @@
+"""Small-signal and DC figures of each analog block at one corner, each from its own short deck."""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop, measure
+from model.loop import RunError
+
+BANDS = 16
+POINTS = ("lo", "mid", "hi")
+BRACKET = dict(zip(POINTS, loop.BRACKET))
+PRESCALE = 8
+F_REF = loop.F_REF
+
+# count windows in reference cycles, as rtl/calibration_sequencer.sv sets them
+WINDOWS = {"lo": 128, "mid": 64, "hi": 128}
+
+CALIBRATION_RUN = ROOT / "build" / "rtl" / "calibration_run.vvp"
+PUMP_LOAD = "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def control(*lines):
+    return [".control", "set num_threads=1", *lines, ".endc", ".end", ""]
+
+
+# ladder
+
+def ladder_deck(corner):
+    return "\n".join([
+        f"* bias ladder at {corner.name}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        PUMP_LOAD,
+        "xregload ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *control("op", "set filetype=binary", "write ladder.raw v(vlo) v(vmid) v(vhi)"),
+    ])
+
+
+def ladder(corner):
+    """VLO, VMID and VHI from the bias cell's operating point, in volts."""
+    raw = corner.folder / "ladder.raw"
+    raw.unlink(missing_ok=True)
+    loop.run_deck(corner, "ladder", ladder_deck(corner))
+    vectors = measure.load_raw(raw, ["v(vlo)", "v(vmid)", "v(vhi)"], least_points=1)
+    volts = {name: float(vectors[f"v(v{name})"][0]) for name in POINTS}
+    return check_ladder(volts, corner.vdd)
+
+
+def check_ladder(volts, vdd):
+    values = [volts[name] for name in POINTS]
+    if not (0 < values[0] < values[1] < values[2] < vdd):
+        raise RunError(f"the ladder is out of order: {values}")
+    return {f"v{name}": volts[name] for name in POINTS}
+
+
+# bands and counts
+
+def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None):
+    """clk_out frequency of each band asked for at VLO, VMID and VHI, in Hz.
+
+    volts maps lo, mid and hi to vctrl; by default they are the ladder's own values.
+    """
+    which = list(which)
+    points = list(points)
+    if not which or not points or any(p not in POINTS for p in points):
+        raise RunError(f"bands asked for {which} at {points}")
+    if volts is None:
+        volts = {name[1:]: value for name, value in ladder(corner).items()}
+    cases = [(band, volts[point], f"band_{band}_{point}") for band in which for point in points]
+    for _, _, label in cases:
+        (corner.folder / f"{label}.dat").unlink(missing_ok=True)
+    loop.run_deck(corner, "bands", loop.tune_deck(corner, cases, bias))
+    found = {}
+    for band, _, label in cases:
+        frequency = measure.frequency(*measure.load_real(corner.folder / f"{label}.dat"))
+        found.setdefault(band, {})[label.rsplit("_", 1)[1]] = float(frequency)
+    return found
+
+
+def monitor_count(frequency, window):
+    """clk_mon (VCO/8) edges over a window of reference cycles, floored as the counter keeps whole edges."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise RunError(f"no count for a frequency of {frequency}")
+    return math.floor(frequency / PRESCALE * window / F_REF)
+
+
+def counts(frequencies):
+    """Counts of each band and point over the logic's own windows."""
+    return {band: {point: monitor_count(f, WINDOWS[point]) for point, f in row.items()}
+            for band, row in frequencies.items()}
+
+
+# band and code from the logic
+
+def calibration_arguments(counts_table, nfrac):
+    arguments = [f"+nfrac_code={loop.nfrac_code(nfrac)}"]
+    for band, row in sorted(counts_table.items()):
+        if not 0 <= int(band) < BANDS:
+            raise RunError(f"no band {band}")
+        for point, value in sorted(row.items()):
+            if point not in POINTS or int(value) != value or value < 0:
+                raise RunError(f"band {band}: count {point} = {value} cannot go to the logic")
+            arguments.append(f"+{point}{int(band)}={int(value)}")
+    return arguments
+
+
+def parse_choice(returncode, text):
+    """(band, code, cal_fail) from the calibration run's output, which must hold each exactly once."""
+    fields = {}
+    for name in ("band", "code", "cal_fail"):
+        found = re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            break
+        fields[name] = int(found[0])
+    if returncode != 0 or len(fields) != 3 or fields["cal_fail"] > 1:
+        raise RunError(f"the calibration run failed (exit {returncode}): {text.strip()[-300:]}")
+    return fields["band"], fields["code"], bool(fields["cal_fail"])
+
+
+def choose(counts_table, nfrac, program=CALIBRATION_RUN):
+    """Band and pump code that the logic's search and trim pick from the counts, and cal_fail.
+
+    The sequencer and the trim themselves run in Icarus. After a cal_fail the trim has
+    not run, so the code is its reset value and means nothing.
+    """
+    if not Path(program).is_file():
+        raise RunError(f"{program} is missing: run make rtl")
+    result = subprocess.run(["vvp", "-n", str(program), *calibration_arguments(counts_table, nfrac)],
+                            capture_output=True, text=True)
+    return parse_choice(result.returncode, result.stdout + result.stderr)
+
+
+# pump
+
+def pump_deck(corner, codes, vmid):
+    lines = [
+        f"* pump currents at {corner.name}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "cwreg ib_reg 0 20f",
+    ]
+    for name in ("up", "dn", "en", "c0", "c1", "c2", "c3", "c4", "c5"):
+        lines.append(f"v{name}_source {name}_source 0 dc 0")
+        lines.append(f"xb{name} {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "xcp vdd 0 up dn en ib_cp c0 c1 c2 c3 c4 c5 out cp",
+        f"vout out 0 dc {vmid:.5f}",
+        ".control",
+        "set num_threads=1",
+        f"alter ven_source dc = {corner.vdd}",
+    ]
+    for code in codes:
+        lines += [f"alter vc{bit}_source dc = {level * corner.vdd}" for bit, level in enumerate(loop.bits(code, 6))]
+        for side, on, off in (("up", "up", "dn"), ("down", "dn", "up")):
+            lines += [
+                f"alter v{on}_source dc = {corner.vdd}",
+                f"alter v{off}_source dc = 0",
+                "op",
+                "let pump = i(vout)",
+                f"set pump_{code}_{side} = $&pump",
+                "destroy all",
+            ]
+
+    # ngspice's notes on stderr can land inside a line echoed right after an op, so every
+    # result is echoed once the analyses are done
+    lines += [f'echo "pump {code} {side} $pump_{code}_{side}"' for code in codes for side in ("up", "down")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_pump(text, codes):
+    """Currents from the pump deck's echo lines. ngspice's source current flows into its
+    positive node, so the pump pushes up current into vout as a positive number and
+    pulls down current as a negative one; both come back as magnitudes in amps."""
+    found = {}
+    for code, side, value in re.findall(r"^pump (\d+) (up|down) (\S+)\s*$", text, re.MULTILINE):
+        key = (int(code), side)
+        if key in found:
+            raise RunError(f"pump code {code} {side} is reported twice")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise RunError(f"pump code {code} {side}: {value} is not a number") from None
+    currents = {}
+    for code in codes:
+        if (code, "up") not in found or (code, "down") not in found:
+            raise RunError(f"pump code {code} was not measured")
+        up, down = found[(code, "up")], -found[(code, "down")]
+        if not (math.isfinite(up) and math.isfinite(down) and up > 0 and down > 0):
+            raise RunError(f"pump code {code}: up {up:.3g} A and down {down:.3g} A have the wrong sign")
+        currents[code] = (up, down)
+    return currents
+
+
+def pump(corner, codes):
+    """Up and down current of the cp cell at each code with its output held at VMID, in amps."""
+    codes = [int(code) for code in codes]
+    vmid = loop.BRACKET[1] * corner.vdd
+    loop.run_deck(corner, "pump", pump_deck(corner, codes, vmid))
+    return parse_pump((corner.folder / "pump.log").read_text(errors="replace"), codes)
+
+
+# phase detector
+
+PFD_STOP_NS = 45
+PFD_JUDGED_FROM = 21e-9
+
+
+def pfd_deck(corner):
+    half = 10
+    edges = " ".join(f"{t + 2:g}n 0 {t + 2.5:g}n {{vdd}} {t + 2 + half:g}n {{vdd}} {t + 2.5 + half:g}n 0"
+                     for t in range(0, 40, 20))
+    lines = [
+        f"* phase detector reset and delay at {corner.name}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        f"vrefsrc refsrc 0 pwl(0 0 {edges})",
+        f"vdivsrc divsrc 0 pwl(0 0 {edges})",
+        "rref refsrc ref 50",
+        "rdiv divsrc div 50",
+        "xdut vdd 0 ref div up dn pfd",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "cwreg ib_reg 0 20f",
+    ]
+    for name, level in (("en", 1), *((f"c{bit}", v) for bit, v in enumerate(loop.bits(16, 6)))):
+        lines.append(f"v{name}i {name}i 0 dc {level * corner.vdd}")
+        lines.append(f"xb{name} {name}i 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "xcp vdd 0 up dn en ib_cp c0 c1 c2 c3 c4 c5 vctrl cp",
+        "xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2",
+        "xlpf vdd 0 vctrl vmid presetlow lpf",
+        f".ic v(vctrl)={loop.BRACKET[1] * corner.vdd:.4f} v(xlpf.c1_top)={loop.BRACKET[1] * corner.vdd:.4f}",
+        *control("option method=trap", f"tran 5p {PFD_STOP_NS}n 0 5p", "set filetype=binary",
+                 "write pfd.raw v(ref) v(up) v(dn)"),
+    ]
+    return "\n".join(lines)
+
+
+def pfd_figures(t, ref, up, dn, vdd, after):
+    """Reset pulse and ref-to-up delay of the first aligned cycle after a time.
+
+    The reset pulse is the time both up and dn are above mid-supply; the delay runs
+    from ref crossing mid-supply to up doing so.
+    """
+    half = vdd / 2
+    ref_rise = measure.crossings(t, ref, half)
+    up_rise, up_fall = measure.crossings(t, up, half), measure.crossings(t, up, half, rising=False)
+    dn_rise, dn_fall = measure.crossings(t, dn, half), measure.crossings(t, dn, half, rising=False)
+    ref_rise = ref_rise[ref_rise > after]
+    if len(ref_rise) == 0:
+        raise RunError("no reference edge in the judged cycle")
+    edge = ref_rise[0]
+
+    def first(times, start):
+        later = times[times > start]
+        if len(later) == 0 or later[0] > edge + 5e-9:
+            raise RunError("up or dn did not pulse after the reference edge")
+        return later[0]
+
+    up_on, dn_on = first(up_rise, edge), first(dn_rise, edge)
+    both = max(up_on, dn_on)
+    up_off, dn_off = first(up_fall, up_on), first(dn_fall, dn_on)
+    reset = min(up_off, dn_off) - both
+    if reset <= 0:
+        raise RunError("up and dn were never high together")
+    return {"reset_s": float(reset), "delay_s": float(up_on - edge)}
+
+
+def pfd(corner):
+    """Reset pulse with ref and div aligned, and the delay from ref_in to up, in seconds."""
+    raw = corner.folder / "pfd.raw"
+    raw.unlink(missing_ok=True)
+    loop.run_deck(corner, "pfd", pfd_deck(corner))
+    vectors = measure.load_raw(raw, ["time", "v(ref)", "v(up)", "v(dn)"])
+    return pfd_figures(vectors["time"], vectors["v(ref)"], vectors["v(up)"], vectors["v(dn)"], corner.vdd,
+                       PFD_JUDGED_FROM)
+
+
+# loop filter
+
+FILTER_BAND = (1e3, 100e6)
+
+
+def filter_deck(corner):
+    """.ac impedance at vctrl with the preset off and both capacitors at VMID."""
+    vmid = loop.BRACKET[1] * corner.vdd
+    return "\n".join([
+        f"* loop filter impedance at {corner.name}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        PUMP_LOAD,
+        "xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2",
+        "xlpf vdd 0 vctrl vmid presetlow lpf",
+        # the op needs a DC path at vctrl, so a 1 TOhm resistor holds it at VMID
+        f"vhold hold 0 dc {vmid:.4f}",
+        "rhold hold vctrl 1e12",
+        "iin 0 vctrl dc 0 ac 1",
+        *control("option method=trap",
+                 f"ac dec 20 {FILTER_BAND[0]:g} {FILTER_BAND[1]:g}",
+                 "wrdata impedance.dat v(vctrl)"),
+    ])
+
+
+def filter_admittance(f, r, c1, c2):
+    s = 2j * np.pi * np.asarray(f, float)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def fit_filter(f, impedance):
+    """R, C1 and C2 of the type-II filter that best match an impedance, by least squares
+    on the admittance relative to its size."""
+    f = np.asarray(f, float)
+    z = np.asarray(impedance, complex)
+    if len(f) != len(z) or len(f) < 10:
+        raise RunError("too few points to fit the loop filter")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(z == 0):
+        raise RunError("the filter's impedance is not a number")
+    y = 1 / z
+    w = 2 * np.pi * f
+
+    # start from the low end (C1 + C2), the high end (C2) and the real part's peak (1/R)
+    total = y[0].imag / w[0]
+    c2 = y[-1].imag / w[-1]
+    if not (total > c2 > 0):
+        raise RunError(f"the impedance is not a type-II filter's (C {total:.3g} F at the low end, {c2:.3g} F at the high end)")
+    r = 1 / max(np.max(y.real), 1e-12)
+    start = np.log([r, total - c2, c2])
+
+    def residual(p):
+        error = (filter_admittance(f, *np.exp(p)) - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    found = optimize.least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    r, c1, c2 = np.exp(found.x)
+    worst = np.max(np.abs(residual(found.x)))
+    if not found.success or worst > 0.05:
+        raise RunError(f"the loop filter does not fit R, C1 and C2 (worst error {100 * worst:.1f}%)")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def loop_filter(corner):
+    """R, C1 and C2 of the lpf cell as simulated at the corner."""
+    data = corner.folder / "impedance.dat"
+    data.unlink(missing_ok=True)
+    loop.run_deck(corner, "impedance", filter_deck(corner))
+    return fit_filter(*measure.load_complex(data))
+
+
+# regulator
+
+REGULATOR_STEP_V = 0.01
+REGULATOR_STEP_AT = 40e-9
+REGULATOR_RAMP = 0.1e-9
+REGULATOR_STOP = 90e-9
+
+
+def regulator_deck(corner, band, vctrl, bias, step, raw):
+    """The vco with its bias and clkbuf, the ring running, and a step on vctrl."""
+    at = REGULATOR_STEP_AT * 1e9
+    ramp = REGULATOR_RAMP * 1e9
+    lines = [
+        f"* regulator step at {corner.name}, band {band}, vctrl {vctrl:.4f} V",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        f"vctl vctrl 0 pwl(0 {vctrl:.5f} {at:g}n {vctrl:.5f} {at + ramp:g}n {vctrl + step:.5f})",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        PUMP_LOAD,
+    ]
+    levels = {"f0": 0, "f1": 0, **{f"b{i}": level for i, level in enumerate(loop.bits(band, 4))}}
+    for name, level in levels.items():
+        lines.append(f"vs{name} s{name} 0 dc {level * corner.vdd}")
+        lines.append(f"xd{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        # en rises after the operating point, so the ring leaves its trip point at once
+        "vsen sen 0 pwl(0 0 1n 0 1.2n {vdd})",
+        "xden sen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        "xvco vdd 0 vctrl vlo vmid vhi f0 f1 en b0 b1 b2 b3 ib_reg vreg vreg ring vco",
+        "xclk vdd 0 vreg ring clk_out ck_div ck_mon clkbuf",
+        "cout clk_out 0 1p",
+        "cdiv ck_div 0 25f",
+        "cmon ck_mon 0 10f",
+        *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
+        *control(loop.SPEED_OPTIONS, f"tran 20p {REGULATOR_STOP * 1e9:g}n 0 20p", "set filetype=binary",
+                 f"write {raw} v(vreg) v(ck_div)"),
+    ]
+    return "\n".join(lines)
+
+
+def cycle_means(t, v, edges):
+    """Mean of v over each cycle between consecutive edges, placed at the cycle's middle."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    middles, means = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(times, t, v)
+        middles.append(0.5 * (start + stop))
+        means.append(np.trapezoid(values, times) / (stop - start))
+    return np.asarray(middles), np.asarray(means)
+
+
+def fit_step(t, v, step_at, step_v, before=15e-9, tail=0.25):
+    """Gain and one pole from a step response sampled once a ring cycle.
+
+    We fit one real pole whose time constant is the step's area, the response's group
+    delay at DC. The loop only sees the regulator at 1 MHz or so, far under its
+    closed-loop poles, where the phase lag is that delay times the frequency whatever
+    the poles' exact shape, and a pair of poles fitted to a ripple-limited record
+    would be poorly conditioned.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if len(t) != len(v) or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise RunError("the regulator's step response is garbled")
+    start = v[(t < step_at) & (t > step_at - before)]
+    after = t > step_at
+    late = t > t[-1] - tail * (t[-1] - step_at)
+    if len(start) < 3 or np.count_nonzero(after) < 10 or np.count_nonzero(late) < 3:
+        raise RunError("too few cycles before or after the regulator's step")
+    base = np.mean(start)
+    final = np.mean(v[late])
+    gain = (final - base) / step_v
+    if not 0.2 < gain < 5:
+        raise RunError(f"vreg moved {1e3 * (final - base):.2f} mV for a {1e3 * step_v:.1f} mV step")
+    times = np.concatenate(([step_at], t[after]))
+    rest = np.concatenate(([1.0], 1 - (v[after] - base) / (final - base)))
+    tau = np.trapezoid(rest, times)
+    if not tau > 0:
+        raise RunError("the regulator's step has no delay, so no pole can be fitted")
+    return {"dc_gain": float(gain), "poles_hz": [float(1 / (2 * np.pi * tau))], "zeros_hz": []}
+
+
+def regulator(corner, band, vctrl, bias=None):
+    """Closed-loop response from vctrl to vreg with the ring running in a band: DC gain and poles.
+
+    The same transient runs with the step and without it, and the response is their
+    difference, because vreg still creeps by a few mV after the ring's start.
+    """
+    bias = bias if bias is not None else loop.settled_bias(corner, 16)
+    runs = {}
+    for run, step in (("step", REGULATOR_STEP_V), ("base", 0.0)):
+        raw = corner.folder / f"regulator_{run}.raw"
+        raw.unlink(missing_ok=True)
+        loop.run_deck(corner, f"regulator_b{band}_{run}", regulator_deck(corner, band, vctrl, bias, step, raw.name))
+        vectors = measure.load_raw(raw, ["time", "v(vreg)", "v(ck_div)"])
+        edges = measure.crossings(vectors["time"], vectors["v(ck_div)"], corner.vdd / 2)
+        edges = edges[edges > REGULATOR_STEP_AT - 20e-9]
+        if len(edges) < 20:
+            raise RunError(f"the ring ran only {len(edges)} cycles around the regulator's step")
+        runs[run] = cycle_means(vectors["time"], vectors["v(vreg)"], edges)
+    middles, means = runs["step"]
+    means = means - np.interp(middles, *runs["base"])
+    return fit_step(middles, means, REGULATOR_STEP_AT + REGULATOR_RAMP / 2, REGULATOR_STEP_V)

@@ -1,0 +1,217 @@
+// Phase-domain ring, divider and prescaler for the behavioural loop model
+//
+// The ring's frequency is the selected band's quadratic through its points at
+// vlo, vmid and vhi, and it is integrated into phase (in cycles). The divider's
+// rising edge is the phase crossing a threshold set by the ratios the logic
+// writes, as in model/oscillator.va, and clk_mon (VCO/8) is high for four cycles
+// of every eight. No VCO cycle is resolved, and a stopped ring (ring_en low)
+// holds its phase, so neither output moves.
+
+`include "disciplines.vams"
+
+module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, mon,
+                   phase, finish, start, ratio, flag);
+    input vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1;
+    output out, mon;
+    inout phase, finish, start, ratio, flag;
+    electrical vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, mon, phase, finish, start, ratio, flag;
+    electrical next_finish, next_start, next_ratio;
+
+    // bracket and the bands' points
+    parameter real vlo = 0.936;
+    parameter real vmid = 1.08;
+    parameter real vhi = 1.224;
+    parameter real flo_0 = 800e6;
+    parameter real fmid_0 = 880e6;
+    parameter real fhi_0 = 960e6;
+    parameter real flo_1 = 770e6;
+    parameter real fmid_1 = 847e6;
+    parameter real fhi_1 = 924e6;
+    parameter real flo_2 = 740e6;
+    parameter real fmid_2 = 814e6;
+    parameter real fhi_2 = 888e6;
+    parameter real flo_3 = 710e6;
+    parameter real fmid_3 = 781e6;
+    parameter real fhi_3 = 852e6;
+    parameter real flo_4 = 680e6;
+    parameter real fmid_4 = 748e6;
+    parameter real fhi_4 = 816e6;
+    parameter real flo_5 = 650e6;
+    parameter real fmid_5 = 715e6;
+    parameter real fhi_5 = 780e6;
+    parameter real flo_6 = 620e6;
+    parameter real fmid_6 = 682e6;
+    parameter real fhi_6 = 744e6;
+    parameter real flo_7 = 590e6;
+    parameter real fmid_7 = 649e6;
+    parameter real fhi_7 = 708e6;
+    parameter real flo_8 = 560e6;
+    parameter real fmid_8 = 616e6;
+    parameter real fhi_8 = 672e6;
+    parameter real flo_9 = 530e6;
+    parameter real fmid_9 = 583e6;
+    parameter real fhi_9 = 636e6;
+    parameter real flo_10 = 500e6;
+    parameter real fmid_10 = 550e6;
+    parameter real fhi_10 = 600e6;
+    parameter real flo_11 = 470e6;
+    parameter real fmid_11 = 517e6;
+    parameter real fhi_11 = 564e6;
+    parameter real flo_12 = 440e6;
+    parameter real fmid_12 = 484e6;
+    parameter real fhi_12 = 528e6;
+    parameter real flo_13 = 410e6;
+    parameter real fmid_13 = 451e6;
+    parameter real fhi_13 = 492e6;
+    parameter real flo_14 = 380e6;
+    parameter real fmid_14 = 418e6;
+    parameter real fhi_14 = 456e6;
+    parameter real flo_15 = 350e6;
+    parameter real fmid_15 = 385e6;
+    parameter real fhi_15 = 420e6;
+
+    // outputs
+    parameter real delay = 0 from [0:1e-9];
+    parameter real mon_delay = 0 from [0:1e-9];
+    parameter real vdd = 1.8 from (0:inf);
+    parameter real width = 0.08 from (0:0.5);
+    parameter real mon_width = 0.5 from (0:2);
+    parameter real rout = 100 from (0:inf);
+
+    // The divider's output stays high for this many cycles after each edge, as
+    // the transistor divider's pulse does.
+    parameter real high = 1 from (0.5:4);
+
+    // clk_mon rises where the phase is 2 past a multiple of 8, so the ring's
+    // starting phase of 0 sits in its low half.
+    parameter real mon_offset = 2;
+
+    // register load time; the flag moves at half that rate
+    parameter real tau = 25e-12 from (0:inf);
+
+    // longest step between edges
+    parameter real longest = 2.5e-9 from (0:inf);
+
+    integer index;
+    real flo, fmid, fhi, lower, upper, clamped, slope_low, slope_high, curvature, slope, f, running;
+    real offset, here, word, loading, idle, busy, level, rise, fall, drop, left, step;
+    real e, s, m, e2, s2, m2, done, flag_to;
+    real here_mon, nearest, distance, next_mon, left_mon, step_mon;
+
+    analog begin
+        // band and tuning
+        index = (V(b0) > vdd / 2) + 2 * (V(b1) > vdd / 2) + 4 * (V(b2) > vdd / 2) + 8 * (V(b3) > vdd / 2);
+        case (index)
+            0: begin flo = flo_0; fmid = fmid_0; fhi = fhi_0; end
+            1: begin flo = flo_1; fmid = fmid_1; fhi = fhi_1; end
+            2: begin flo = flo_2; fmid = fmid_2; fhi = fhi_2; end
+            3: begin flo = flo_3; fmid = fmid_3; fhi = fhi_3; end
+            4: begin flo = flo_4; fmid = fmid_4; fhi = fhi_4; end
+            5: begin flo = flo_5; fmid = fmid_5; fhi = fhi_5; end
+            6: begin flo = flo_6; fmid = fmid_6; fhi = fhi_6; end
+            7: begin flo = flo_7; fmid = fmid_7; fhi = fhi_7; end
+            8: begin flo = flo_8; fmid = fmid_8; fhi = fhi_8; end
+            9: begin flo = flo_9; fmid = fmid_9; fhi = fhi_9; end
+            10: begin flo = flo_10; fmid = fmid_10; fhi = fhi_10; end
+            11: begin flo = flo_11; fmid = fmid_11; fhi = fhi_11; end
+            12: begin flo = flo_12; fmid = fmid_12; fhi = fhi_12; end
+            13: begin flo = flo_13; fmid = fmid_13; fhi = fhi_13; end
+            14: begin flo = flo_14; fmid = fmid_14; fhi = fhi_14; end
+            15: begin flo = flo_15; fmid = fmid_15; fhi = fhi_15; end
+            default: begin flo = flo_15; fmid = fmid_15; fhi = fhi_15; end
+        endcase
+
+        // Past either end of the bracket the curve carries on along its tangent,
+        // so a far vtune never reaches the turn of the parabola.
+        lower = vlo;
+        upper = vhi;
+        clamped = V(vtune) < lower ? lower : (V(vtune) > upper ? upper : V(vtune));
+        slope_low = (fmid - flo) / (vmid - vlo);
+        slope_high = (fhi - fmid) / (vhi - vmid);
+        curvature = (slope_high - slope_low) / (vhi - vlo);
+        slope = slope_low + curvature * (2 * clamped - vlo - vmid);
+        f = flo + slope_low * (clamped - vlo) + curvature * (clamped - vlo) * (clamped - vmid)
+            + slope * (V(vtune) - clamped);
+        if (f < 1e6)
+            f = 1e6;
+        running = V(ring_en) > vdd / 2;
+
+        // phase in cycles, set by .ic; the 1 ns scale keeps the currents near 1 A
+        I(phase) <+ 1e-9 * ddt(V(phase));
+        I(phase) <+ -1e-9 * running * f;
+
+        // registers read as the integers they hold
+        e = floor(V(finish) + 0.5);
+        s = floor(V(start) + 0.5);
+        m = floor(V(ratio) + 0.5);
+        e2 = floor(V(next_finish) + 0.5);
+        s2 = floor(V(next_start) + 0.5);
+        m2 = floor(V(next_ratio) + 0.5);
+
+        word = 4 * pow(2, 2 * (V(x1) > vdd / 2) + (V(x0) > vdd / 2)) + 8 * (V(p3) > vdd / 2)
+             + 4 * (V(p2) > vdd / 2) + 2 * (V(p1) > vdd / 2) + (V(p0) > vdd / 2);
+
+        // The divider's edge trails the VCO's edge by delay. The offset uses the
+        // band's frequency even while the ring is stopped, or stopping would move it
+        // and make an edge of its own.
+        offset = delay * f;
+        here = V(phase) - offset;
+
+        // divider registers, as in model/oscillator.va
+        done = e == e2 && s == s2 && m == m2;
+        if (here >= e + width / 2)
+            flag_to = 1;
+        else if (done)
+            flag_to = 0;
+        else
+            flag_to = V(flag) > 0.25;
+        I(flag) <+ 2 * tau * ddt(V(flag)) + V(flag) - flag_to;
+
+        loading = V(flag) > 0.25;
+        idle = !loading && here < e - width / 2;
+        I(finish) <+ tau * ddt(V(finish)) + loading * (V(finish) - e2);
+        I(start) <+ tau * ddt(V(start)) + loading * (V(start) - s2);
+        I(ratio) <+ tau * ddt(V(ratio)) + loading * (V(ratio) - m2);
+        I(next_finish) <+ tau * ddt(V(next_finish)) + idle * (V(next_finish) - (e + m));
+        I(next_start) <+ tau * ddt(V(next_start)) + idle * (V(next_start) - e);
+        I(next_ratio) <+ tau * ddt(V(next_ratio)) + idle * (V(next_ratio) - word);
+
+        // divider output
+        drop = s + high;
+        rise = (here - e) / width + 0.5;
+        rise = rise < 0 ? 0 : (rise > 1 ? 1 : rise);
+        fall = (drop - here) / width + 0.5;
+        fall = fall < 0 ? 0 : (fall > 1 ? 1 : fall);
+        level = loading ? 1 : rise;
+        level = fall > level ? fall : level;
+        I(out) <+ (V(out) - vdd * level) / rout;
+
+        // clk_mon: the nearest multiple of 4 is a rising threshold when even, a falling one when odd
+        here_mon = V(phase) - mon_delay * f - mon_offset;
+        nearest = floor(here_mon / 4 + 0.5);
+        distance = here_mon - 4 * nearest;
+        level = distance / mon_width + 0.5;
+        level = nearest - 2 * floor(nearest / 2) > 0.5 ? 1 - level : level;
+        level = level < 0 ? 0 : (level > 1 ? 1 : level);
+        I(mon) <+ (V(mon) - vdd * level) / rout;
+
+        // Time step: short while a register moves and across either output's
+        // ramps, otherwise up to the start of the next ramp of either output.
+        busy = V(flag) > 0.05 && V(flag) < 0.95 || loading
+            || idle && (abs(V(next_finish) - e - m) > 0.01 || abs(V(next_start) - e) > 0.01
+                        || abs(V(next_ratio) - word) > 0.01);
+        if (busy)
+            $bound_step(tau);
+        else if (!running)
+            $bound_step(longest);
+        else begin
+            left = (e - width - here) / f;
+            step = left > width / (3 * f) ? left : width / (3 * f);
+            next_mon = 4 * (nearest + (distance >= 0 ? 1 : 0));
+            left_mon = (next_mon - mon_width / 2 - here_mon) / f;
+            step_mon = abs(distance) < mon_width / 2 || left_mon < mon_width / (3 * f) ? mon_width / (3 * f) : left_mon;
+            step = step < step_mon ? step : step_mon;
+            $bound_step(step < longest ? step : longest);
+        end
+    end
+endmodule

@@ -1,0 +1,217 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.loop import RunError
+
+
+# counts
+
+def test_counts_use_each_point_window():
+    # 800 MHz / 8 is 100 MHz: 128 edges over 64 cycles of 50 MHz, 256 over 128
+    found = blocks.counts({3: {"lo": 800e6, "mid": 800e6, "hi": 400e6}})
+    assert found == {3: {"lo": 256, "mid": 128, "hi": 128}}
+
+
+def test_counts_floor():
+    assert blocks.monitor_count(800e6 - 1.0, 128) == 255
+    assert blocks.monitor_count(800e6 + 1.0, 64) == 128
+
+
+def test_counts_refuse_garbage():
+    for bad in (float("nan"), 0.0, -800e6, float("inf")):
+        with pytest.raises(RunError):
+            blocks.counts({0: {"mid": bad}})
+
+
+def test_ladder_must_be_in_order():
+    volts = {"lo": 0.936, "mid": 1.08, "hi": 1.224}
+    assert blocks.check_ladder(volts, 1.8) == {"vlo": 0.936, "vmid": 1.08, "vhi": 1.224}
+    with pytest.raises(RunError):
+        blocks.check_ladder({"lo": 1.224, "mid": 1.08, "hi": 0.936}, 1.8)
+    with pytest.raises(RunError):
+        blocks.check_ladder({"lo": 0.936, "mid": 1.08, "hi": 1.9}, 1.8)
+
+
+# band and code from the logic
+
+def table(f_top=1300e6, ratio=0.92, low=0.7, high=1.3):
+    """Counts of 16 bands, band 0 fastest, the bracket at low and high times the VMID frequency."""
+    frequencies = {b: {"lo": low * f_top * ratio ** b, "mid": f_top * ratio ** b, "hi": high * f_top * ratio ** b}
+                   for b in range(16)}
+    return blocks.counts(frequencies)
+
+
+def test_choose_picks_band_and_code():
+    # band 6 runs at 788 MHz at VMID, nearest 790; its span of 151 counts gives 154 * 15.8 / 151 = 16.1
+    band, code, failed = blocks.choose(table(), 15.8)
+    assert (band, code, failed) == (6, 16, False)
+
+
+def test_choose_code_follows_the_span():
+    # the same bands with half the tuning span need twice the pump current
+    band, code, failed = blocks.choose(table(low=0.85, high=1.15), 15.8)
+    assert (band, failed) == (6, False)
+    assert code == 32
+
+
+def test_choose_takes_the_nearer_neighbour():
+    # bands 13 and 14 count 70 and 64 at VMID; N = 8.25 wants 66, nearer 14, and N = 8.7 wants 69.6
+    assert blocks.choose(table(), 8.25)[0] == 14
+    assert blocks.choose(table(), 8.7)[0] == 13
+
+
+def test_choose_fails_when_the_bracket_misses():
+    # a bracket that lies wholly above the target ends in cal_fail
+    assert blocks.choose(table(low=1.05, high=1.3), 15.8)[2] is True
+
+
+def test_choose_needs_the_counts_it_asks_for():
+    counts = table()
+    del counts[6]["lo"]
+    with pytest.raises(RunError):
+        blocks.choose(counts, 15.8)
+    with pytest.raises(RunError):
+        blocks.choose({0: {"mid": 12.5}}, 15.8)
+    with pytest.raises(RunError):
+        blocks.choose(table(), 15.8, program="/nonexistent/calibration_run.vvp")
+
+
+def test_choice_output_holds_each_field_once():
+    assert blocks.parse_choice(0, "band = 2\ncode = 15\ncal_fail = 0\n") == (2, 15, False)
+    assert blocks.parse_choice(0, "band = 15\ncode = 10\ncal_fail = 1\n") == (15, 10, True)
+    for returncode, text in ((0, "band = 2\ncode = 15\n"), (2, "band = 2\ncode = 15\ncal_fail = 0\n"),
+                             (0, "band = 2\nband = 3\ncode = 15\ncal_fail = 0\n"), (0, "error: +mid8 missing\n")):
+        with pytest.raises(RunError):
+            blocks.parse_choice(returncode, text)
+
+
+# pump
+
+def test_pump_reads_both_sides_as_magnitudes():
+    text = "pump 10 up 5.0e-06\npump 10 down -5.2e-06\npump 16 up 8.0e-06\npump 16 down -7.9e-06\n"
+    assert blocks.parse_pump(text, [10, 16]) == {10: (5.0e-6, 5.2e-6), 16: (8.0e-6, 7.9e-6)}
+
+
+def test_pump_refuses_a_wrong_sign_a_gap_or_a_repeat():
+    with pytest.raises(RunError):
+        blocks.parse_pump("pump 10 up -5.0e-06\npump 10 down 5.2e-06\n", [10])
+    with pytest.raises(RunError):
+        blocks.parse_pump("pump 10 up 5.0e-06\n", [10])
+    with pytest.raises(RunError):
+        blocks.parse_pump("pump 10 up 5.0e-06\npump 10 up 5.0e-06\npump 10 down -5.0e-06\n", [10])
+    with pytest.raises(RunError):
+        blocks.parse_pump("pump 10 up 5.0e-06\npump 10 down nan\n", [10])
+
+
+# phase detector
+
+def pulses(ref_at, up_on, dn_on, off, stop=40e-9, step=5e-12):
+    t = np.arange(0, stop, step)
+
+    def ramp(on, off_at):
+        return 1.8 * np.clip((t - on) / 50e-12, 0, 1) * np.clip((off_at - t) / 50e-12, 0, 1)
+
+    ref = 1.8 * np.clip((t - ref_at) / 0.5e-9, 0, 1)
+    return t, ref, ramp(up_on, off), ramp(dn_on, off)
+
+
+def test_pfd_reset_and_delay():
+    # ref crosses half at 22.25 ns, up at 22.675 and dn at 22.725, both fall through half at 23.475
+    t, ref, up, dn = pulses(22e-9, 22.65e-9, 22.7e-9, 23.5e-9)
+    found = blocks.pfd_figures(t, ref, up, dn, 1.8, 21e-9)
+    assert found["reset_s"] == pytest.approx(0.75e-9, abs=2e-12)
+    assert found["delay_s"] == pytest.approx(0.425e-9, abs=2e-12)
+
+
+def test_pfd_either_side_late():
+    t, ref, up, dn = pulses(22e-9, 22.9e-9, 22.7e-9, 23.5e-9)
+    found = blocks.pfd_figures(t, ref, up, dn, 1.8, 21e-9)
+    assert found["reset_s"] == pytest.approx(0.55e-9, abs=2e-12)
+    assert found["delay_s"] == pytest.approx(0.675e-9, abs=2e-12)
+
+
+def test_pfd_without_pulses_fails():
+    t, ref, up, dn = pulses(22e-9, 22.65e-9, 22.7e-9, 23.5e-9)
+    with pytest.raises(RunError):
+        blocks.pfd_figures(t, ref, up, np.zeros_like(t), 1.8, 21e-9)
+    with pytest.raises(RunError):
+        blocks.pfd_figures(t, ref, up, dn, 1.8, 30e-9)
+
+
+# loop filter
+
+def test_filter_fit_recovers_r_c1_c2():
+    f = np.logspace(3, 8, 101)
+    z = 1 / blocks.filter_admittance(f, 6e3, 240e-12, 6e-12)
+    found = blocks.fit_filter(f, z)
+    assert found["r_ohm"] == pytest.approx(6e3, rel=1e-3)
+    assert found["c1_f"] == pytest.approx(240e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(6e-12, rel=1e-3)
+
+
+def test_filter_fit_sees_half_the_resistor():
+    f = np.logspace(3, 8, 101)
+    found = blocks.fit_filter(f, 1 / blocks.filter_admittance(f, 3e3, 240e-12, 6e-12))
+    assert found["r_ohm"] == pytest.approx(3e3, rel=1e-3)
+
+
+def test_filter_fit_refuses_other_networks():
+    f = np.logspace(3, 8, 101)
+    with pytest.raises(RunError):
+        blocks.fit_filter(f, 1 / (2j * np.pi * f * 246e-12))
+    with pytest.raises(RunError):
+        blocks.fit_filter(f, np.full(len(f), 6e3 + 0j))
+    z = 1 / blocks.filter_admittance(f, 6e3, 240e-12, 6e-12)
+    z[40] = np.nan
+    with pytest.raises(RunError):
+        blocks.fit_filter(f, z)
+    with pytest.raises(RunError):
+        blocks.fit_filter(f[:5], z[:5])
+
+
+# regulator
+
+def step_record(tau, gain=1.0, step=0.01, at=60e-9, period=1.25e-9, stop=130e-9):
+    t = np.arange(period / 2, stop, period)
+    v = 1.08 + gain * step * np.where(t > at, 1 - np.exp(-(t - at) / tau), 0)
+    return t, v
+
+
+def test_regulator_fit_gives_the_pole():
+    # tau 6 ns is a pole at 26.5 MHz; the record's sampling costs a few percent
+    found = blocks.fit_step(*step_record(6e-9), 60e-9, 0.01)
+    assert found["dc_gain"] == pytest.approx(1.0, abs=0.01)
+    assert found["poles_hz"][0] == pytest.approx(1 / (2 * math.pi * 6e-9), rel=0.05)
+    assert found["zeros_hz"] == []
+
+
+def test_regulator_fit_halves_the_pole_for_twice_the_delay():
+    fast = blocks.fit_step(*step_record(4e-9), 60e-9, 0.01)["poles_hz"][0]
+    slow = blocks.fit_step(*step_record(8e-9), 60e-9, 0.01)["poles_hz"][0]
+    assert slow / fast == pytest.approx(0.5, rel=0.05)
+
+
+def test_regulator_fit_keeps_the_gain():
+    assert blocks.fit_step(*step_record(6e-9, gain=0.9), 60e-9, 0.01)["dc_gain"] == pytest.approx(0.9, abs=0.01)
+    assert blocks.fit_step(*step_record(6e-9, step=-0.01), 60e-9, -0.01)["dc_gain"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_regulator_fit_refuses_an_inverted_or_garbled_record():
+    with pytest.raises(RunError):
+        blocks.fit_step(*step_record(6e-9, gain=-1.0), 60e-9, 0.01)
+    t, v = step_record(6e-9)
+    v[50] = np.nan
+    with pytest.raises(RunError):
+        blocks.fit_step(t, v, 60e-9, 0.01)
+    with pytest.raises(RunError):
+        blocks.fit_step(t[:40], v[:40], 60e-9, 0.01)
+
+
+def test_cycle_means_remove_the_ripple():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 1.0 + 0.1 * np.sin(2 * np.pi * t / 1.25e-9) + 1e6 * t
+    middles, means = blocks.cycle_means(t, v, np.arange(0, 20e-9, 1.25e-9))
+    assert np.allclose(means, 1.0 + 1e6 * middles, atol=1e-5)

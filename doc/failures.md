@@ -169,3 +169,16 @@ With the tuning curves of the resized ring, the logic bench at tt failed its che
 ## CPU time of decks that reset
 
 The decks first printed their CPU time with ngspice's `rusage time`, which restarts its count at every `reset`, so the vco bench reported 2 s for a run of over 100 s. Each deck now ends with `benches/cpu_time.sh`, which reads the CPU time of the whole ngspice process and prints it as cpu_s.
+
+## Model, linear loop, noise budget and crossings
+
+- Linear bench, pump deck at tt: "pump code 22 was not measured", because ngspice's note on dynamic gmin stepping landed inside the value echoed right after an op. Each value is now kept in a variable and all are echoed after the last op.
+- Linear bench, regulator step at tt, band 2: the first one-pole fit gave a gain of 1.033 because vreg still crept after the ring's start, and two runs in one deck (alterparam and reset) did not start from the same state (gains of 0.913 at bands 8 and 10). Two separate decks, with and without the 10 mV step, are now subtracted, which gives gains of 0.96 to 1.01.
+- Noise bench, ring kicks at tt: a line fitted to the edges before each kick read -116 to -220 fs in empty slots against shifts of 1 to 2 ps, because vreg wanders slowly. A quadratic-plus-step fit over 5 edges each side, with 8-cycle slots, brings the empty slots under 90 fs at every corner.
+- Noise bench, budget by source: the MASH 1-1 gives 15.4 to 20.1 ps against the plan's 13 ps, because the 1.15 to 1.22 MHz bandwidth passes more of it than planned, and the regulator's OTA gives 9.3 to 14.5 ps against 6.5 ps (its input pair and the force-select gates in series with xm2's gate). The total of 22.4 to 22.7 ps still meets the 40 ps row and the 30 ps stretch. A trial copy with 4 times wider force gates gave 11.4 ps for the OTA, and one with a larger input pair and an 80 uA tail gave 8.3 ps; neither has been through the reg bench, so the cells are unchanged.
+- Noise bench, phase detector trip sweep: 117 to 333 s of CPU, because vctrl had no DC path and every point stepped gmin. A 1 Tohm hold and a 2 mV step cut it, but it is still the bench's largest part; the cause is not found.
+- Ring model, clk_mon test: one extra clk_mon edge on each stop and restart of the ring, because the output delay term used the gated frequency. It now uses the band's frequency whether or not the ring runs.
+- Model bench deck, tt, run 1 cut to 30 reference cycles with a plain RC stand-in and a one-pole regulator: no time step past the initial transient solution before the 120 s CPU limit. The kit's devices and the lpf cell are ruled out; the XSPICE and d_cosim event path, the ring model's register relaxations, the force-mux B-source and `option interp` are not. The model bench fails at once until the cause is found.
+- Loop bench model comparison, tt, with the regulator as an XSPICE s_xfer: the phase-domain oscillator lost 0.4 to 1.2 cycles at divider edges once the pump switched. First-order B-source sections in its place matched the transistor edges within 40 ps. Half the pump current scored 16.5 to 18.0% (tt, ss_hot) and 15.5 to 20.3% over records of 10 to 22 cycles, under the 20% that would show the record tells it apart, because the trajectory is dominated by the frequency left over from the start. At ff_cold the bench stopped at a guard on divider edges within 2 ns of reset release. This comparison is kept off the main line until those are mended.
+- Crossings, pfd bench at ss, -40 C, 1.71 V, high R and C: dead-zone gains 1.33 and 0.64 miss the 0.75 to 1.25 rows, because the pump's switching transients have not settled at the end of the 0.88 ns reset. Down cascode switches 3 times wider gave 1.44 and 0.26, and reset-delay inverters at L = 0.8 gave 1.19 and 0.75 with a 1.19 ns reset, too close to the 1.2 ns limit at ss_hot. Neither was kept.
+- Crossings, reg bench at ff, 125 C, 1.71 V and at ss with low R and C: no figure, because the bench's edge threshold read v(vdd) from the previous .ac plot, where it is 0 V. The supply is now kept in a variable after the stopped-ring op. The ff, 125 C, 1.71 V case then gives pm 71.6 deg, ugf 33.0 MHz and window 0.665 to 1.45 V.
