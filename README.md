@@ -57,6 +57,19 @@ The project's own rows, from the same run:
 
 The planted faults were both caught in the same run: Rz shorted (`tests/faults/rz_shorted.patch`) fails reg_pm, and the inverted band-search comparison (`tests/faults/band_search_inverted.patch`) fails logic_bench.
 
+### Linear loop and noise budget (development runs, not yet CI)
+
+These figures come from `signoff sim signoff/furrow.toml linear|noise --corner C -j 1`, one run a corner on the commit after b8f4dcb, not from a CI run. The blocks are simulated on the schematic and the loop is the linear model in model/linear.py. The jitter is an estimate from simulated sensitivities and device noise (`.noise` at the operating points and charge kicks on the ring), because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| loop_bw_low (linear.bw_min_mhz) | at least 0.6 MHz | 1.124 | 1.176 | 1.085 | linear bench, N 7.96 to 16 after trim |
+| loop_bw_high (linear.bw_max_mhz) | at most 1.6 MHz | 1.214 | 1.283 | 1.172 | linear bench |
+| loop_peaking (linear.peaking_max_db) | at most 2 dB | 0.97 | 0.77 | 1.23 | linear bench |
+| jitter (noise.jitter_ps) | at most 40 ps rms (stretch 30) | 22.7 | 22.4 | 22.6 | noise bench, estimate |
+
+With the loop resistor built at half its length (tests/faults/loop_resistor_half.patch) the peaking is 2.46 dB at tt and 3.03 dB at ff_cold. The crossings of process, temperature, supply and passives were run once outside CI and are recorded in doc/crossings.md. The model bench (cold start, spread and monitor) is not working yet, and its rows stay on the pending list.
+
 ### How the lock is judged
 
 The whole transistor deck (about 800 MOSFETs, with the MASH 1-1 and divider control in Icarus through d_cosim) runs at about 2 s of CPU a nanosecond, so the full run through settling, the 2 ns step and 8 us more would take about five hours a corner. The loop bench therefore uses the two-run form at tt, ss_hot and ff_cold:
