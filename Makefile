@@ -28,16 +28,16 @@ $(BUILD)/rtl/tb_mash.vvp: benches/tb_mash.sv $(RTL) | $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
 
 # the ratios the MASH sets after reset, for the noise budget
-$(BUILD)/rtl/mash_sequence.vvp: benches/mash_sequence.sv $(RTL) | $(BUILD)/rtl
-	iverilog -g2012 -o $@ $^
+$(BUILD)/rtl/mash_sequence.vvp: benches/mash_sequence.sv $(RTL) benches/plusargs.svh | $(BUILD)/rtl
+	iverilog -g2012 -I benches -o $@ $(filter-out %.svh,$^)
 
 # the logic's own pump trim, for the loop bench's code
-$(BUILD)/rtl/trim_run.vvp: benches/trim_run.v rtl/pump_trim.sv | $(BUILD)/rtl
-	iverilog -g2012 -o $@ $^
+$(BUILD)/rtl/trim_run.vvp: benches/trim_run.v rtl/pump_trim.sv benches/plusargs.svh | $(BUILD)/rtl
+	iverilog -g2012 -I benches -o $@ $(filter-out %.svh,$^)
 
 # band search and trim on a table of counts, for the linear bench's band and code
-$(BUILD)/rtl/calibration_run.vvp: benches/calibration_run.sv rtl/calibration_sequencer.sv rtl/pump_trim.sv | $(BUILD)/rtl
-	iverilog -g2012 -o $@ $^
+$(BUILD)/rtl/calibration_run.vvp: benches/calibration_run.sv rtl/calibration_sequencer.sv rtl/pump_trim.sv benches/plusargs.svh | $(BUILD)/rtl
+	iverilog -g2012 -I benches -o $@ $(filter-out %.svh,$^)
 
 # the whole logic, its closed-loop bench and its reset test
 $(BUILD)/rtl/tb_furrow_logic.vvp: benches/tb_furrow_logic.sv $(LOGIC_RTL) | $(BUILD)/rtl

@@ -36,37 +36,7 @@ module calibration_run;
     integer cycles;
     reg     bad = 1'b0;
 
-    // Whole decimal numbers only, so 15.8 or 12x is an error and not a silent 15 or 12
-    function automatic integer decimal(input string text, input integer limit);
-        integer value;
-        value = 0;
-        if (text.len() == 0 || text.len() > 9)
-            return -1;
-        for (int i = 0; i < text.len(); i++) begin
-            if (text[i] < "0" || text[i] > "9")
-                return -1;
-            value = value * 10 + (text[i] - "0");
-        end
-        return value <= limit ? value : -1;
-    endfunction
-
-    // A missing entry is kept as -1 and is an error only if the logic asks for it
-    task automatic entry(input string name, input integer limit, input bit required, output integer value);
-        string text;
-        value = -1;
-        if (!$value$plusargs({name, "=%s"}, text)) begin
-            if (required) begin
-                $display("error: +%s=<integer> is missing", name);
-                bad = 1'b1;
-            end
-        end else begin
-            value = decimal(text, limit);
-            if (value < 0) begin
-                $display("error: +%s=%s is not an integer in 0..%0d", name, text, limit);
-                bad = 1'b1;
-            end
-        end
-    endtask
+    `include "plusargs.svh"
 
     calibration_sequencer sequencer (
         .clk_ref       (clk),
@@ -150,11 +120,11 @@ module calibration_run;
 
     initial begin
         // Arguments: N.frac times 65536 and the counts of each band
-        entry("nfrac_code", (1 << 21) - 1, 1'b1, nfrac_arg);
+        argument("nfrac_code", (1 << 21) - 1, 1'b1, nfrac_arg);
         for (int b = 0; b < 16; b++) begin
-            entry($sformatf("mid%0d", b), (1 << 20) - 1, 1'b0, table_mid[b]);
-            entry($sformatf("lo%0d", b), (1 << 20) - 1, 1'b0, table_lo[b]);
-            entry($sformatf("hi%0d", b), (1 << 20) - 1, 1'b0, table_hi[b]);
+            argument($sformatf("mid%0d", b), (1 << 20) - 1, 1'b0, table_mid[b]);
+            argument($sformatf("lo%0d", b), (1 << 20) - 1, 1'b0, table_lo[b]);
+            argument($sformatf("hi%0d", b), (1 << 20) - 1, 1'b0, table_hi[b]);
         end
         if (bad)
             $finish_and_return(2);

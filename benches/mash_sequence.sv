@@ -13,34 +13,7 @@ module mash_sequence;
     integer nfrac_arg, divisions;
     bit     bad = 1'b0;
 
-    // Whole decimal numbers only, so 15.8 or 12x is an error and not a silent 15 or 12
-    function automatic integer decimal(input string text, input integer limit);
-        integer value;
-        value = 0;
-        if (text.len() == 0 || text.len() > 9)
-            return -1;
-        for (int i = 0; i < text.len(); i++) begin
-            if (text[i] < "0" || text[i] > "9")
-                return -1;
-            value = value * 10 + (text[i] - "0");
-        end
-        return value <= limit ? value : -1;
-    endfunction
-
-    task automatic argument(input string name, input integer limit, output integer value);
-        string text;
-        value = -1;
-        if (!$value$plusargs({name, "=%s"}, text)) begin
-            $display("error: +%s=<integer> is missing", name);
-            bad = 1'b1;
-        end else begin
-            value = decimal(text, limit);
-            if (value < 0) begin
-                $display("error: +%s=%s is not an integer in 0..%0d", name, text, limit);
-                bad = 1'b1;
-            end
-        end
-    endtask
+    `include "plusargs.svh"
 
     divider_control dut (
         .clk_div (clk_div),
@@ -53,8 +26,8 @@ module mash_sequence;
     always #5 clk_div = ~clk_div;
 
     initial begin
-        argument("nfrac_code", (1 << 21) - 1, nfrac_arg);
-        argument("divisions", 1 << 22, divisions);
+        argument("nfrac_code", (1 << 21) - 1, 1'b1, nfrac_arg);
+        argument("divisions", 1 << 22, 1'b1, divisions);
         if (bad)
             $finish_and_return(2);
         nfrac = nfrac_arg;

@@ -17,34 +17,7 @@ module trim_run;
     integer cycles;
     reg     bad = 1'b0;
 
-    // Whole decimal numbers only, so 15.8 or 12x is an error and not a silent 15 or 12
-    function automatic integer decimal(input string text, input integer limit);
-        integer value;
-        value = 0;
-        if (text.len() == 0 || text.len() > 9)
-            return -1;
-        for (int i = 0; i < text.len(); i++) begin
-            if (text[i] < "0" || text[i] > "9")
-                return -1;
-            value = value * 10 + (text[i] - "0");
-        end
-        return value <= limit ? value : -1;
-    endfunction
-
-    task automatic argument(input string name, input integer limit, output integer value);
-        string text;
-        if (!$value$plusargs({name, "=%s"}, text)) begin
-            $display("error: +%s=<integer> is missing", name);
-            bad = 1'b1;
-            value = -1;
-        end else begin
-            value = decimal(text, limit);
-            if (value < 0) begin
-                $display("error: +%s=%s is not an integer in 0..%0d", name, text, limit);
-                bad = 1'b1;
-            end
-        end
-    endtask
+    `include "plusargs.svh"
 
     pump_trim trim (
         .clk      (clk),
@@ -62,9 +35,9 @@ module trim_run;
     initial begin
         // Arguments: N.frac times 65536, and clk_mon edges over 128 reference
         // cycles at VLO and at VHI
-        argument("nfrac_code", (1 << 21) - 1, nfrac_arg);
-        argument("count_lo", (1 << 20) - 1, lo_arg);
-        argument("count_hi", (1 << 20) - 1, hi_arg);
+        argument("nfrac_code", (1 << 21) - 1, 1'b1, nfrac_arg);
+        argument("count_lo", (1 << 20) - 1, 1'b1, lo_arg);
+        argument("count_hi", (1 << 20) - 1, 1'b1, hi_arg);
         if (bad)
             $finish_and_return(2);
         nfrac    = nfrac_arg;
