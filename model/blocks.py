@@ -379,18 +379,12 @@ def regulator_deck(corner, band, vctrl, bias, step, raw):
         PUMP_LOAD,
     ]
     levels = {"f0": 0, "f1": 0, **{f"b{i}": level for i, level in enumerate(loop.bits(band, 4))}}
-    for name, level in levels.items():
-        lines.append(f"vs{name} s{name} 0 dc {level * corner.vdd}")
-        lines.append(f"xd{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    sources = {name: f"dc {level * corner.vdd}" for name, level in levels.items()}
+
+    # en rises after the operating point, so the ring leaves its trip point at once
+    sources["en"] = "pwl(0 0 1n 0 1.2n {vdd})"
     lines += [
-        # en rises after the operating point, so the ring leaves its trip point at once
-        "vsen sen 0 pwl(0 0 1n 0 1.2n {vdd})",
-        "xden sen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-        "xvco vdd 0 vctrl vlo vmid vhi f0 f1 en b0 b1 b2 b3 ib_reg vreg vreg ring vco",
-        "xclk vdd 0 vreg ring clk_out ck_div ck_mon clkbuf",
-        "cout clk_out 0 1p",
-        "cdiv ck_div 0 25f",
-        "cmon ck_mon 0 10f",
+        *loop.vco_lines(sources),
         *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
         *control(loop.SPEED_OPTIONS, f"tran 20p {REGULATOR_STOP * 1e9:g}n 0 20p", "set filetype=binary",
                  f"write {raw} v(vreg) v(ck_div)"),

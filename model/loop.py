@@ -265,6 +265,20 @@ def check_osdi():
         raise RunError(f"{OSDI} is missing: run make osdi")
 
 
+def vco_lines(sources):
+    """The vco and clkbuf with their loads, each control pin driven by a kit buffer from its source (dc or pwl)."""
+    lines = []
+    for name, source in sources.items():
+        lines += [f"vs{name} s{name} 0 {source}", f"xd{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+    return lines + [
+        "xvco vdd 0 vctrl vlo vmid vhi f0 f1 en b0 b1 b2 b3 ib_reg vreg vreg ring vco",
+        "xclk vdd 0 vreg ring clk_out ck_div ck_mon clkbuf",
+        "cout clk_out 0 1p",
+        "cdiv ck_div 0 25f",
+        "cmon ck_mon 0 10f",
+    ]
+
+
 def tune_deck(corner, cases, bias):
     """The vco with its bias and clock buffer, one transient a (band, vctrl) case.
 
@@ -278,18 +292,7 @@ def tune_deck(corner, cases, bias):
         "vctl vctrl 0 dc 1.0",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
         "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ]
-    for name in ("f0", "f1", "b0", "b1", "b2", "b3"):
-        lines.append(f"vs{name} s{name} 0 dc 0")
-        lines.append(f"xd{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-    lines += [
-        "vsen sen 0 dc {vdd}",
-        "xden sen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-        "xvco vdd 0 vctrl vlo vmid vhi f0 f1 en b0 b1 b2 b3 ib_reg vreg vreg ring vco",
-        "xclk vdd 0 vreg ring clk_out ck_div ck_mon clkbuf",
-        "cout clk_out 0 1p",
-        "cdiv ck_div 0 25f",
-        "cmon ck_mon 0 10f",
+        *vco_lines({**{name: "dc 0" for name in ("f0", "f1", "b0", "b1", "b2", "b3")}, "en": "dc {vdd}"}),
         *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
         ".control",
         "set num_threads=1",

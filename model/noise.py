@@ -479,15 +479,8 @@ def regulator_deck(corner, band, vctrl):
         blocks.PUMP_LOAD,
     ]
     levels = {"f0": 0, "f1": 0, "en": 1, **{f"b{i}": level for i, level in enumerate(loop.bits(band, 4))}}
-    for name, level in levels.items():
-        lines.append(f"vs{name} s{name} 0 dc {level * corner.vdd}")
-        lines.append(f"xd{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += [
-        "xvco vdd 0 vctrl vlo vmid vhi f0 f1 en b0 b1 b2 b3 ib_reg vreg vreg ring vco",
-        "xclk vdd 0 vreg ring clk_out ck_div ck_mon clkbuf",
-        "cout clk_out 0 1p",
-        "cdiv ck_div 0 25f",
-        "cmon ck_mon 0 10f",
+        *loop.vco_lines({name: f"dc {level * corner.vdd}" for name, level in levels.items()}),
         *blocks.control("set sqrnoise", "set filetype=binary", *noise_lines("v(vreg)", "vctl", "regulator_noise.raw")),
     ]
     return "\n".join(lines)

@@ -1,4 +1,4 @@
-"""Datasheet plots from the last whole signoff run: tuning curves and the lock transient."""
+"""Datasheet plots from the last whole signoff run: tuning curves, lock transient, closed loop and phase noise."""
 
 import csv
 import os
@@ -60,7 +60,28 @@ def lock(corner="tt"):
     figure.savefig(PLOTS / "lock.png", dpi=80)
 
 
+def closed_loop():
+    from model import linear
+
+    folders = {corner: RUNS / "linear" / corner for corner in CORNERS}
+    for folder in folders.values():
+        if not (folder / linear.TABLE).is_file():
+            raise SystemExit(f"{folder / linear.TABLE} is missing: run make signoff")
+    linear.closed_loop_plot(folders, PLOTS / "closed_loop.png")
+
+
+def phase_noise(corner="tt"):
+    from model import noise
+
+    folder = RUNS / "noise" / corner
+    if not (folder / "phase_noise.csv").is_file():
+        raise SystemExit(f"{folder / 'phase_noise.csv'} is missing: run make signoff")
+    noise.plot(folder, PLOTS / "phase_noise.png")
+
+
+PLOTTERS = {"tuning": tuning, "lock": lock, "closed_loop": closed_loop, "phase_noise": phase_noise}
+
 if __name__ == "__main__":
     PLOTS.mkdir(parents=True, exist_ok=True)
-    for name in sys.argv[1:] or ["tuning", "lock"]:
-        {"tuning": tuning, "lock": lock}[name]()
+    for name in sys.argv[1:] or list(PLOTTERS):
+        PLOTTERS[name]()
