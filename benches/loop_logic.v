@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Divider control as run by d_cosim in the loop decks (+nfrac=15.8 picks N.frac)
+// Divider control as run by d_cosim in the loop decks (+nfrac=15.8 picks N.frac,
+// +advance=n starts it n divisions after reset)
 module loop_logic (
     input  wire [1:0] digital_in,   // clk_div, rst_n
     output wire [5:0] digital_out   // x1 x0 p3 p2 p1 p0
@@ -17,8 +18,26 @@ module loop_logic (
             nfrac = nfrac_code[20:0];
         end
 
+    // A model deck that starts mid-run needs the MASH where the transistor run had
+    // it. At the release of reset we clock the control n times in zero time, each
+    // pulse waiting for the registers to settle, so d_cosim never sees a delay.
+    integer advance = 0;
+    reg     advance_clock = 1'b0;
+    wire    clock = digital_in[1] | advance_clock;
+
+    initial
+        if ($value$plusargs("advance=%d", advance) && advance > 0) begin
+            @(posedge digital_in[0]);
+            repeat (advance) begin
+                advance_clock <= 1'b1;
+                @(posedge advance_clock);
+                advance_clock <= 1'b0;
+                @(negedge advance_clock);
+            end
+        end
+
     divider_control control (
-        .clk_div (digital_in[1]),
+        .clk_div (clock),
         .rst_n   (digital_in[0]),
         .nfrac   (nfrac),
         .p       (digital_out[3:0]),

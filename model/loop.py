@@ -1,4 +1,4 @@
-"""Closed loop at one corner: lock by the two-run form, and supply power in lock.
+"""Closed loop at one corner: lock by the two-run form, supply power in lock, and the behavioural model.
 
 Usage: loop.py lock | power | full | model. Run by signoff as a command bench.
 """
@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure
+from model import agreement, measure
 
 F_REF = 50e6
 PERIOD_REF = 1 / F_REF
@@ -179,8 +179,19 @@ def side_currents(phase_errors, charge_steps, least=LEAST_ERROR_S):
     return float(charges[late].sum() / errors[late].sum()), float(charges[early].sum() / errors[early].sum())
 
 
+def cycle_charges(t, charge, partners):
+    """Change of charge over each reference cycle, from half a period before its edge to half after."""
+    half = PERIOD_REF / 2
+    return np.array([np.interp(p + half, t, charge) - np.interp(p - half, t, charge) for p in partners])
+
+
 def ring_gain(division_edges, counts, vctrl_times, vctrl):
     """Slope of each division's mean frequency against its mean vctrl, in Hz per volt."""
+    return ring_line(division_edges, counts, vctrl_times, vctrl)[0]
+
+
+def ring_line(division_edges, counts, vctrl_times, vctrl):
+    """Straight line of each division's mean frequency against its mean vctrl: slope and intercept."""
     edges = np.asarray(division_edges, float)
     counts = np.asarray(counts, float)
     if len(counts) != len(edges) - 1 or len(counts) < 4:
@@ -195,7 +206,8 @@ def ring_gain(division_edges, counts, vctrl_times, vctrl):
     means = np.asarray(means)
     if np.ptp(means) < 1e-4:
         raise RunError(f"vctrl moved only {np.ptp(means) * 1e3:.3f} mV over the divisions, too little to fit a gain")
-    return float(np.polyfit(means, frequencies, 1)[0])
+    slope, intercept = np.polyfit(means, frequencies, 1)
+    return float(slope), float(intercept)
 
 
 def ratio_of(levels):
@@ -442,13 +454,15 @@ def control_sources(corner, band, code):
     return [f"v{name} {name} 0 dc {level * corner.vdd}" for name, level in levels.items()]
 
 
-def logic_lines(corner, nfrac, vvp, inputs, outputs):
+def logic_lines(corner, nfrac, vvp, inputs, outputs, release_ns=40.0, advance=0):
+    """The divider control in d_cosim, out of reset at release_ns plus 0.25 ns and then advance divisions on."""
+    arguments = f'"{link_logic(corner, vvp)}" "+nfrac={nfrac}"' + (f' "+advance={advance}"' if advance else "")
     return [
-        "vrst rst_a 0 pwl(0 0 40n 0 40.5n {vdd})",
+        f"vrst rst_a 0 pwl(0 0 {release_ns:g}n 0 {release_ns + 0.5:g}n {{vdd}})",
         f"alogic_in [{inputs} rst_a] [clk_d rst_d] logic_in",
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
         f"alogic [clk_d rst_d] [{' '.join(o + '_d' for o in outputs)}] loop_logic",
-        f'.model loop_logic d_cosim(simulation="ivlng" sim_args=["{link_logic(corner, vvp)}" "+nfrac={nfrac}"] delay=100p)',
+        f'.model loop_logic d_cosim(simulation="ivlng" sim_args=[{arguments}] delay=100p)',
         f"alogic_out [{' '.join(o + '_d' for o in outputs)}] [{' '.join(outputs)}] logic_out",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)",
     ]
@@ -533,6 +547,27 @@ def edges(vectors, name, vdd):
     return measure.crossings(vectors["time"], vectors[name], vdd / 2)
 
 
+def settled_frequency(vco_edges, window=10e-9):
+    """Where the ring's frequency is heading at the end of the start, from three windows before its last edge.
+
+    The regulator and ring are still settling at 50 ns (790.4 MHz and falling by
+    about 0.6 MHz each 5 ns at tt), and a mean over the start set the loop 1.2%
+    off. When the windows' steps shrink in one direction, we extrapolate them as
+    a geometric series; otherwise the last window stands.
+    """
+    vco = np.asarray(vco_edges, float)
+    means = []
+    for k in (3, 2, 1):
+        inside = vco[(vco >= vco[-1] - k * window) & (vco <= vco[-1] - (k - 1) * window)]
+        if len(inside) < 4:
+            raise RunError("too few VCO edges to follow the ring's settling in the start")
+        means.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first * second > 0 and abs(second) < 0.8 * abs(first):
+        return means[2] + second * second / (first - second)
+    return means[2]
+
+
 def start_run(corner, nfrac, band, preset, code, bias, fit, vmid):
     """The first 50 ns with the pump off: the VCO's frequency at the preset and the divider's phase.
 
@@ -552,16 +587,18 @@ def start_run(corner, nfrac, band, preset, code, bias, fit, vmid):
     if len(vco) < 10 or len(div) < 2:
         raise RunError("the oscillator or the divider did not run in the pump-off start")
     found = (len(vco) - 1) / (vco[-1] - vco[0])
+    settled = settled_frequency(vco)
     division = np.count_nonzero((vco > div[-2]) & (vco <= div[-1]))
     if division != 16:
         raise RunError(f"the start's last division counted {division} VCO edges, not the 16 of the reset word")
     target = nfrac * F_REF
-    corrected = preset + (target - found) / gain_at(fit, vmid, preset)
+    shift = target - settled
+    corrected = preset + shift / gain_at(fit, vmid, preset)
 
-    # the ring starts near t = 0, so its edges stretch by found / target once corrected
-    last = div[-1] * found / target
-    print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V: preset {corrected:.4f} V, "
-          f"divider edge expected at {last * 1e9:.2f} ns")
+    # the ring starts near t = 0, so its edges stretch by found / (found + shift) once corrected
+    last = div[-1] * found / (found + shift)
+    print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
+          f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, divider edge expected at {last * 1e9:.2f} ns")
     return corrected, last - 0.25e-9, last + 2e-9
 
 
@@ -624,8 +661,7 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     judged = div[(div > step_edge - PERIOD_REF / 2) & (div < step_edge + (CYCLES - 0.5) * PERIOD_REF)]
     partners = measure.pair_reference(judged, ref)
     errors = judged - partners
-    half = PERIOD_REF / 2
-    steps = np.array([np.interp(p + half, t, charge) - np.interp(p - half, t, charge) for p in partners])
+    steps = cycle_charges(t, charge, partners)
     wrong_signs, cycles_judged = correction_errors(errors, steps, LEAST_ERROR_S)
     icp = code * PUMP_LSB_PER_VOLT * corner.vdd
     slope = charge_slope(errors, steps)
@@ -652,7 +688,13 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     print(f"slope_ratio = {slope / icp:.3f}")
     print(f"ring_gain_mhz_per_v = {gain / 1e6:.0f}")
     print(f"divider_delay_ps = {np.median(delays) * 1e12:.0f}")
-    return wrong_counts == 0 and distinct >= 2 and wrong_signs == 0, float(np.median(delays))
+
+    cycles = {"t": t, "vectors": vectors, "charge": charge, "ref": ref, "div_out": edges(vectors, "v(div_out)", corner.vdd),
+              "inner": inner, "vco": vco, "step_edge": step_edge, "first_edge": first_edge, "step_at": step_at,
+              "span": span, "capacitance": capacitance, "code": code, "band": band, "bias": bias,
+              "divider_delay": float(np.median(delays))}
+    start = model_start(corner, nfrac, cycles, commanded_ratio)
+    return wrong_counts == 0 and distinct >= 2 and wrong_signs == 0, float(np.median(delays)), start
 
 
 def settling_run(corner, nfrac, code, fit, vmid, preset, divider_delay):
@@ -683,6 +725,239 @@ def settling_run(corner, nfrac, code, fit, vmid, preset, divider_delay):
     return measure.locked(figures)
 
 
+# the model against the transistor cycles
+
+RESET_RELEASE_S = 40.25e-9
+MODEL_LEAD_S = 12e-9
+MODEL_SAVE = ["v(ref_in)", "v(div)", "v(phase)", "v(vctrl)", "v(xlpf.c1_top)", "v(xfront.up_level)",
+              "v(xfront.dn_level)"]
+
+
+def model_start(corner, nfrac, cycles, commanded_ratio):
+    """The transistor run's state a little after the reference edge before the step, for the model.
+
+    The model starts 12 ns after that edge, where the phase detector has been
+    reset by both inputs and the reference is low. The oscillator's phase counts
+    clk_out edges from the one that launched the divider's last edge, and the
+    MASH state is the number of divider edges since reset.
+    """
+    t, vectors, vdd = cycles["t"], cycles["vectors"], corner.vdd
+    ref, div_out, inner, vco = cycles["ref"], cycles["div_out"], cycles["inner"], cycles["vco"]
+    before = ref[ref < cycles["step_edge"]]
+    if len(before) == 0:
+        raise RunError("no reference edge before the step")
+    start = before[-1] + MODEL_LEAD_S
+    last = inner[inner <= start]
+    if len(last) == 0 or abs(last[-1] - before[-1]) > 4e-9:
+        raise RunError("the divider's last edge before the model's start lies far from its reference edge")
+
+    # MASH state
+    if np.any(np.abs(div_out - RESET_RELEASE_S) < 2e-9):
+        raise RunError("a divider edge lies too near the release of reset to number the edges")
+    advance = int(np.count_nonzero((div_out > RESET_RELEASE_S) & (div_out <= start)))
+    if advance < 1:
+        raise RunError("no divider edge between reset and the model's start")
+
+    # the ratios set at the last three edges are the lengths of the division under way and the two after it
+    read = [commanded_ratio(edge) for edge in div_out[div_out <= start][-3:]]
+    expected = [int(w) for w in agreement.division_lengths(nfrac, advance + 2)[advance - 1:advance + 2]]
+    if read != expected:
+        raise RunError(f"the transistor run's ratios {read} are not the MASH's {expected} after {advance} edges")
+
+    # oscillator phase
+    launch = vco[vco < last[-1]][-1]
+    passed = vco[(vco > launch) & (vco <= start)]
+    if len(passed) < 2:
+        raise RunError("too few VCO edges between the divider's last edge and the model's start")
+    phase = len(passed) + (start - passed[-1]) / (passed[-1] - passed[-2])
+
+    # ring line from the judged cycles, at the start's vctrl
+    vctrl = float(np.interp(start, t, vectors["v(xf.vctrl)"]))
+    span = cycles["span"]
+    gain, intercept = ring_line(span, measure.moduli(span, vco), t, vectors["v(xf.vctrl)"])
+
+    # transistor trajectory at the phase detector's divider input
+    judged = inner[inner > start][:CYCLES]
+    if len(judged) < CYCLES or abs(judged[0] - cycles["step_edge"]) > 4e-9:
+        raise RunError("the transistor run's divider edges after the step are missing")
+    period_vco = PERIOD_REF / agreement.exact_nfrac(nfrac)
+    track = agreement.trajectory(judged, ref, nfrac, advance + 1, period_vco)
+
+    state = {
+        "start_s": float(start),
+        "advance": advance,
+        "finish": expected[0],
+        "ratio": expected[1],
+        "phase": float(phase),
+        "vctrl_v": vctrl,
+        "c1_top_v": float(np.interp(start, t, vectors["v(xf.xlpf.c1_top)"])),
+        "ring_gain_hz_per_v": gain,
+        "ring_hz": gain * vctrl + intercept,
+        "divider_delay_s": cycles["divider_delay"],
+        "source_first_s": cycles["first_edge"],
+        "step_at_s": cycles["step_at"],
+        "stop_s": float(judged[-1] + 5e-9),
+        "code": cycles["code"],
+        "band": cycles["band"],
+    }
+    text = "".join(f"model_{key} = {value}\n" for key, value in state.items())
+    with open(corner.folder / "step_state.txt", "a") as out:
+        out.write(text)
+    print("model start: " + ", ".join(f"{key} {value:.6g}" if isinstance(value, float) else f"{key} {value}"
+                                      for key, value in state.items()))
+    state.update({"bias": cycles["bias"], "capacitance": cycles["capacitance"], "trajectory": track,
+                  "judged": judged, "ref": ref, "charges": cycle_charges(t, cycles["charge"],
+                                                                         measure.pair_reference(judged, ref))})
+    return state
+
+
+def regulator_lines(response, vctrl):
+    """The regulator's fitted response from the change of vctrl to the oscillator's input, at unit DC gain.
+
+    Each real pole is a first-order section and each real zero sits on one of
+    them. The ring's gain was fitted against vctrl, so it holds the regulator's DC
+    gain. We avoid s_xfer because with it the phase-domain oscillator lost up to a
+    cycle whenever the pump switched, and it starts its integrators at zero.
+    """
+    poles = [float(p) for p in response["poles_hz"]]
+    zeros = [float(z) for z in response["zeros_hz"]]
+    if not poles or len(zeros) > len(poles) or min(poles + zeros) <= 0:
+        raise RunError(f"the regulator's fit ({poles} Hz poles, {zeros} Hz zeros) is not a real, proper one")
+    lines = []
+    source = f"(v(vctrl) - {vctrl:.6f})"
+    for i, pole in enumerate(poles):
+        state = f"reg{i}"
+        lines += [f"breg{i} 0 {state} i = {2 * np.pi * pole * 1e-12:.9g} * ({source} - v({state}))",
+                  f"creg{i} {state} 0 1p"]
+        source = f"v({state})" if i >= len(zeros) else f"(v({state}) + {pole / zeros[i]:.9g} * ({source} - v({state})))"
+    lines.append(f"breg vosc 0 v = {source}")
+    return lines
+
+
+def model_deck(corner, nfrac, state, front, response, name):
+    """The behavioural loop from the transistor state: furrow_front, the kit's filter, the regulator's
+    response and the phase-domain oscillator, with the same reference and step."""
+    start = state["start_s"]
+    stop = state["stop_s"] - start
+    periods = math.ceil((start - state["source_first_s"]) / PERIOD_REF)
+    first = state["source_first_s"] + periods * PERIOD_REF - start
+    reference = reference_pwl(corner.vdd, stop, state["step_at_s"] - start, STEP_S, first)
+    fit = (state["ring_hz"], state["ring_gain_hz_per_v"], 0.0)
+    lines = [
+        f"* behavioural loop from the transistor state at the step, {corner.name}, {name}",
+        corner.includes("model/behavioural.spice"),
+        "vdd vdd 0 {vdd}",
+        f"vref ref_src 0 pwl({reference})",
+        "rref ref_src ref_in 50",
+        *logic_lines(corner, nfrac, "loop_logic.vvp", "div", list(WORD), release_ns=0.1, advance=state["advance"]),
+        f"vcp_en cp_en 0 dc {corner.vdd}",
+        f"xfront vdd 0 ref_in div cp_en vctrl furrow_front i_up={front['i_up']:.6g} i_down={front['i_down']:.6g}"
+        f" reset_s={front['reset_s']:.6g} delay_s={front['delay_s']:.6g}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "vpreset preset 0 dc 0",
+        "xlpf vdd 0 vctrl vmid preset lpf",
+        "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ the regulator's input device",
+        "cw_vctrl vctrl 0 20f",
+        "cw_div div 0 10f",
+        *regulator_lines(response, state["vctrl_v"]),
+        oscillator_model(fit, 0.0, state["divider_delay_s"], corner.vdd),
+        OSCILLATOR_INSTANCE.format(vctrl="vosc", div="div"),
+        f".ic v(phase)={state['phase']:.6f} v(finish)={state['finish']} v(start)=0 v(ratio)={state['ratio']} v(flag)=0",
+        f".ic v(vctrl)={state['vctrl_v']:.6f} v(xlpf.c1_top)={state['c1_top_v']:.6f}",
+        *initial_lines({key: value for key, value in state["bias"].items() if key.startswith("xf.xbias.")}, ""),
+        f".save {' '.join(MODEL_SAVE)}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 20p {stop * 1e9:.3f}n 0 50p",
+        "set filetype=binary",
+        f"write {name}.raw {' '.join(MODEL_SAVE)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def model_run(corner, nfrac, state, front, response, name):
+    """One model run from the transistor state: its trajectory, with its counts checked against the MASH."""
+    run_deck(corner, name, model_deck(corner, nfrac, state, front, response, name))
+    vectors = measure.load_raw(corner.folder / f"{name}.raw", ["time", *MODEL_SAVE])
+    start = state["start_s"]
+    div = edges(vectors, "v(div)", corner.vdd)[:CYCLES]
+    ref = edges(vectors, "v(ref_in)", corner.vdd)
+    if len(div) < CYCLES:
+        raise RunError(f"{name}: {len(div)} divider edges, {CYCLES} expected")
+    counts = counts_from_phase(np.interp(div, vectors["time"], vectors["v(phase)"]))
+    first = state["advance"] + 1
+    expected = agreement.division_lengths(nfrac, first + CYCLES)[first - 1:first + CYCLES - 2]
+    if list(counts) != list(expected):
+        raise RunError(f"{name}: divisions {list(counts)}, the MASH's are {list(expected)}")
+    period_vco = PERIOD_REF / agreement.exact_nfrac(nfrac)
+    track = agreement.trajectory(div + start, ref + start, nfrac, first, period_vco)
+    return track, vectors
+
+
+def charge_split(corner, state, vectors, front):
+    """The filter's charge estimate on the model run, beside the charge its pump delivered and the transistors'.
+
+    The model's pump is balanced to the pump bench's figures, so a split by sign
+    that the estimate shows here too comes from the estimate and not the pump.
+    """
+    t = vectors["time"] + state["start_s"]
+    div = edges(vectors, "v(div)", corner.vdd)[:CYCLES] + state["start_s"]
+    ref = edges(vectors, "v(ref_in)", corner.vdd) + state["start_s"]
+    partners = measure.pair_reference(div, ref)
+    errors = div - partners
+    c1, c2 = state["capacitance"]
+    estimate = cycle_charges(t, c1 * vectors["v(xlpf.c1_top)"] + c2 * vectors["v(vctrl)"], partners)
+    current = front["i_up"] * vectors["v(xfront.up_level)"] - front["i_down"] * vectors["v(xfront.dn_level)"]
+    delivered = cycle_charges(t, np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2))),
+                              partners)
+    gap = state["charges"] - estimate
+    print(f"model phase errors (ns): {' '.join(f'{e * 1e9:.3f}' for e in errors)}")
+    print(f"model charges, filter estimate (fC): {' '.join(f'{q * 1e15:.2f}' for q in estimate)}")
+    print(f"model charges, delivered (fC): {' '.join(f'{q * 1e15:.2f}' for q in delivered)}")
+    for name, charges in (("estimate", estimate), ("delivered", delivered)):
+        try:
+            up, down = side_currents(errors, charges)
+            print(f"model_{name}_up_ua = {up * 1e6:.3f}\nmodel_{name}_down_ua = {down * 1e6:.3f}")
+        except RunError as reason:
+            print(f"model {name} up and down currents not compared: {reason}")
+        print(f"model_{name}_offset_fc = {np.polyfit(errors, charges, 1)[1] * 1e15:.2f}")
+    print(f"charge_gap_fc = {gap.mean() * 1e15:.2f}")
+    print(f"charge_gap_spread_fc = {np.ptp(gap) * 1e15:.2f}")
+
+
+def compare_model(corner, nfrac, state):
+    """step_err_pct of the model, and of models with half and twice the pump current, against the transistors."""
+    from model import blocks
+    check_osdi()
+    code = state["code"]
+    i_up, i_down = blocks.pump(corner, [code])[code]
+    front = {"i_up": i_up, "i_down": i_down, **blocks.pfd(corner)}
+    response = blocks.regulator(corner, state["band"], state["vctrl_v"], state["bias"])
+    print(f"model front: i_up {i_up * 1e6:.3f} uA, i_down {i_down * 1e6:.3f} uA, "
+          f"reset {front['reset_s'] * 1e9:.3f} ns, delay {front['delay_s'] * 1e9:.3f} ns")
+    print(f"model regulator: dc gain {response['dc_gain']:.4f}, poles {response['poles_hz']} Hz, "
+          f"zeros {response['zeros_hz']} Hz")
+
+    track = state["trajectory"]
+    results = {}
+    for name, factor in (("model", 1.0), ("model_half_icp", 0.5), ("model_twice_icp", 2.0)):
+        scaled = dict(front, i_up=factor * i_up, i_down=factor * i_down)
+        results[name] = model_run(corner, nfrac, state, scaled, response, name)
+    print(f"transistor trajectory (ns): {' '.join(f'{e * 1e9:.3f}' for e in track)}")
+    for name, (model_track, _) in results.items():
+        print(f"{name} trajectory (ns): {' '.join(f'{e * 1e9:.3f}' for e in model_track)}")
+    charge_split(corner, state, results["model"][1], front)
+    print(f"step_err_half_icp_pct = {agreement.step_error_pct(track, results['model_half_icp'][0]):.1f}")
+    print(f"step_err_twice_icp_pct = {agreement.step_error_pct(track, results['model_twice_icp'][0]):.1f}")
+    print(f"step_cycles = {len(track)}")
+    print(f"step_err_pct = {agreement.step_error_pct(track, results['model'][0]):.1f}")
+
+
 def children_cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
@@ -707,9 +982,11 @@ class Progress:
 def lock(corner):
     band, preset, code, fit, vmid, bias = tune(corner, LOCK_NFRAC)
     capacitance = filter_capacitance(corner, preset)
-    transistors_ok, divider_delay = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid, capacitance)
+    transistors_ok, divider_delay, start = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid,
+                                                         capacitance)
     settled = settling_run(corner, LOCK_NFRAC, code, fit, vmid, preset, divider_delay)
     print(f"locked = {int(transistors_ok and settled)}")
+    compare_model(corner, LOCK_NFRAC, start)
 
 
 def power(corner):

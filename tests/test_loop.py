@@ -171,3 +171,40 @@ def test_side_currents_tell_up_from_down():
     assert loop.side_currents(-errors, -charges) == pytest.approx((21e-6, 7e-6))
     with pytest.raises(loop.RunError):
         loop.side_currents(np.abs(errors), np.abs(charges))
+
+
+def test_settled_frequency_follows_the_ring_to_where_it_is_heading():
+    # 790 MHz plus 12 MHz falling with a 10 ns time constant, edges from 10 to 50 ns
+    final, start, tau = 790e6, 12e6, 10e-9
+    t = np.linspace(10e-9, 50e-9, 200001)
+    frequency = final + start * np.exp(-t / tau)
+    phase = np.cumsum(frequency) * (t[1] - t[0])
+    edges = np.interp(np.arange(np.ceil(phase[0]), phase[-1]), phase, t)
+    assert loop.settled_frequency(edges) == pytest.approx(final, abs=0.3e6)
+    assert abs(loop.settled_frequency(edges) - final) < 0.25 * abs(np.mean(1 / np.diff(edges[-40:])) - final)
+
+    # rising the other way, and a steady ring, read right too
+    rising = final - start * np.exp(-t / tau)
+    phase = np.cumsum(rising) * (t[1] - t[0])
+    edges = np.interp(np.arange(np.ceil(phase[0]), phase[-1]), phase, t)
+    assert loop.settled_frequency(edges) == pytest.approx(final, abs=0.3e6)
+    assert loop.settled_frequency(np.arange(100) / final) == pytest.approx(final, rel=1e-6)
+    with pytest.raises(loop.RunError):
+        loop.settled_frequency(np.arange(8) / final)
+
+
+def test_cycle_charges_take_a_period_about_each_edge():
+    t = np.linspace(0, 100e-9, 10001)
+    charge = np.where(t > 41e-9, 5e-15, 0.0) + np.where(t > 63e-9, -2e-15, 0.0)
+    assert loop.cycle_charges(t, charge, [40e-9, 60e-9, 80e-9]) == pytest.approx([5e-15, -2e-15, 0.0], abs=1e-18)
+
+
+def test_regulator_lines_build_one_section_a_pole_and_refuse_a_bad_fit():
+    lines = loop.regulator_lines({"dc_gain": 1.02, "poles_hz": [25e6], "zeros_hz": []}, 1.07)
+    assert len(lines) == 3 and "(v(vctrl) - 1.070000)" in lines[0] and lines[-1] == "breg vosc 0 v = v(reg0)"
+    # 1 pF charged by 2 pi 25 MHz 1 pF of conductance: a 6.4 ns time constant
+    assert float(lines[0].split("i = ")[1].split(" *")[0]) == pytest.approx(2 * np.pi * 25e6 * 1e-12)
+    for response in ({"poles_hz": [], "zeros_hz": []}, {"poles_hz": [25e6], "zeros_hz": [5e6, 9e6]},
+                     {"poles_hz": [-25e6], "zeros_hz": []}):
+        with pytest.raises(loop.RunError):
+            loop.regulator_lines(response, 1.07)
