@@ -59,6 +59,26 @@ def division_lengths(nfrac, count):
     return np.concatenate(([RESET_RATIO, RESET_RATIO], words))[:count]
 
 
+def number_edges(words, nfrac, near, reach=3):
+    """Number after reset of the divider edge that registered words[0].
+
+    words are the ratios read just after consecutive divider edges, and near is
+    the count of edges since the release of reset. An edge close to the release
+    may or may not have clocked the logic, so we take the one number within
+    reach of near whose MASH sequence matches every word read.
+    """
+    words = [int(w) for w in words]
+    if len(words) < LEAST_CYCLES:
+        raise AgreementError(f"{len(words)} ratios read, at least {LEAST_CYCLES} needed to number the edges")
+    first = max(1, near - reach)
+    sequence = mash_words(nfrac, near + reach + len(words))
+    found = [n for n in range(first, near + reach + 1) if list(sequence[n - 1:n - 1 + len(words)]) == words]
+    if len(found) != 1:
+        raise AgreementError(f"the ratios read match the MASH's sequence at {len(found)} edge numbers "
+                             f"within {reach} of {near}, not one")
+    return found[0]
+
+
 def known_phase(nfrac, first, count):
     """The MASH's phase at edges first .. first + count - 1 after reset, in VCO periods.
 

@@ -31,12 +31,18 @@ SETTLE_S = 1.5e-6
 STEP_S = 2e-9
 AFTER_STEP_S = 8e-6
 
-# transistor run: pump-off start, two cycles with the pump on, step, ten judged cycles
+# transistor run: pump-off start, two cycles with the pump on, step, then the record
 START_S = 50e-9
 WARM_CYCLES = 2
 CYCLES = 10
 LEAST_ERROR_S = 0.2e-9
 SLOPE_LEAST_SPREAD_S = 0.5e-9
+RATIO_READ_S = 4e-9
+
+# The model is compared over more cycles than are judged. Over ten, a model with
+# half the pump current scored only 16.5 to 18% at tt and ss_hot, because the loop
+# barely moves in the first three cycles after the step.
+RECORD_CYCLES = 16
 
 # nominal filter; the corner's values are measured
 C1_F = 240e-12
@@ -603,16 +609,17 @@ def start_run(corner, nfrac, band, preset, code, bias, fit, vmid):
 
 
 def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitance):
-    """Two cycles with the pump on, a 2 ns reference step, then ten judged cycles on transistors alone.
+    """Two cycles with the pump on, a 2 ns reference step, then the model's record on transistors alone.
 
-    Every division's count, the sign of every correction, the slope of the pump's
-    charge against phase error and the ring's gain come from the judged cycles.
+    Every division is counted. The sign of every correction and the slope of the
+    pump's charge against phase error come from the first ten cycles after the
+    step, and the ring's gain from the whole record.
     The reference source's edge reaches the phase detector a quarter of a nanosecond
     after it starts, at the middle of its 0.5 ns ramp.
     """
     preset, first_edge, pump_at = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
     step_at = first_edge + WARM_CYCLES * PERIOD_REF - 1e-9
-    stop = step_at + (CYCLES + 0.6) * PERIOD_REF
+    stop = step_at + (max(CYCLES, RECORD_CYCLES) + 0.6) * PERIOD_REF
     save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.div)", "v(xf.xlpf.c1_top)", "v(xf.vctrl)"]
     save += [f"v(xf.{name}_buf)" for name in WORD]
     run_deck(corner, "transistors", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge,
@@ -632,7 +639,7 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
         raise RunError("no reference edge after the step")
     before = div[div < step_edge]
     def commanded_ratio(edge):
-        return ratio_of([int(np.interp(edge + 4e-9, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
+        return ratio_of([int(np.interp(edge + RATIO_READ_S, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
                          for name in WORD])
 
     words = [commanded_ratio(edge) for edge in before[-3:]]
@@ -669,7 +676,7 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
         sides = "pump_up_ua = {:.3f}\npump_down_ua = {:.3f}".format(*(1e6 * i for i in side_currents(errors, steps)))
     except RunError as reason:
         sides = f"pump up and down currents not compared: {reason}"
-    span = div[(div >= judged[0]) & (div <= judged[-1])]
+    span = div[(div >= judged[0]) & (div < step_edge + (RECORD_CYCLES - 0.5) * PERIOD_REF)]
     gain = ring_gain(span, measure.moduli(span, vco), t, vectors["v(xf.vctrl)"])
 
     delays = [edge - vco[np.searchsorted(vco, edge) - 1] for edge in inner]
@@ -733,6 +740,26 @@ MODEL_SAVE = ["v(ref_in)", "v(div)", "v(phase)", "v(vctrl)", "v(xlpf.c1_top)", "
               "v(xfront.dn_level)"]
 
 
+def mash_advance(div_out, start, stop, nfrac, commanded_ratio):
+    """Divider edges from the release of reset to the model's start, as the logic counted them.
+
+    The first edge after the release may come too soon to clock the logic (0.7 ns
+    at ff_cold), so we leave it out and number the second one by the ratios read
+    after it and every later edge.
+    """
+    after = div_out[div_out > RESET_RELEASE_S][1:]
+    readable = after[after + RATIO_READ_S < stop]
+    words = [commanded_ratio(edge) for edge in readable]
+    try:
+        number = agreement.number_edges(words, nfrac, 2, reach=1)
+    except agreement.AgreementError as reason:
+        raise RunError(f"the divider edges after reset could not be numbered: {reason}") from None
+    advance = number - 1 + int(np.count_nonzero(after <= start))
+    if advance < 1:
+        raise RunError("no divider edge between reset and the model's start")
+    return advance
+
+
 def model_start(corner, nfrac, cycles, commanded_ratio):
     """The transistor run's state a little after the reference edge before the step, for the model.
 
@@ -752,11 +779,7 @@ def model_start(corner, nfrac, cycles, commanded_ratio):
         raise RunError("the divider's last edge before the model's start lies far from its reference edge")
 
     # MASH state
-    if np.any(np.abs(div_out - RESET_RELEASE_S) < 2e-9):
-        raise RunError("a divider edge lies too near the release of reset to number the edges")
-    advance = int(np.count_nonzero((div_out > RESET_RELEASE_S) & (div_out <= start)))
-    if advance < 1:
-        raise RunError("no divider edge between reset and the model's start")
+    advance = mash_advance(div_out, start, t[-1], nfrac, commanded_ratio)
 
     # the ratios set at the last three edges are the lengths of the division under way and the two after it
     read = [commanded_ratio(edge) for edge in div_out[div_out <= start][-3:]]
@@ -777,8 +800,8 @@ def model_start(corner, nfrac, cycles, commanded_ratio):
     gain, intercept = ring_line(span, measure.moduli(span, vco), t, vectors["v(xf.vctrl)"])
 
     # transistor trajectory at the phase detector's divider input
-    judged = inner[inner > start][:CYCLES]
-    if len(judged) < CYCLES or abs(judged[0] - cycles["step_edge"]) > 4e-9:
+    judged = inner[inner > start][:RECORD_CYCLES]
+    if len(judged) < RECORD_CYCLES or abs(judged[0] - cycles["step_edge"]) > 4e-9:
         raise RunError("the transistor run's divider edges after the step are missing")
     period_vco = PERIOD_REF / agreement.exact_nfrac(nfrac)
     track = agreement.trajectory(judged, ref, nfrac, advance + 1, period_vco)
@@ -885,13 +908,13 @@ def model_run(corner, nfrac, state, front, response, name):
     run_deck(corner, name, model_deck(corner, nfrac, state, front, response, name))
     vectors = measure.load_raw(corner.folder / f"{name}.raw", ["time", *MODEL_SAVE])
     start = state["start_s"]
-    div = edges(vectors, "v(div)", corner.vdd)[:CYCLES]
+    div = edges(vectors, "v(div)", corner.vdd)[:RECORD_CYCLES]
     ref = edges(vectors, "v(ref_in)", corner.vdd)
-    if len(div) < CYCLES:
-        raise RunError(f"{name}: {len(div)} divider edges, {CYCLES} expected")
+    if len(div) < RECORD_CYCLES:
+        raise RunError(f"{name}: {len(div)} divider edges, {RECORD_CYCLES} expected")
     counts = counts_from_phase(np.interp(div, vectors["time"], vectors["v(phase)"]))
     first = state["advance"] + 1
-    expected = agreement.division_lengths(nfrac, first + CYCLES)[first - 1:first + CYCLES - 2]
+    expected = agreement.division_lengths(nfrac, first + RECORD_CYCLES)[first - 1:first + RECORD_CYCLES - 2]
     if list(counts) != list(expected):
         raise RunError(f"{name}: divisions {list(counts)}, the MASH's are {list(expected)}")
     period_vco = PERIOD_REF / agreement.exact_nfrac(nfrac)
@@ -906,7 +929,7 @@ def charge_split(corner, state, vectors, front):
     that the estimate shows here too comes from the estimate and not the pump.
     """
     t = vectors["time"] + state["start_s"]
-    div = edges(vectors, "v(div)", corner.vdd)[:CYCLES] + state["start_s"]
+    div = edges(vectors, "v(div)", corner.vdd)[:len(state["charges"])] + state["start_s"]
     ref = edges(vectors, "v(ref_in)", corner.vdd) + state["start_s"]
     partners = measure.pair_reference(div, ref)
     errors = div - partners

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import agreement
+from model import agreement, loop
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_REF = 20e-9
@@ -33,12 +33,17 @@ def test_a_response_agrees_with_itself():
 
 
 def test_half_and_twice_the_bandwidth_score_over_twenty_percent():
-    # the crossover goes with the pump current; the loop bench's record is ten cycles
+    # the crossover goes with the pump current
     known = step_response(7.5e-6, 10)
     half = agreement.step_error_pct(known, step_response(3.75e-6, 10))
     twice = agreement.step_error_pct(known, step_response(15e-6, 10))
     assert 20 < half < 30
     assert 25 < twice < 40
+
+    # the loop bench's record
+    known = step_response(7.5e-6, loop.RECORD_CYCLES)
+    assert agreement.step_error_pct(known, step_response(3.75e-6, loop.RECORD_CYCLES)) > 30
+    assert agreement.step_error_pct(known, step_response(15e-6, loop.RECORD_CYCLES)) > 30
 
 
 def test_the_transistor_trajectory_sets_the_scale():
@@ -166,3 +171,16 @@ def test_the_logic_advanced_from_reset_runs_on_as_the_mash_does(tmp_path):
     start, words = run_logic(tmp_path, "+nfrac=15.8", "+advance=29")
     assert start == expected[28]
     assert words == list(expected[29:49])
+
+
+def test_edges_are_numbered_by_the_ratios_read_after_them():
+    words = agreement.mash_words(15.8, 40)
+    assert agreement.number_edges(words[1:15], 15.8, 2, reach=1) == 2
+    assert agreement.number_edges(words[0:15], 15.8, 2, reach=1) == 1
+    assert agreement.number_edges(words[20:35], 15.8, 20, reach=2) == 21
+
+    # outside the reach, a word wrong, too few words, or a whole ratio, which fits every number
+    for read, nfrac, near in [(words[9:24], 15.8, 2), (np.concatenate(([16], words[1:15])), 15.8, 2),
+                              (words[1:6], 15.8, 2), (agreement.mash_words(15.0, 12), 15.0, 2)]:
+        with pytest.raises(agreement.AgreementError):
+            agreement.number_edges(read, nfrac, near, reach=1)

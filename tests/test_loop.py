@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import loop
+from model import agreement, loop
 
 
 def test_monitor_count_floors_the_prescaled_count():
@@ -208,3 +208,43 @@ def test_regulator_lines_build_one_section_a_pole_and_refuse_a_bad_fit():
                      {"poles_hz": [-25e6], "zeros_hz": []}):
         with pytest.raises(loop.RunError):
             loop.regulator_lines(response, 1.07)
+
+
+def mash_run(first_after_release):
+    """Divider edges 20 ns apart from 0.5 ns, then from just after the release of reset,
+    with the ratio each registers as the logic would."""
+    words = agreement.mash_words(15.8, 30)
+    start_up = [0.5e-9, 10.5e-9, 20.5e-9, 30.5e-9]
+    after = loop.RESET_RELEASE_S + first_after_release + 20e-9 * np.arange(20)
+    edges = np.array(start_up + list(after))
+    ratios = {float(edge): 16 for edge in start_up}
+    return edges, ratios, words
+
+
+@pytest.mark.parametrize("first_after_release, clocks", [(0.71e-9, True), (0.05e-9, True), (0.05e-9, False)])
+def test_mash_advance_numbers_edges_next_to_the_release_of_reset(first_after_release, clocks):
+    edges, ratios, words = mash_run(first_after_release)
+    after = edges[edges > loop.RESET_RELEASE_S]
+    # an edge that does not clock the logic leaves the reset word, and the next registers the first word
+    number = 1 if clocks else 0
+    for edge in after:
+        ratios[float(edge)] = words[number - 1] if number >= 1 else 16
+        number += 1
+    read = lambda edge: ratios[float(edge)]
+    assert loop.mash_advance(edges, after[6] + 12e-9, edges[-1] + 10e-9, 15.8, read) == (7 if clocks else 6)
+
+    # a start before the second edge after the release
+    start = after[0] + 12e-9
+    if clocks:
+        assert loop.mash_advance(edges, start, edges[-1] + 10e-9, 15.8, read) == 1
+    else:
+        with pytest.raises(loop.RunError):
+            loop.mash_advance(edges, start, edges[-1] + 10e-9, 15.8, read)
+
+
+def test_mash_advance_refuses_ratios_off_the_sequence():
+    edges, ratios, words = mash_run(0.71e-9)
+    for edge in edges[edges > loop.RESET_RELEASE_S]:
+        ratios[float(edge)] = 16
+    with pytest.raises(loop.RunError):
+        loop.mash_advance(edges, edges[10], edges[-1], 15.8, lambda edge: ratios[float(edge)])
