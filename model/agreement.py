@@ -59,7 +59,7 @@ def division_lengths(nfrac, count):
     return np.concatenate(([RESET_RATIO, RESET_RATIO], words))[:count]
 
 
-def number_edges(words, nfrac, near, reach=3):
+def number_edges(words, nfrac, near, reach=1):
     """Number after reset of the divider edge that registered words[0].
 
     words are the ratios read just after consecutive divider edges, and near is
