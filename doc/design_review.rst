@@ -63,8 +63,11 @@ part stands in ``signoff/pending``.
        or twice the bandwidth.
      - Both runs settle and take the same step from their own lock. The RMS
        difference is divided by the RMS of the transistor response.
-     - Test of the comparison code with a known response. Pending with the model
-       (step_err_pct), together with S3.
+     - tests/test_agreement.py: a known response scores 0% against itself,
+       and half and twice the bandwidth over 20% at ten cycles and over 30% at
+       16. loop bench at every corner over 16 cycles: step_err_pct 1.5, 1.5
+       and 0.2% at tt, ss_hot and ff_cold (model_agreement met), with half
+       and twice the pump current at 30.7 to 42.7%.
    * - R7
      - moderate
      - pfet_01v8_lvt has no model below L = 0.35 um, and the standard pfet's
@@ -118,7 +121,10 @@ part stands in ``signoff/pending``.
      - Trim quantisation and count error give about 9% of bandwidth spread,
        not 5%.
      - Bandwidth spread budget of 30%.
-     - linear bench. Pending with the linear model.
+     - linear bench (``model/linear.py``) over N = 7.96 to 16 with the band
+       and code that the logic's search and trim pick from each corner's
+       counts: bandwidth 1.085 to 1.283 MHz over all bands and corners, a
+       spread of 18% (loop_bw_low and loop_bw_high met).
    * - S1
      - serious
      - With N near 8 the MASH mixes ratios 6 to 9. A cell bypassed for 6 and 7
@@ -144,8 +150,10 @@ part stands in ``signoff/pending``.
      - The MASH's known phase is removed from each trajectory, each is taken
        about its settled mean before the step, and the decays are compared over
        the first 1 us.
-     - The loop bench already removes the MASH phase (``loop_phase_error``).
-       The comparison itself is pending with the model.
+     - loop bench: both trajectories start from the same state at the step
+       and have the MASH's known phase removed. They are compared over the
+       16 transistor cycles that begin with the step (R27), not 1 us, because
+       each transistor cycle costs about 40 s of CPU.
    * - S4
      - serious
      - If the ring or prescaler stops, a count request never gets its
@@ -193,9 +201,10 @@ reading and R24 to R28 from the second.
      - C1 back to 240 pF (fz about 110 kHz at tt). The lock rule is mended
        instead (R16).
      - lpf bench at every corner: lpf_preset 1.12, 1.55 and 0.79 us at tt,
-       ss_hot and ff_cold (met). The bandwidth and peaking rows over bands and
-       corners, and the half-length resistor fault, are pending with the linear
-       model.
+       ss_hot and ff_cold (met). linear bench at every corner: peaking 0.97,
+       0.77 and 1.23 dB at tt, ss_hot and ff_cold (loop_peaking met). The
+       resistor built at half its length raises it to 2.46 dB at tt through
+       the simulated R, and the fault fails loop_peaking.
    * - R16
      - serious
      - With 240 pF every corner moves 31 to 44 ps between the last two 1 us
@@ -276,7 +285,9 @@ reading and R24 to R28 from the second.
        flicker estimate.
      - R7 states the ring as built. The ring's flicker noise goes into the
        noise budget.
-     - R7 above. The noise budget is pending (jitter).
+     - R7 above. noise bench at every corner: the ring's impulse sensitivity
+       from charge kicks and its devices' noise with flicker, 2.3 ps of the
+       22.4 to 22.7 ps estimate (jitter met, stretch met).
    * - R24
      - serious
      - A phase integrator at 790 MHz placed its edges up to 186 ps off with
@@ -292,8 +303,9 @@ reading and R24 to R28 from the second.
        off, which fails the lock rule's 150 ps.
      - No offset current. The MASH residue that pump mismatch folds into the
        loop band is a source of its own in the noise budget.
-     - Settled: the pump carries no offset current (cells/cp.spice). The
-       folded term is pending with the noise budget.
+     - Settled: the pump carries no offset current (cells/cp.spice). noise
+       bench: the folded MASH residue is its own source, 1.45 ps at tt with the
+       mismatch samples' spread.
    * - R26
      - serious
      - Once the vco has a layout, a fault that patches only cells/vco.spice
@@ -309,8 +321,9 @@ reading and R24 to R28 from the second.
      - The ten transistor cycles start with the 2 ns step, and the model will
        run from the same state with the same step. The ring's gain is fitted
        from those cycles' edges.
-     - loop bench prints the state at the step and the fitted ring gain. The
-       comparison (model_agreement) is pending with the model.
+     - loop bench at every corner: the model starts from the state at the
+       step with the ring's gain fitted over the same 16 cycles, and
+       step_err_pct is 1.5, 1.5 and 0.2% at tt, ss_hot and ff_cold (met).
    * - R28
      - serious
      - From measured floors the whole run came to about 275 CPU-minutes, over

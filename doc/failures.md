@@ -179,6 +179,8 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - Noise bench, phase detector trip sweep: 117 to 333 s of CPU, because vctrl had no DC path and every point stepped gmin. A 1 Tohm hold and a 2 mV step cut it, but it is still the bench's largest part; the cause is not found.
 - Ring model, clk_mon test: one extra clk_mon edge on each stop and restart of the ring, because the output delay term used the gated frequency. It now uses the band's frequency whether or not the ring runs.
 - Model bench deck, tt, run 1 cut to 30 reference cycles with a plain RC stand-in and a one-pole regulator: no time step past the initial transient solution before the 120 s CPU limit. The kit's devices and the lpf cell are ruled out; the XSPICE and d_cosim event path, the ring model's register relaxations, the force-mux B-source and `option interp` are not. The model bench fails at once until the cause is found.
-- Loop bench model comparison, tt, with the regulator as an XSPICE s_xfer: the phase-domain oscillator lost 0.4 to 1.2 cycles at divider edges once the pump switched. First-order B-source sections in its place matched the transistor edges within 40 ps. Half the pump current scored 16.5 to 18.0% (tt, ss_hot) and 15.5 to 20.3% over records of 10 to 22 cycles, under the 20% that would show the record tells it apart, because the trajectory is dominated by the frequency left over from the start. At ff_cold the bench stopped at a guard on divider edges within 2 ns of reset release. This comparison is kept off the main line until those are mended.
+- Loop bench model comparison, tt, with the regulator as an XSPICE s_xfer: the phase-domain oscillator lost 0.4 to 1.2 cycles at divider edges once the pump switched. First-order B-source sections in its place matched the transistor edges within 40 ps.
+- Model comparison, reset edge: at ff_cold the comparison stopped at a guard that refused any divider edge within 2 ns of reset release, because the first edge came 0.71 ns after it (40.96 ns against 40.25 ns), too soon to clock the logic. The first edge after release is now left out and the second is numbered by matching the ratios read from it onward to the MASH's sequence, among the three numbers its count allows. ff_cold then runs with advance 2.
+- Model comparison, record length: over 10 cycles, models with half and twice the pump current scored 18.0 and 29.3% at tt, 16.5 and 26.8% at ss_hot and 23.1 and 34.2% at ff_cold, so half the bandwidth was not told apart by more than 20%. The start's leftover frequency is not the cause (model runs from the tt state with the ring set to exactly 790 MHz scored 18.5% against 18.1%). The loop barely moves in the first three cycles after the step (-2.404, -2.405, -2.364 ns at tt), and those shared values set the RMS. Model against model from the same states, half the current scored 23.6, 28.7 and 33.6% over 12, 14 and 16 cycles at tt. An earlier note gave 15.5 to 20.3% over 10 to 22 cycles, which these runs do not reproduce (18.1% at 10 cycles rising to 49.7% at 24). The record is now 16 cycles, the first ten still judged for counts, signs and slope: half and twice scored 31.4 and 41.9% at tt, 30.7 and 41.3% at ss_hot and 37.0 and 42.7% at ff_cold, for 67 to 105 s more CPU a corner.
 - Crossings, pfd bench at ss, -40 C, 1.71 V, high R and C: dead-zone gains 1.33 and 0.64 miss the 0.75 to 1.25 rows, because the pump's switching transients have not settled at the end of the 0.88 ns reset. Down cascode switches 3 times wider gave 1.44 and 0.26, and reset-delay inverters at L = 0.8 gave 1.19 and 0.75 with a 1.19 ns reset, too close to the 1.2 ns limit at ss_hot. Neither was kept.
 - Crossings, reg bench at ff, 125 C, 1.71 V and at ss with low R and C: no figure, because the bench's edge threshold read v(vdd) from the previous .ac plot, where it is 0 V. The supply is now kept in a variable after the stopped-ring op. The ff, 125 C, 1.71 V case then gives pm 71.6 deg, ugf 33.0 MHz and window 0.665 to 1.45 V.
