@@ -101,6 +101,8 @@ set settle = 20e-9
 set cycles = 6
 set delta = 0.03
 set vreg_cap = 10e-12
+let record = $settle - 1e-9
+set record = $&record
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code = $band
   let bit = code % 2
@@ -161,7 +163,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         reset
         let tmax = 1 / (50 * $upper)
         let tstop = $settle + ($cycles + 2) / $lower
-        tran $&tmax $&tstop $settle $&tmax
+        * The record starts 1 ns early, because an edge found from td=settle can
+        * be interpolated to just before settle, and a find at that edge fails.
+        tran $&tmax $&tstop $record $&tmax
         let first = -1
         let last = -1
         meas tran first when v(out)=$half rise=1 td=$settle
