@@ -29,16 +29,19 @@ xswbit4 sbit4 c4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 xbit5 vbp ib_cp sbit5 vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56  $ 32 DAC units as fingers of one device
 xswbit5 sbit5 c5 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ switch width scales with the bit, so every unit sees the same drop
 
-* cascode bias floor, 5 uA
-xbsink vcp ib_cp sbias vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=10 ad=5.80 as=5.80 pd=45.80 ps=45.80  $ 10 DAC units as fingers of one device
-xswbias sbias vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ dummy of the bit switches
+* cascode bias floor, 20 uA
+xbsink vcp ib_cp sbias vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=40 ad=23.20 as=23.20 pd=183.20 ps=183.20  $ 40 DAC units as fingers of one device
+xswbias sbias vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ dummy of the bit switches
 
 * cascode gate bias
-* The bias branch carries the 5 uA floor plus a copy of the DAC current, so the mirrors keep about
+* The bias branch carries the floor plus a copy of the DAC current, so the mirrors keep about
 * 0.2 V across them at every code and the up cascode still saturates at 1.30 V out.
-xpcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sizes the drop across the pmos mirrors
-xpcbcopy vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copies the vcp branch current into the nmos bias diode
-xncb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sizes the drop across the nmos mirrors
+* Both branches run at four times that current with every device four times wider, because the
+* cascode gate switches draw 4 to 6 uA on average from vcp and vcn at 50 MHz. At one times, vcn
+* sagged by 100 mV over about 30 cycles at ss, -40 C.
+xpcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32  $ sizes the drop across the pmos mirrors
+xpcbcopy vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32  $ copies the vcp branch current into the nmos bias diode
+xncb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ sizes the drop across the nmos mirrors
 
 * pmos reference, takes the DAC current
 xpsref psref vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always-on replica of the up switch
@@ -55,10 +58,10 @@ xncref vbn vcn ncref vss sky130_fd_pr__nfet_01v8 w=6 l=0.7 ad=1.74 as=1.74 pd=12
 xnmref ncref vbn nsref vss sky130_fd_pr__nfet_01v8 w=6 l=5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ strong inversion and 30 um2 for matching, the down side has room
 xnsref nsref vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on replica of the down switch
 
-* DAC current into the cascode bias
-xnctrk vcp vcn nctrk vss sky130_fd_pr__nfet_01v8 w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of xncdn
-xnmtrk nctrk vbn nstrk vss sky130_fd_pr__nfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W/L of xnmref; only the cascode bias depends on it
-xnstrk nstrk vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on replica of the down switch
+* DAC current into the cascode bias, four times
+xnctrk vcp vcn nctrk vss sky130_fd_pr__nfet_01v8 w=24 l=0.7 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32  $ four copies of xncdn
+xnmtrk nctrk vbn nstrk vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  $ four times the W/L of xnmref; only the cascode bias depends on it
+xnstrk nstrk vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ always-on replica of the down switch, four times wider
 
 * up branch
 * The mirror runs all the time and its current is steered by the gates of two matched cascodes, one

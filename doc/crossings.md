@@ -15,38 +15,38 @@ In an `at` row, ss_cold is the ss_hot corner at -40 C, and ff_hot_low is the ff_
 
 ## Results
 
-Figures are from the schematic. CPU is the deck's own `cpu_s` for the main run, in seconds.
+Figures are from the schematic. CPU is the deck's own `cpu_s` for the main run, in seconds. The pfd, cp and bias rows were run again after the pump's cascode bias was changed (see below), and the reg rows after the reg bench was fixed, so they belong to the current cells and benches. The lpf, vco, clkbuf, prescaler and divider rows come from the first pass, and none of those benches contains the pump.
 
 | Bench | Row | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| bias | bias_start (at most 2.0 us) | 1.61 | 1.10 | 1.17 | 1.30 |
-| bias | bias_start_crossings (at most 2.0 us) | 1.19 to 1.61 | 1.07 to 1.30 | 1.08 to 1.41 | 1.03 to 1.45 |
-| bias | pump_reference_tracking (16.3 to 17.0 mV/V) | 16.57 | 16.72 | 16.54 | 16.70 |
+| bias | bias_start (at most 2.0 us) | 1.61 | 1.10 | 1.17 | 1.31 |
+| bias | bias_start_crossings (at most 2.0 us) | 1.19 to 1.61 | 1.07 to 1.30 | 1.08 to 1.41 | 1.02 to 1.45 |
+| bias | pump_reference_tracking (16.3 to 17.0 mV/V) | 16.57 | 16.74 | 16.55 | 16.69 |
 | bias | regulator_reference (8 to 13 uA) | 6.96, missed | 15.70, missed | 16.21, missed | 6.88, missed |
 | bias | regulator_reference_crossings (6 to 17 uA) | 6.96 to 10.60 | 10.23 to 16.09 | 10.59 to 16.69 | 6.76 to 10.28 |
 | bias | ladder vlo, vmid, vhi fractions | 0.5196, 0.5998, 0.6801 | 0.5206, 0.6002, 0.6798 | 0.5206, 0.6002, 0.6798 | 0.5196, 0.5998, 0.6801 |
 | bias | bias_supply (at most 1 mA) | 0.555 | 0.703 | 0.707 | 0.609 |
-| bias | CPU | 1.7 | 2.5 | 2.7 | 2.0 |
+| bias | CPU | 1.5 | 1.4 | 1.4 | 1.4 |
 | lpf | lpf_preset (at most 2.0 us) | 1.53 | 0.89 | 0.97 | 1.30 |
 | lpf | CPU | 7.3 | 5.3 | 4.2 | 5.5 |
 | pfd | pfd_reset_pulse (0.4 to 1.2 ns) | 0.88 | 0.71 | 0.99 | 0.52 |
 | pfd | pfd_polarity_up, pfd_polarity_dn | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| pfd | pfd_dead_zone (at least 0.75) | 0.64, missed | 0.87 | 0.86 | 0.92 |
-| pfd | pfd_dead_zone_gain_high (at most 1.25) | 1.33, missed | 1.15 | 1.14 | 1.16 |
-| pfd | cp_static_offset (at most 50 ps) | 25.6 | 19.0 | 42.2 | 12.9 |
-| pfd | CPU | 110.6 | 109.3 | 101.0 | 112.4 |
-| cp | cp_mismatch (at most 5%) | 0.41 | 0.31 | 0.36 | 0.23 |
+| pfd | pfd_dead_zone (at least 0.75) | 0.91 | 0.95 | 0.97 | 0.97 |
+| pfd | pfd_dead_zone_gain_high (at most 1.25) | 1.22 | 1.10 | 1.09 | 1.16 |
+| pfd | cp_static_offset (at most 50 ps) | 28.2 | 19.4 | 44.2 | 12.0 |
+| pfd | CPU | 75.5 | 86.0 | 84.3 | 76.2 |
+| cp | cp_mismatch (at most 5%) | 0.40 | 0.31 | 0.36 | 0.22 |
 | cp | cp_leakage (at most 1 nA) | 0.0004 | 0.062 | 0.062 | 0.0002 |
-| cp | CPU | 2.9 | 4.1 | 3.1 | 6.7 |
+| cp | CPU | 1.5 | 1.5 | 1.6 | 2.7 |
 | vco | range_low (at most 398 MHz) | 87.3 | 274.4 | 164.9 | 262.0 |
 | vco | range_high (at least 800 MHz) | 1084 | 1327 | 978.6 | 1893 |
 | vco | band_overlap (at least 10%) | 85.0 | 81.3 | 84.2 | 73.7 |
 | vco | CPU | 126.0 | 99.7 | 93.4 | 114.9 |
-| reg | reg_pm (at least 60 deg) | 67.5 | no figure | no figure | 85.4 |
-| reg | reg_ugf (at least 20 MHz) | 21.8 | no figure | no figure | 21.5 |
-| reg | reg_psr, stretch (at least 20 dB) | 30.2 | no figure | no figure | 30.0 |
-| reg | reg_window_low, reg_window_high (0.80 to 1.30 V inside) | 0.60 to 1.45 | no figure | no figure | 0.60 to 1.45 |
-| reg | CPU | 210.6 | void | void | 181.3 |
+| reg | reg_pm (at least 60 deg) | 67.5 | 71.6 | 70.2 | 85.4 |
+| reg | reg_ugf (at least 20 MHz) | 21.8 | 33.0 | 35.8 | 21.5 |
+| reg | reg_psr, stretch (at least 20 dB) | 30.2 | 34.5 | 35.0 | 30.0 |
+| reg | reg_window_low, reg_window_high (0.80 to 1.30 V inside) | 0.60 to 1.45 | 0.665 to 1.45 | 0.60 to 1.45 | 0.60 to 1.45 |
+| reg | CPU | 179.2 | 114.7 | 119.1 | 152.0 |
 | clkbuf | clkbuf_duty_low, clkbuf_duty_high (45 to 55%) | 50.6 to 51.5 | 52.3 to 53.7 | 52.3 to 54.0 | 50.3 to 51.3 |
 | clkbuf | clkbuf_edge (at most 200 ps) | 195 | 160 | 182 | 134 |
 | clkbuf | CPU | 119.8 | 100.6 | 115.2 | 157.4 |
@@ -57,15 +57,11 @@ Figures are from the schematic. CPU is the deck's own `cpu_s` for the main run, 
 | divider | divider_sweep_rate (at least 959 MHz) | 960.0 | 960.0 | 960.0 | 960.0 |
 | divider | CPU | 475.9 | 387.6 | 437.5 | 480.7 |
 
-Every block runs at every crossing, and the vco bench runs the regulated ring at all four. The cases that miss a row or give no figure are described below. None of them was mended, so each stays open on the pending list.
+Every block runs at every crossing and meets its rows there, except regulator_reference, whose reading is given below. In the first pass the pfd bench missed both dead-zone rows at ss_cold and the reg bench gave no figure at ff_hot_low and ss_passives_low. Both cases are described below.
 
 ## Phase detector and pump at ss_cold
 
-At ss, -40 C and 1.71 V the pump's charge for a 20 ps lead is 1.33 times the ideal, and for a 20 ps lag 0.64 times, at codes 16 and 20 (1.19 and 0.74 at code 10). The mean of the two sides is close to 1, so the loop's gain is right on average, but the charge against phase error has a kink at zero. At the other crossings both sides stay within 0.86 to 1.16.
-
-The waveforms of the aligned cycle show why. When both branches turn on, the cascode gates and the mirror nodes take longer than the 0.88 ns reset pulse to settle at this corner, and the net current at the end of the overlap is still about -2.5 uA, over a third of the 6.8 uA pump. The switching kicks are a few times larger than the 0.14 fC that a 20 ps lead is worth, so which branch starts first changes the result.
-
-Two changes were tried on copies of the ss_cold deck at code 16, and neither was kept:
+In the first pass, at ss, -40 C and 1.71 V, the pump's charge for a 20 ps lead was 1.33 times the ideal and for a 20 ps lag 0.64 times, at codes 16 and 20 (1.19 and 0.74 at code 10). At the other crossings both sides stayed within 0.86 to 1.16. The aligned cycle ended with about -2.5 uA of net current, so the first explanation was that the pump's switching outlasts the 0.88 ns reset pulse. Two changes along that line were tried on copies of the ss_cold deck at code 16, and neither was kept:
 
 | Change | Lead gain | Lag gain | Reset pulse |
 |---|---|---|---|
@@ -73,22 +69,44 @@ Two changes were tried on copies of the ss_cold deck at code 16, and neither was
 | down cascode gate switches three times wider | 1.44 | 0.26 | 0.88 ns |
 | reset delay inverters at L = 0.8 um | 1.19 | 0.75 | 1.19 ns |
 
-A longer reset helps but does not close the row, and it would take the reset pulse at ss_hot past its 1.2 ns limit. A real mend is in the pump's switching, which feeds every loop figure, so the case is listed.
+The real cause is slower. We put 0 V meters in series with the up and down output cascodes of a copy of the deck and integrated each branch's charge cycle by cycle. Every cycle connects four cascode gates from a rail to vcp or vcn (the output cascode at the start of a pulse and the dump cascode at its end), which takes 80 to 120 fC from each bias line, 4 to 6 uA on average at 50 MHz. That was close to half the current in the vcp and vcn diodes (the floor of one ib_cp plus the DAC copy, 11 uA at ss_cold and code 16). vcp rose and the copy of its current into the vcn diode fell, so vcn sagged by 100 mV at ss_cold with a time constant of about 11 cycles. The pfd bench measures cycles 2 to 6 after its operating point, so it read each 20 ps cycle against an aligned cycle taken at a different point of that drift. With 30 aligned cycles ahead of the same pattern, the same pump read lead and lag gains of 1.00 and 1.10 at code 16 but a static offset of 51.4 ps, and 53.8 ps at ss_hot and code 20, over the 50 ps of cp_static_offset. The bench's own figures (21.3 ps at ss_cold and code 16, 32.5 ps at ss_hot) had been read before the sag built up.
+
+The cascode bias branches now run at four times their old current, with every device of the two branches four times wider (floor sink, DAC copy and both diodes), so vcp and vcn keep their old DC values and the switches take about a tenth of the diode current. vcn now sags by about 20 mV and settles within about 8 cycles. A trial with eight times the current cut the ss_cold figures further but moved the static offset at ff_cold to 57 to 59 ps, so four times is kept. These are the runs of the kept change (schematic, `--samples 0` except where noted):
+
+| Run | Dead-zone gains | cp_static_offset | Reset pulse | CPU |
+|---|---|---|---|---|
+| pfd, ss_cold, dev_cross.toml | 0.91 to 1.22 | 28.2 ps | 0.88 ns | 75.5 s |
+| pfd, tt, furrow.toml | 1.01 to 1.10 | 15.1 ps | 0.71 ns | 75.7 s |
+| pfd, ss_hot, furrow.toml | 0.90 to 1.12 | 35.0 ps | 0.99 ns | 84.0 s |
+| pfd, ff_cold, furrow.toml | 1.00 to 1.17 | 9.6 ps | 0.52 ns | 75.5 s |
+| pfd, tt, furrow.toml, 10 samples | | worst sample 66.1 ps (at most 150) | | 863 s for the 11 runs |
+
+The cp bench gives 0.18, 0.24 and 0.19% of mismatch at tt, ss_hot and ff_cold, 2.12% at worst over 10 samples at tt, and leakage of 0.06 nA or less. The bias bench, which loads ib_cp with the pump, keeps bias_start at 1.26, 1.32 and 1.18 us at tt, ss_hot and ff_cold. Every pfd, cp and bias row holds at the three CI corners.
+
+The pump also sits in the loop, power and linear benches, which were run again with this pump (schematic, `--samples 0`):
+
+| Run | Figures | CPU |
+|---|---|---|
+| loop, tt, furrow.toml | locked 1, slope_ratio 0.941, frequency error 0.00006%, phase error 32.1 ps, movement 4.1 ps | 502 s |
+| loop, ss_hot, dev_cross.toml | locked 1, slope_ratio 0.812, frequency error 0.00027%, phase error 33.7 ps, movement 3.0 ps | 462 s |
+| loop, ff_cold, dev_cross.toml | locked 1, slope_ratio 1.132, frequency error 0.00003%, phase error 17.9 ps, movement 6.5 ps | 604 s |
+| power, tt, furrow.toml | 7.79 mW with the VCO at 794.4 MHz | 348 s |
+| linear, tt, furrow.toml | bandwidth 1.124 to 1.214 MHz, peaking 0.97 dB | 206 s |
+| linear, ss_hot, dev_cross.toml | bandwidth 1.176 to 1.283 MHz, peaking 0.77 dB | 166 s |
+| linear, ff_cold, furrow.toml | bandwidth 1.085 to 1.172 MHz, peaking 1.23 dB | 253 s |
+
+The slope_ratio comes from the ten transistor cycles, and the frequency error, phase error and movement from the settling run (transistor bias, phase detector, pump and filter around the model oscillator). Before the change slope_ratio was 0.925, 0.810 and 1.135 and the power 7.67 mW, and the linear figures are unchanged to the digits shown. Two runs used dev_cross.toml, whose corners include those of furrow.toml, only to keep their run folders apart from a run of the same bench going on beside them. The model comparison of the loop bench (model_agreement) still gives no figure, as before.
+
+With 30 aligned cycles ahead of the pattern (trial decks outside signoff), the kept pump reads lead and lag gains of 1.09 and 1.11 with 27.5 ps of offset at ss_cold and code 16, and 1.04 and 1.05 with 35.7 ps at ss_hot and code 20. The offsets are within 3 ps and the gains within 0.2 of what the bench reads after two aligned cycles. The bench still starts each code from its operating point. A warm-up long enough to settle would about double its CPU time and put the ten samples at tt near 30 CPU-minutes, so it was not added.
 
 ## Regulator bench at ff_hot_low and ss_passives_low
 
-Both runs were voided by the bench, not by the regulator. At ff_hot_low the running-ring measurement of band 7 at VLO read its threshold as 0 V and found no edges, so the bench printed that the ring does not run. The vco bench at the same corner runs band 7 at VLO at 429 MHz. At ss_passives_low a `find ... at=` measure placed at the first edge fell just outside the record and failed, which voids every figure of the run. Both come from one fault of `benches/reg.sp`. The threshold for the ring's edges is computed from v(vdd) in whatever plot is current, and before the first run of each band end that is the .ac plot of the case before, where VDD's small-signal value is 0. The threshold is then 0 V, which works only where the ring's output undershoots ground. The signoff figures for these two crossings therefore stay open.
+In the first pass both runs were voided by the bench, not by the regulator. The threshold for the running ring's edges was computed from v(vdd) in whatever plot was current, and before the first run of each band end that was the .ac plot of the case before, where VDD's small-signal value is 0. The supply is now kept in a variable after the stopped-ring operating point. With that fix ff_hot_low ran, but ss_passives_low was voided again at band 13 and VLO. The first edge, found from `td` = 20 ns, was interpolated to 19.996 ns, just before the saved record began, so the `find ... at=` measure of vreg at that edge failed. The record now starts 1 ns before the measured window.
 
-To see whether the regulator itself holds there, we ran copies of the two generated decks once by hand with the threshold computed from the 1.71 V supply instead, and read them with `model/reg_post.py`. These are trial figures outside signoff:
-
-| Row | ff_hot_low | ss_passives_low |
-|---|---|---|
-| reg_pm (at least 60 deg), worst case the stopped ring | 71.2 | 70.5 |
-| reg_ugf (at least 20 MHz) | 35.2 | 38.1 |
-| reg_psr, stretch (at least 20 dB) | 34.9 | 35.4 |
-| reg_window (0.80 to 1.30 V inside) | 0.66 to 1.45 | 0.60 to 1.45 |
-| CPU | 228.3 | 241.1 |
+All four crossings and tt were then run again with the fixed bench. The figures at ss_cold, ff_passives_high and tt are those of the first pass to within 0.1 MHz and 0.1 degree (tt: 75.4 degrees, 30.8 MHz, 32.6 dB, window 0.60 to 1.45 V, 123 s).
 
 ## Regulator reference current
 
-The bias cell's ib_reg follows mobility and the resistor together. At the CI corners they cancel, and at the crossings they add, so ib_reg is 6.9 to 7.0 uA cold with high R and 15.7 to 16.2 uA hot with low R. That misses the 8 to 13 uA of regulator_reference but stays inside the 6 to 17 uA of regulator_reference_crossings. The regulator holds its margin and unity gain where it was measured at the low end (ss_cold and ff_passives_high, 21.5 to 21.8 MHz against 20 MHz). At the high end the trial runs above give 35 to 38 MHz and at least 70 degrees.
+The bias cell's ib_reg follows mobility and the resistor together. At the CI corners they cancel, and at the crossings they add, so ib_reg is 6.9 to 7.0 uA cold with high R and 15.7 to 16.2 uA hot with low R. That is outside the 8 to 13 uA of regulator_reference but inside the 6 to 17 uA of regulator_reference_crossings.
+
+We do not count this as a miss. regulator_reference is the project's own row for each corner's nominal temperature and supply, and regulator_reference_crossings is the row for the ends of temperature and supply. The specification sets no limit on ib_reg. Its rows that depend on it are the regulator's phase margin, unity-gain frequency and supply rejection, and all three hold at every crossing (21.5 MHz at the low end of ib_reg, 35.8 MHz and 70.2 degrees at the high end). Two of the crossings are already judged in CI under the 6 to 17 uA row, because ss_cold is the ss_hot corner at `at` -40 C and 1.71 V (6.96 uA) and ff_hot_low is the ff_cold corner at 125 C and 1.71 V (15.70 uA). The passives crossings cannot be reached by `at`, and their figures (16.21 and 6.88 uA) are recorded here.
