@@ -83,7 +83,7 @@ The cascode bias branches now run at four times their old current, with every de
 
 The cp bench gives 0.18, 0.24 and 0.19% of mismatch at tt, ss_hot and ff_cold, 2.12% at worst over 10 samples at tt, and leakage of 0.06 nA or less. The bias bench, which loads ib_cp with the pump, keeps bias_start at 1.26, 1.32 and 1.18 us at tt, ss_hot and ff_cold. Every pfd, cp and bias row holds at the three CI corners.
 
-The pump also sits in the loop, power and linear benches, which were run again with this pump (schematic, `--samples 0`):
+The pump also sits in the loop, power, linear and noise benches, which were run again with this pump (schematic, `--samples 0`):
 
 | Run | Figures | CPU |
 |---|---|---|
@@ -94,8 +94,9 @@ The pump also sits in the loop, power and linear benches, which were run again w
 | linear, tt, furrow.toml | bandwidth 1.124 to 1.214 MHz, peaking 0.97 dB | 206 s |
 | linear, ss_hot, dev_cross.toml | bandwidth 1.176 to 1.283 MHz, peaking 0.77 dB | 166 s |
 | linear, ff_cold, furrow.toml | bandwidth 1.085 to 1.172 MHz, peaking 1.23 dB | 253 s |
+| noise, tt, furrow.toml | jitter 22.83 ps rms (estimate), pump term 1.83 ps | 299 s |
 
-The slope_ratio comes from the ten transistor cycles, and the frequency error, phase error and movement from the settling run (transistor bias, phase detector, pump and filter around the model oscillator). Before the change slope_ratio was 0.925, 0.810 and 1.135 and the power 7.67 mW, and the linear figures are unchanged to the digits shown. Two runs used dev_cross.toml, whose corners include those of furrow.toml, only to keep their run folders apart from a run of the same bench going on beside them. The model comparison of the loop bench (model_agreement) still gives no figure, as before.
+The slope_ratio comes from the ten transistor cycles, and the frequency error, phase error and movement from the settling run (transistor bias, phase detector, pump and filter around the model oscillator). Before the change slope_ratio was 0.925, 0.810 and 1.135, the power 7.67 mW and the jitter 22.7 ps, and the linear figures are unchanged to the digits shown. The jitter is an estimate from simulated sensitivities and device noise. Two runs used dev_cross.toml, whose corners include those of furrow.toml, only to keep their run folders apart from a run of the same bench going on beside them. The model comparison of the loop bench (model_agreement) still gives no figure, as before.
 
 With 30 aligned cycles ahead of the pattern (trial decks outside signoff), the kept pump reads lead and lag gains of 1.09 and 1.11 with 27.5 ps of offset at ss_cold and code 16, and 1.04 and 1.05 with 35.7 ps at ss_hot and code 20. The offsets are within 3 ps and the gains within 0.2 of what the bench reads after two aligned cycles. The bench still starts each code from its operating point. A warm-up long enough to settle would about double its CPU time and put the ten samples at tt near 30 CPU-minutes, so it was not added.
 
