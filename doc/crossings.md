@@ -81,7 +81,7 @@ The cascode bias branches now run at four times their old current, with every de
 | pfd, ff_cold, furrow.toml | 1.00 to 1.17 | 9.6 ps | 0.52 ns | 75.5 s |
 | pfd, tt, furrow.toml, 10 samples | | worst sample 66.1 ps (at most 150) | | 863 s for the 11 runs |
 
-The cp bench gives 0.18, 0.24 and 0.19% of mismatch at tt, ss_hot and ff_cold, 2.12% at worst over 10 samples at tt, and leakage of 0.06 nA or less. The bias bench, which loads ib_cp with the pump, keeps bias_start at 1.26, 1.32 and 1.18 us at tt, ss_hot and ff_cold. Every pfd, cp and bias row holds at the three CI corners.
+The cp bench gives 0.18, 0.24 and 0.19% of mismatch at tt, ss_hot and ff_cold, 2.12% at worst over 10 samples at tt, and leakage of 0.06 nA or less. The bias bench, which loads ib_cp with the pump, keeps bias_start at 1.26, 1.32 and 1.18 us at tt, ss_hot and ff_cold, and its pump_reference_tracking_mismatch reads 16.40 to 16.88 mV/V over 10 samples at tt (24 s for the 11 runs). Every pfd, cp and bias row holds at the three CI corners.
 
 The pump also sits in the loop, power, linear and noise benches, which were run again with this pump (schematic, `--samples 0`):
 
