@@ -183,4 +183,6 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - Model comparison, reset edge: at ff_cold the comparison stopped at a guard that refused any divider edge within 2 ns of reset release, because the first edge came 0.71 ns after it (40.96 ns against 40.25 ns), too soon to clock the logic. The first edge after release is now left out and the second is numbered by matching the ratios read from it onward to the MASH's sequence, among the three numbers its count allows. ff_cold then runs with advance 2.
 - Model comparison, record length: over 10 cycles, models with half and twice the pump current scored 18.0 and 29.3% at tt, 16.5 and 26.8% at ss_hot and 23.1 and 34.2% at ff_cold, so half the bandwidth was not told apart by more than 20%. The start's leftover frequency is not the cause (model runs from the tt state with the ring set to exactly 790 MHz scored 18.5% against 18.1%). The loop barely moves in the first three cycles after the step (-2.404, -2.405, -2.364 ns at tt), and those shared values set the RMS. Model against model from the same states, half the current scored 23.6, 28.7 and 33.6% over 12, 14 and 16 cycles at tt. An earlier note gave 15.5 to 20.3% over 10 to 22 cycles, which these runs do not reproduce (18.1% at 10 cycles rising to 49.7% at 24). The record is now 16 cycles, the first ten still judged for counts, signs and slope: half and twice scored 31.4 and 41.9% at tt, 30.7 and 41.3% at ss_hot and 37.0 and 42.7% at ff_cold, for 67 to 105 s more CPU a corner.
 - Crossings, pfd bench at ss, -40 C, 1.71 V, high R and C: dead-zone gains 1.33 and 0.64 miss the 0.75 to 1.25 rows, because the pump's switching transients have not settled at the end of the 0.88 ns reset. Down cascode switches 3 times wider gave 1.44 and 0.26, and reset-delay inverters at L = 0.8 gave 1.19 and 0.75 with a 1.19 ns reset, too close to the 1.2 ns limit at ss_hot. Neither was kept.
+- Crossings, pfd at ss, -40 C, 1.71 V, third attempt (kept): the 1.33 and 0.64 gains came from a drift of the pump's cascode bias, not from slow switching. The four cascode gates that swing each cycle draw 4 to 6 uA on average from vcp and vcn, near half the diodes' 11 uA, so vcn sagged 100 mV with a time constant of about 11 cycles, and the bench's cycles 2 to 6 were read at different points of that drift. After 30 aligned cycles the old pump read gains of 1.00 and 1.10 but an offset of 51.4 ps at ss_cold (code 16) and 53.8 ps at ss_hot (code 20), over the 50 ps row that the bench had read as 32.5 ps. Both bias branches now run at four times their current with devices four times wider, so vcn sags about 20 mV: 0.91 to 1.22 and 28.2 ps at ss_cold, and every pfd and cp row holds at tt, ss_hot and ff_cold. Eight times gave 57 to 59 ps of offset at ff_cold. The pfd bench still starts each code from its operating point, because a warm-up long enough to settle would about double its CPU time.
 - Crossings, reg bench at ff, 125 C, 1.71 V and at ss with low R and C: no figure, because the bench's edge threshold read v(vdd) from the previous .ac plot, where it is 0 V. The supply is now kept in a variable after the stopped-ring op. The ff, 125 C, 1.71 V case then gives pm 71.6 deg, ugf 33.0 MHz and window 0.665 to 1.45 V.
+- Crossings, reg bench at ss, 125 C, 1.71 V, low R and C: with the threshold fixed the run was voided again at band 13 and VLO, because the first edge found from td = 20 ns was interpolated to 19.996 ns, before the saved record began, so `find ... at=` failed. The record now starts 1 ns before the measured window: 70.2 deg, 35.8 MHz, 35.0 dB and a window of 0.60 to 1.45 V.
