@@ -2,11 +2,13 @@
 
 // The whole logic as run by d_cosim in the model bench. It issues the register
 // writes itself, each on the clk_ref edge after the given count of clk_ref rising
-// edges: +schedule=cycle,addr,data:cycle,addr,data:... with decimal fields and the
-// cycles in rising order. ngspice lowers the case of sim_args, which decimals survive.
+// edges: +schedule=cycle_addr_data:cycle_addr_data:... with decimal fields and the
+// cycles in rising order. ngspice lowers the case of sim_args and cuts them at commas,
+// so the fields are joined by underscores.
 module model_logic (
     input  wire [3:0]  digital_in,   // clk_ref, rst_n, clk_div, clk_mon
-    output wire [48:0] digital_out
+    output wire [28:0] digital_out,
+    output wire [19:0] count_out
 );
 
     localparam int MOST_WRITES = 16;
@@ -28,11 +30,14 @@ module model_logic (
 
     furrow_logic logic_top (.*);
 
+    // Icarus's shim in d_cosim passes at most 32 bits a port (a wider one hangs
+    // ngspice at the first change of a high bit), so the count has its own port.
     // lock cal_fail wr_err mon_done mon_pass, icp[5:0], cp_en preset ring_en force_sel[1:0],
-    // band[3:0], p[3:0], x[1:0], spread_active, top_toggle, the monitor counter's request, mon_count[19:0]
+    // band[3:0], p[3:0], x[1:0], spread_active, top_toggle, the monitor counter's request
     assign digital_out = {lock, cal_fail, wr_err, mon_done, mon_pass, icp, cp_en, preset, ring_en, force_sel,
                           band, p, x, logic_top.profile.spread_active, logic_top.top_toggle,
-                          logic_top.monitor_counter.request, mon_count};
+                          logic_top.monitor_counter.request};
+    assign count_out = mon_count;
 
     // schedule
     integer write_cycle [MOST_WRITES];
@@ -62,7 +67,7 @@ module model_logic (
                     refuse("a field is too long");
             end else if (position == schedule.len() && field == 0 && value < 0 && writes == 0) begin
                 // empty schedule
-            end else if (position < schedule.len() && schedule[position] == "," && value >= 0 && field < 2) begin
+            end else if (position < schedule.len() && schedule[position] == "_" && value >= 0 && field < 2) begin
                 fields[field] = value;
                 field++;
                 value = -1;

@@ -10,18 +10,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import loop, measure
+
 F_REF = 50e6
 PERIOD_REF = 1 / F_REF
 FRONT = ROOT / "model" / "behavioural.spice"
+RING_OSDI = ROOT / "build" / "model" / "ring_model.osdi"
 
 # profile: 0.5% down over 800 divisions and back over 800, averaged over 32 cycles
 SPREAD = 0.005
 PROFILE_CYCLES = 1600
 AVERAGE_CYCLES = 32
 PRESCALE = 8
+PUMP_CODES = range(10, 46)
 
 
-class ModelError(Exception):
+class ModelError(loop.RunError):
     pass
 
 
@@ -119,7 +123,7 @@ def front_figures(text):
     return figures
 
 
-# register writes and the runs
+# register writes and the plans
 
 ADDRESS = {"freq": 0, "ctrl": 1, "window": 2, "low": 3, "high": 4}
 CTRL_SPREAD = 1
@@ -127,10 +131,21 @@ CTRL_MONITOR = 2
 RESET_NFRAC = 16.0
 DEFAULT_WINDOW = 8
 
-# The reference's first rising edge crosses mid-supply at 10.25 ns, and reset is
-# released at 100.25 ns.
+# The reference's first rising edge crosses mid-supply at 10.25 ns. Reset is
+# asserted for five cycles and released half a cycle before an edge.
 REFERENCE_FIRST = 10.25e-9
-RESET_RELEASE = 100.25e-9
+RESET_CYCLES = 5
+FIRST_RELEASE = 5
+
+# Each cold start has this many cycles before the next one begins; the lock flag
+# must rise inside them. A FREQ write waits this long after release, because the
+# registers leave reset on the second clk_ref edge.
+SLOT_CYCLES = 1800
+FREQ_AFTER_RELEASE = 4
+
+# A monitor start waits up to a profile period for the top, and the result needs
+# the drain and a few cycles more.
+WINDOW_TAIL_CYCLES = 100
 
 
 def freq_code(nfrac):
@@ -147,6 +162,11 @@ def write_time(cycle):
     return edge_time(cycle + 1)
 
 
+def release_time(cycle):
+    """rst_a crosses mid-supply half a cycle before edge cycle."""
+    return edge_time(cycle) - PERIOD_REF / 2
+
+
 def monitor_bounds(nfrac, periods, spread):
     """Bounds around the count expected with or without spread, a third of the gap between the two either side.
 
@@ -161,70 +181,94 @@ def monitor_bounds(nfrac, periods, spread):
 
 
 class Plan:
-    """One model run: its register writes, the cold starts it times, its spread and its monitor windows."""
+    """One model run: its resets, register writes, cold starts and monitor windows, in reference cycles."""
 
-    def __init__(self, name, nfrac_first=None):
+    def __init__(self, name):
         self.name = name
         self.writes = []
-        self.starts = [] if nfrac_first else [("reset", RESET_NFRAC, None)]
-        self.spreads = []
+        self.releases = []
+        self.starts = []
         self.windows = []
+        self.nfrac = RESET_NFRAC
+        self.periods = DEFAULT_WINDOW
         self.stop_cycle = 0
-        if nfrac_first:
-            self.freq(10, nfrac_first)
 
     def write(self, cycle, register, value):
+        if self.writes and cycle <= self.writes[-1][0]:
+            raise ModelError(f"{self.name}: a write at cycle {cycle} does not follow the last one")
         self.writes.append((cycle, ADDRESS[register], int(value)))
-        self.stop_cycle = max(self.stop_cycle, cycle + 200)
 
-    def freq(self, cycle, nfrac):
-        self.write(cycle, "freq", freq_code(nfrac))
-        self.starts.append((f"FREQ {nfrac:g}", nfrac, cycle))
+    def cold_start(self, cycle, nfrac):
+        """Reset released before edge cycle, then FREQ unless nfrac is the reset value; returns the slot's end."""
+        self.releases.append(cycle)
         self.nfrac = nfrac
-        self.stop_cycle = max(self.stop_cycle, cycle + 1800)
+        self.periods = DEFAULT_WINDOW
+        if nfrac != RESET_NFRAC:
+            self.write(cycle + FREQ_AFTER_RELEASE, "freq", freq_code(nfrac))
+        end = cycle + SLOT_CYCLES
+        self.starts.append({"nfrac": nfrac, "release": cycle, "end": end})
+        self.stop_cycle = end
+        return end
 
-    def spread(self, cycle, on, monitor=False):
-        self.write(cycle, "ctrl", (CTRL_SPREAD if on else 0) | (CTRL_MONITOR if monitor else 0))
+    def window(self, cycle, spread, periods, bounds_for_spread):
+        """Bounds, window length and a CTRL write that sets spread and starts the monitor; returns the result's cycle.
 
-    def window(self, cycle, label, spread, periods, bounds_for, expect_pass):
-        """A monitor start at cycle; the window begins at the next top and lasts periods profile periods."""
-        self.spread(cycle, spread, monitor=True)
-        self.windows.append({"label": label, "nfrac": self.nfrac, "spread": spread, "periods": periods,
-                             "bounds_for": bounds_for, "expect_pass": expect_pass, "cycle": cycle})
-        self.stop_cycle = max(self.stop_cycle, cycle + PROFILE_CYCLES * (periods + 1) + 150)
+        Spread changes at the next top and the window begins at the same top, so
+        the whole window runs with the spread asked for.
+        """
+        if periods != self.periods:
+            self.write(cycle, "window", periods)
+            self.periods = periods
+            cycle += 1
+        low, high = monitor_bounds(self.nfrac, periods, bounds_for_spread)
+        self.write(cycle, "low", low)
+        self.write(cycle + 1, "high", high)
+        start = cycle + 2
+        self.write(start, "ctrl", (CTRL_SPREAD if spread else 0) | CTRL_MONITOR)
+        end = start + PROFILE_CYCLES * (periods + 1) + WINDOW_TAIL_CYCLES
+        self.windows.append({"nfrac": self.nfrac, "spread": spread, "periods": periods,
+                             "bounds_for_spread": bounds_for_spread, "low": low, "high": high,
+                             "start": start, "end": end})
+        self.stop_cycle = end
+        return end
 
     def schedule(self):
-        return ":".join(f"{cycle},{address},{value}" for cycle, address, value in self.writes)
+        return ":".join(f"{cycle}_{address}_{value}" for cycle, address, value in self.writes)
+
+    def reset_pwl(self):
+        """rst_a: low from the start, high at each release, low again RESET_CYCLES before the next."""
+        ramp = 0.5e-9
+        points = [(0.0, 0.0)]
+        for index, cycle in enumerate(self.releases):
+            release = release_time(cycle) - ramp / 2
+            if index:
+                fall = release - RESET_CYCLES * PERIOD_REF
+                points += [(fall, "vdd"), (fall + ramp, 0.0)]
+            points += [(release, 0.0), (release + ramp, "vdd")]
+        return " ".join(f"{t * 1e9:.3f}n {'{vdd}' if v == 'vdd' else 0}" for t, v in points)
+
+
+# each run's regulator is fitted at the band and vctrl of this target
+MAIN_NFRAC = {"run1": 15.8, "run2": 8.0}
 
 
 def plans():
-    """Run 1: cold start at 16, FREQ 7.96 and 15.8, then the two default windows at 15.8 with
-    bounds for spread on. Run 2: FREQ 8.0, then two short windows with bounds for spread off.
-
-    Each spread change is written at least one profile period before the monitor's
-    start, because spread changes only at a top and the window starts at the next one.
+    """Run 1: cold starts at 16, 7.96 and 15.8, then a default window at 15.8 with spread on
+    and bounds for spread on. Run 2: a cold start at 8.0, a default window with spread
+    off and bounds for spread on, then two-period windows with bounds for spread off,
+    first with spread off and then on.
     """
     first = Plan("run1")
-    first.freq(1800, 7.96)
-    first.freq(3600, 15.8)
-    low, high = monitor_bounds(15.8, DEFAULT_WINDOW, spread=True)
-    first.write(5400, "low", low)
-    first.write(5402, "high", high)
-    first.spread(5404, True)
-    first.window(7100, "spread on", True, DEFAULT_WINDOW, "spread on", True)
-    first.spread(21700, False)
-    first.window(23400, "spread off", False, DEFAULT_WINDOW, "spread on", False)
+    cycle = FIRST_RELEASE
+    for nfrac in (16.0, 7.96, 15.8):
+        cycle = first.cold_start(cycle, nfrac)
+    first.window(cycle, spread=True, periods=DEFAULT_WINDOW, bounds_for_spread=True)
 
-    second = Plan("run2", nfrac_first=8.0)
-    short = 2
-    low, high = monitor_bounds(8.0, short, spread=False)
-    second.write(1800, "window", short)
-    second.write(1802, "low", low)
-    second.write(1804, "high", high)
-    second.spread(1806, True)
-    second.window(3500, "spread on", True, short, "spread off", False)
-    second.spread(8500, False)
-    second.window(10200, "spread off", False, short, "spread off", True)
+    second = Plan("run2")
+    cycle = second.cold_start(FIRST_RELEASE, 8.0)
+    cycle = second.window(cycle, spread=False, periods=DEFAULT_WINDOW, bounds_for_spread=True)
+    cycle = second.window(cycle, spread=False, periods=2, bounds_for_spread=False)
+    second.window(cycle, spread=True, periods=2, bounds_for_spread=False)
     return [first, second]
 
 
@@ -236,8 +280,10 @@ CONTROL_OUTPUTS = ["lock", "cal_fail", "wr_err", "mon_done", "mon_pass", "c5", "
                    "cp_en", "preset", "ring_en", "f1", "f0", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0",
                    "x1", "x0", "spread_active", "top", "request"]
 COUNT_BITS = 20
-SAVED = ["v(phase)", "v(vctrl)", "v(lock)", "v(cal_fail)", "v(mon_done)", "v(mon_pass)", "v(spread_active)",
-         "v(top)", "v(request)", "v(count)"]
+SAVED = ["v(phase)", "v(vctrl)", "v(rst_a)", "v(lock)", "v(cal_fail)", "v(wr_err)", "v(mon_done)", "v(mon_pass)",
+         "v(spread_active)", "v(top)", "v(request)", "v(count)"]
+OUTPUT_STEP = 1e-9
+LONGEST_STEP = 2.5e-9
 
 
 def pump_line(currents):
@@ -252,34 +298,44 @@ def pump_line(currents):
     return float(up_zero), float(up_step), float(down_zero), float(down_step)
 
 
-def regulator_model(response):
-    """s_xfer coefficients of the regulator's response with its DC gain taken out.
+def regulator_lines(response, source, output, start):
+    """The regulator's fitted response from source to output at unit DC gain, as first-order sections on 1 pF.
 
-    The band points are measured from vctrl, through the regulator, so the tuning
-    curve already holds its DC gain and only the dynamics are left here.
+    Each real pole is a section and each real zero sits on one of them. The band
+    points are measured from vctrl through the regulator, so the tuning curve holds
+    its DC gain already. An s_xfer block lost the oscillator up to a cycle whenever
+    the pump switched, so it is not used.
     """
     poles = [float(p) for p in response.get("poles_hz", [])]
     zeros = [float(z) for z in response.get("zeros_hz", [])]
-    if not poles or any(not (p > 0 and math.isfinite(p)) for p in poles + zeros) or len(zeros) > len(poles):
-        raise ModelError(f"the regulator's response cannot be modelled: {response}")
-    scale = 2 * math.pi * poles[0]
-    numerator = np.poly([-2 * math.pi * z / scale for z in zeros]) if zeros else np.array([1.0])
-    denominator = np.poly([-2 * math.pi * p / scale for p in poles])
-    numerator = numerator * denominator[-1] / numerator[-1]
-    return (f".model regulator s_xfer(in_offset=0 gain=1 num_coeff=[{' '.join(f'{c:.9g}' for c in numerator)}]"
-            f" den_coeff=[{' '.join(f'{c:.9g}' for c in denominator)}] denormalized_freq={scale:.9g})")
+    if not poles or len(zeros) > len(poles) or not all(math.isfinite(x) and x > 0 for x in poles + zeros):
+        raise ModelError(f"the regulator's fit ({poles} Hz poles, {zeros} Hz zeros) is not a real, proper one")
+    lines, initial = [], []
+    signal = f"v({source})"
+    for index, pole in enumerate(poles):
+        state = f"reg{index}"
+        lines += [f"breg{index} 0 {state} i = {2 * math.pi * pole * 1e-12:.9g} * ({signal} - v({state}))",
+                  f"creg{index} {state} 0 1p"]
+        initial.append(f"v({state})={start:.6f}")
+        if index < len(zeros):
+            signal = f"(v({state}) + {pole / zeros[index]:.9g} * ({signal} - v({state})))"
+        else:
+            signal = f"v({state})"
+    lines.append(f"bregout {output} 0 v = {signal}")
+    lines.append(f".ic {' '.join(initial)}")
+    return lines
 
 
 def ring_parameters(ladder, frequencies):
-    points = " ".join(f"flo_{band}={row['lo']:.9g} fmid_{band}={row['mid']:.9g} fhi_{band}={row['hi']:.9g}"
-                      for band, row in sorted(frequencies.items()))
     if len(frequencies) != 16:
         raise ModelError(f"the ring needs all 16 bands, not {len(frequencies)}")
+    points = " ".join(f"flo_{band}={row['lo']:.9g} fmid_{band}={row['mid']:.9g} fhi_{band}={row['hi']:.9g}"
+                      for band, row in sorted(frequencies.items()))
     return (f".model ring furrow_ring vlo={ladder['vlo']:.6g} vmid={ladder['vmid']:.6g} vhi={ladder['vhi']:.6g}"
-            f" vdd={{vdd}}\n+ {points}")
+            f" vdd={{vdd}} longest={LONGEST_STEP:g} mon_exact=0\n+ {points}")
 
 
-def model_deck(corner, plan, figures, logic):
+def model_deck(corner, plan, figures, regulator, logic):
     """The model loop for one plan: the logic in d_cosim, the behavioural front, the lpf
     cell, the force mux and regulator response, and the ring model."""
     ladder = figures["ladder"]
@@ -300,7 +356,7 @@ def model_deck(corner, plan, figures, logic):
         "* reference and reset",
         "vref ref_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)",
         "rref ref_src ref_in 50",
-        "vrst rst_a 0 pwl(0 0 100n 0 100.5n {vdd})",
+        f"vrst rst_a 0 pwl({plan.reset_pwl()})",
 
         "",
         "* logic",
@@ -320,14 +376,12 @@ def model_deck(corner, plan, figures, logic):
         f" up_zero={up_zero:.6g} up_step={up_step:.6g} down_zero={down_zero:.6g} down_step={down_step:.6g}"
         f" reset_s={figures['pfd']['reset_s']:.6g} delay_s={figures['pfd']['delay_s']:.6g}",
         "xlpf vdd 0 vctrl vmid preset lpf",
-        "cw_vctrl vctrl 0 20f",
 
         "",
         "* force mux and regulator",
         "bforce force 0 v=v(f1) > {vdd / 2} ? (v(f0) > {vdd / 2} ? v(vhi) : v(vmid))"
         " : (v(f0) > {vdd / 2} ? v(vlo) : v(vctrl))",
-        "aregulator force vtune regulator",
-        regulator_model(figures["regulator"]),
+        *regulator_lines(regulator, "force", "vtune", ladder["vmid"]),
 
         "",
         "* ring, divider and prescaler",
@@ -341,9 +395,10 @@ def model_deck(corner, plan, figures, logic):
         ".control",
         "set num_threads=1",
         "option method=trap interp",
-        f"tran 1n {stop * 1e9:.0f}n 0 2.5n",
+        f"tran {OUTPUT_STEP * 1e9:g}n {stop * 1e9:.0f}n 0 {LONGEST_STEP * 1e9:g}n",
         "set filetype=binary",
         f"write {plan.name}.raw {' '.join(SAVED)}",
+        "rusage all",
         ".endc",
         ".end",
         "",
@@ -351,8 +406,230 @@ def model_deck(corner, plan, figures, logic):
     return "\n".join(lines)
 
 
+# figures from the traces
+
+def rising(t, v, vdd):
+    return measure.crossings(t, v, vdd / 2)
+
+
+def falling(t, v, vdd):
+    return measure.crossings(t, v, vdd / 2, rising=False)
+
+
+def lock_times(t, lock, releases, ends, vdd):
+    """Time from each reset release to the first rise of the lock flag before its slot ends.
+
+    The flag must still be high at the slot's end, so a lock that drops again is
+    not counted.
+    """
+    t = np.asarray(t, float)
+    lock = np.asarray(lock, float)
+    if len(t) != len(lock) or len(t) < 2:
+        raise ModelError("the lock trace is garbled")
+    if len(releases) != len(ends) or not releases:
+        raise ModelError("no cold start to time")
+    rises = rising(t, lock, vdd)
+    times = []
+    for release, end in zip(releases, ends):
+        if end > t[-1]:
+            raise ModelError(f"the run stopped at {t[-1] * 1e6:.2f} us, before the slot ending at {end * 1e6:.2f} us")
+        inside = rises[(rises > release) & (rises < end)]
+        if len(inside) == 0:
+            raise ModelError(f"no lock between {release * 1e6:.2f} and {end * 1e6:.2f} us")
+        if np.interp(end, t, lock) < vdd / 2:
+            raise ModelError(f"lock rose at {inside[0] * 1e6:.2f} us but was low at {end * 1e6:.2f} us")
+        times.append(float(inside[0] - release))
+    return times
+
+
+def ideal_ratio(t, top, nfrac, spread=SPREAD, period=PROFILE_CYCLES * PERIOD_REF):
+    """The specification's triangle: N.frac at each top, down by spread over half a period and back."""
+    position = np.mod((np.asarray(t, float) - top) / period, 1.0)
+    return nfrac * (1 - spread * (1 - np.abs(1 - 2 * position)))
+
+
+def profile_error_pct(edges, phase, top, nfrac, average=AVERAGE_CYCLES, steps=64):
+    """Largest deviation of the frequency averaged over `average` reference cycles from the
+    ideal triangle averaged over the same span, as a share of the carrier.
+
+    edges are reference edge times across the judged span and phase the oscillator's
+    phase (cycles) at them; each span starts at one edge. The ideal's mean is taken
+    over `steps` points a span, which is exact to a few ppm of the depth at the corners.
+    """
+    edges = np.asarray(edges, float)
+    phase = np.asarray(phase, float)
+    if len(edges) != len(phase) or len(edges) <= average or not np.all(np.diff(edges) > 0):
+        raise ModelError("too few or disordered reference edges to average the profile")
+    if not (np.all(np.isfinite(phase)) and np.all(np.diff(phase) > 0)):
+        raise ModelError("the oscillator's phase does not advance at every reference edge")
+    first, last = edges[:-average], edges[average:]
+    measured = (phase[average:] - phase[:-average]) / (last - first)
+    fraction = (np.arange(steps) + 0.5) / steps
+    spans = first[:, None] + (last - first)[:, None] * fraction[None, :]
+    ideal = ideal_ratio(spans, top, nfrac).mean(axis=1) * F_REF
+    return float(100 * np.max(np.abs(measured - ideal)) / (nfrac * F_REF))
+
+
+def monitor_error_pct(count, cycles, phase_start, phase_end, start, end):
+    """The monitor's mean frequency (count of VCO/8 edges over its window of reference
+    cycles) against the oscillator's mean over the window's times, in percent."""
+    if not (cycles > 0 and end > start and count > 0):
+        raise ModelError(f"no monitor window to judge (count {count}, {cycles} cycles, {start} to {end} s)")
+    monitored = count * PRESCALE * F_REF / cycles
+    loop_mean = (phase_end - phase_start) / (end - start)
+    if not loop_mean > 0:
+        raise ModelError("the oscillator did not run through the monitor's window")
+    return float(100 * abs(monitored - loop_mean) / loop_mean)
+
+
+def monitor_flags(results):
+    """1 when every window passed exactly where its spread matched its bounds, and both
+    mismatches (spread off on bounds for spread on, and the converse) were run."""
+    cases = {(result["spread"], result["bounds_for_spread"]) for result in results}
+    if not {(False, True), (True, False)} <= cases:
+        raise ModelError("the flag needs a window with spread off on bounds for spread on, and the converse")
+    return int(all(bool(result["pass"]) == (result["spread"] == result["bounds_for_spread"]) for result in results))
+
+
+# the bench
+
+def measure_blocks(corner, targets):
+    """Everything the model takes from the blocks at this corner, each from its own deck."""
+    from model import blocks, linear
+    figures = {"ladder": blocks.ladder(corner)}
+    volts = {name[1:]: value for name, value in figures["ladder"].items()}
+    bias = loop.settled_bias(corner, 16)
+    figures["bands"] = blocks.bands(corner, bias, volts=volts)
+    table = blocks.counts(figures["bands"])
+    for band in range(blocks.BANDS):
+        f, c = figures["bands"][band], table[band]
+        print(f"band {band}: {f['lo'] / 1e6:.1f} {f['mid'] / 1e6:.1f} {f['hi'] / 1e6:.1f} MHz, "
+              f"counts {c['lo']} {c['mid']} {c['hi']}")
+    figures["pump_line"] = pump_line(blocks.pump(corner, PUMP_CODES))
+    print("pump: up {:.3f} + {:.4f} code uA, down {:.3f} + {:.4f} code uA".format(
+        *(value * 1e6 for value in figures["pump_line"])))
+    figures["pfd"] = blocks.pfd(corner)
+    print(f"pfd: reset {figures['pfd']['reset_s'] * 1e9:.3f} ns, delay {figures['pfd']['delay_s'] * 1e9:.3f} ns")
+    figures["regulators"] = {}
+    for nfrac in targets:
+        band, code, failed = blocks.choose(table, nfrac)
+        if failed:
+            raise ModelError(f"the logic's calibration fails at N = {nfrac} on the measured counts")
+        vctrl, _ = linear.operating_point(figures["ladder"], figures["bands"][band], nfrac)
+        response = blocks.regulator(corner, band, vctrl, bias)
+        figures["regulators"][nfrac] = response
+        print(f"N {nfrac:g}: band {band}, code {code}, vctrl {vctrl:.3f} V, regulator pole "
+              f"{response['poles_hz'][0] / 1e6:.1f} MHz")
+    return figures
+
+
+def load_run(corner, plan):
+    vectors = measure.load_raw(corner.folder / f"{plan.name}.raw", ["time", *SAVED])
+    stop = edge_time(plan.stop_cycle)
+    if vectors["time"][-1] < stop - 2 * OUTPUT_STEP:
+        raise ModelError(f"{plan.name} stopped at {vectors['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
+    return vectors
+
+
+def window_results(plan, vectors, vdd):
+    """Each monitor window of the plan: its times from the counter's request, count, pass and figures."""
+    t = vectors["time"]
+    starts = rising(t, vectors["v(request)"], vdd)
+    stops = falling(t, vectors["v(request)"], vdd)
+    dones = rising(t, vectors["v(mon_done)"], vdd)
+    results = []
+    for window in plan.windows:
+        begin, end = write_time(window["start"]), edge_time(window["end"])
+        opened = starts[(starts > begin) & (starts < end)]
+        if len(opened) != 1:
+            raise ModelError(f"{plan.name}: {len(opened)} monitor windows opened after the start at {begin * 1e6:.2f} us")
+        closed = stops[stops > opened[0]]
+        finished = dones[(dones > opened[0]) & (dones < end)]
+        if len(closed) == 0 or len(finished) != 1 or closed[0] > finished[0]:
+            raise ModelError(f"{plan.name}: the monitor window opened at {opened[0] * 1e6:.2f} us never finished")
+        start, stop, done = opened[0], closed[0], finished[0]
+        cycles = round((stop - start) / PERIOD_REF)
+        if cycles != window["periods"] * PROFILE_CYCLES:
+            raise ModelError(f"{plan.name}: the window lasted {cycles} reference cycles, "
+                             f"not {window['periods']} periods")
+        read = done + 5e-9
+        count = float(np.interp(read, t, vectors["v(count)"]))
+        if abs(count - round(count)) > 0.01:
+            raise ModelError(f"{plan.name}: the count {count} read at {read * 1e6:.3f} us is not a whole number")
+        inside = (t >= start) & (t <= stop)
+        active = vectors["v(spread_active)"][inside] > vdd / 2
+        if not np.all(active == window["spread"]):
+            raise ModelError(f"{plan.name}: spread was not {'on' if window['spread'] else 'off'} "
+                             "through the whole window")
+        phase = np.interp([start, stop], t, vectors["v(phase)"])
+        results.append({**window, "start_s": float(start), "stop_s": float(stop), "count": int(round(count)),
+                        "pass": int(np.interp(read, t, vectors["v(mon_pass)"]) > vdd / 2),
+                        "error_pct": monitor_error_pct(round(count), cycles, phase[0], phase[1], start, stop)})
+    return results
+
+
+def profile_figures(result, vectors, vdd):
+    """profile_err_pct over a spread window, the triangle aligned to the logic's own tops: over the
+    window's first period, where spread has just been turned on, and over the periods after it.
+
+    Turned on at a whole N.frac, the modulator's first accumulator wraps from 0 to
+    nearly 1 at the first step down, so the divider's phase steps by a VCO cycle
+    once. The loop's answer to that step belongs to turning spread on, not to the
+    profile, so the first period is printed apart.
+    """
+    t = vectors["time"]
+    tops = np.sort(np.concatenate([rising(t, vectors["v(top)"], vdd), falling(t, vectors["v(top)"], vdd)]))
+    tops = tops[(tops > result["start_s"] - PROFILE_CYCLES * PERIOD_REF) & (tops <= result["start_s"])]
+    if len(tops) == 0:
+        raise ModelError("no top of the triangle before the spread window")
+    if result["periods"] < 2:
+        raise ModelError("a spread window needs a period after the first to judge the profile")
+    first = int(math.ceil((result["start_s"] - REFERENCE_FIRST) / PERIOD_REF))
+    last = int(math.floor((result["stop_s"] - REFERENCE_FIRST) / PERIOD_REF))
+    figures = []
+    for begin, end in ((first, first + PROFILE_CYCLES), (first + PROFILE_CYCLES, last)):
+        edges = edge_time(np.arange(begin, end + 1))
+        figures.append(profile_error_pct(edges, np.interp(edges, t, vectors["v(phase)"]), tops[-1], result["nfrac"]))
+    return figures
+
+
 def model_bench(corner):
-    """Not run yet: the model deck built by model_deck does not advance past t = 0 (see below)."""
-    from model.loop import RunError
-    raise RunError("the model loop deck stalls at t = 0 in ngspice (no time step accepted in 90 s of CPU), "
-                   "so no case has run; lock_us, profile_err_pct, monitor_err_pct and monitor_flags are not measured")
+    """Measure the blocks, run both plans and print lock_us, profile_err_pct, monitor_err_pct and monitor_flags."""
+    if not RING_OSDI.is_file():
+        raise ModelError(f"{RING_OSDI} is missing: run make osdi")
+    runs = plans()
+    figures = measure_blocks(corner, [MAIN_NFRAC[plan.name] for plan in runs])
+    logic = loop.link_logic(corner, LOGIC)
+    locks, profiles, monitors = [], [], []
+    for plan in runs:
+        regulator = figures["regulators"][MAIN_NFRAC[plan.name]]
+        cpu = loop.run_deck(corner, plan.name, model_deck(corner, plan, figures, regulator, logic))
+        print(f"{plan.name}_cpu_s = {cpu:.0f}")
+        vectors = load_run(corner, plan)
+        t, vdd = vectors["time"], corner.vdd
+        if np.any(vectors["v(cal_fail)"] > vdd / 2) or np.any(vectors["v(wr_err)"] > vdd / 2):
+            raise ModelError(f"{plan.name}: cal_fail or wr_err rose")
+        releases = [release_time(start["release"]) for start in plan.starts]
+        ends = [edge_time(start["end"] - RESET_CYCLES - 1) for start in plan.starts]
+        for start, lock in zip(plan.starts, lock_times(t, vectors["v(lock)"], releases, ends, vdd)):
+            print(f"{plan.name}: cold start at N = {start['nfrac']:g} locks {lock * 1e6:.3f} us after reset")
+            locks.append(lock)
+        for result in window_results(plan, vectors, vdd):
+            state = "on" if result["spread"] else "off"
+            bounds = "on" if result["bounds_for_spread"] else "off"
+            print(f"{plan.name}: window of {result['periods']} periods at N = {result['nfrac']:g}, spread {state}, "
+                  f"bounds for spread {bounds} ({result['low']} to {result['high']}): count {result['count']}, "
+                  f"pass {result['pass']}, monitor error {result['error_pct']:.4f} %")
+            monitors.append(result)
+            if result["spread"]:
+                start, steady = profile_figures(result, vectors, vdd)
+                print(f"{plan.name}: profile error at N = {result['nfrac']:g}, {steady:.4f} % over the "
+                      f"{result['periods'] - 1} periods after the first, {start:.4f} % over the first")
+                profiles.append(steady)
+    accuracy = [result["error_pct"] for result in monitors if result["periods"] == DEFAULT_WINDOW]
+    if not profiles or {r["spread"] for r in monitors if r["periods"] == DEFAULT_WINDOW} != {True, False}:
+        raise ModelError("the plans lack a spread window or a default window with spread on or off")
+    print(f"lock_us = {max(locks) * 1e6:.3f}")
+    print(f"profile_err_pct = {max(profiles):.4f}")
+    print(f"monitor_err_pct = {max(accuracy):.4f}")
+    print(f"monitor_flags = {monitor_flags(monitors)}")

@@ -92,10 +92,20 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
     // longest step between edges
     parameter real longest = 2.5e-9 from (0:inf);
 
+    // With mon_exact at 0, clk_mon's edges are only kept apart, not placed: steps
+    // of 1.5 cycles at most leave at least two points in each half of its period,
+    // which is all a counter needs, and save most of the points a long run spends.
+    parameter integer mon_exact = 1 from [0:1];
+
+    // The divider's registers count cycles modulo span. Held as whole counts of
+    // the phase, they grew past 10^5 in a long run, where ngspice's relative
+    // tolerance let a half-loaded register through and the divider lost an edge.
+    parameter integer span = 64 from [40:inf);
+
     integer index;
     real flo, fmid, fhi, lower, upper, clamped, slope_low, slope_high, curvature, slope, f, running;
-    real offset, here, word, loading, idle, busy, level, rise, fall, drop, left, step;
-    real e, s, m, e2, s2, m2, done, flag_to;
+    real offset, here, word, loading, idle, busy, level, rise, fall, left, step;
+    real e, s, m, e2, s2, m2, done, flag_to, past, since, target;
     real here_mon, nearest, distance, next_mon, left_mon, step_mon;
 
     analog begin
@@ -140,13 +150,18 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
         I(phase) <+ 1e-9 * ddt(V(phase));
         I(phase) <+ -1e-9 * running * f;
 
-        // registers read as the integers they hold
+        // registers read as the integers they hold, the edge counts modulo span
         e = floor(V(finish) + 0.5);
+        e = e - span * floor(e / span);
         s = floor(V(start) + 0.5);
+        s = s - span * floor(s / span);
         m = floor(V(ratio) + 0.5);
         e2 = floor(V(next_finish) + 0.5);
+        e2 = e2 - span * floor(e2 / span);
         s2 = floor(V(next_start) + 0.5);
+        s2 = s2 - span * floor(s2 / span);
         m2 = floor(V(next_ratio) + 0.5);
+        target = e + m - span * floor((e + m) / span);
 
         word = 4 * pow(2, 2 * (V(x1) > vdd / 2) + (V(x0) > vdd / 2)) + 8 * (V(p3) > vdd / 2)
              + 4 * (V(p2) > vdd / 2) + 2 * (V(p1) > vdd / 2) + (V(p0) > vdd / 2);
@@ -157,9 +172,13 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
         offset = delay * f;
         here = V(phase) - offset;
 
-        // divider registers, as in model/oscillator.va
+        // signed distances from the next edge and from the last one, in cycles
+        past = here - e - span * floor((here - e) / span + 0.5);
+        since = here - s - span * floor((here - s) / span + 0.5);
+
+        // divider registers, as in model/oscillator.va but counted modulo span
         done = e == e2 && s == s2 && m == m2;
-        if (here >= e + width / 2)
+        if (past >= width / 2)
             flag_to = 1;
         else if (done)
             flag_to = 0;
@@ -168,19 +187,18 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
         I(flag) <+ 2 * tau * ddt(V(flag)) + V(flag) - flag_to;
 
         loading = V(flag) > 0.25;
-        idle = !loading && here < e - width / 2;
+        idle = !loading && past < -width / 2;
         I(finish) <+ tau * ddt(V(finish)) + loading * (V(finish) - e2);
         I(start) <+ tau * ddt(V(start)) + loading * (V(start) - s2);
         I(ratio) <+ tau * ddt(V(ratio)) + loading * (V(ratio) - m2);
-        I(next_finish) <+ tau * ddt(V(next_finish)) + idle * (V(next_finish) - (e + m));
+        I(next_finish) <+ tau * ddt(V(next_finish)) + idle * (V(next_finish) - target);
         I(next_start) <+ tau * ddt(V(next_start)) + idle * (V(next_start) - e);
         I(next_ratio) <+ tau * ddt(V(next_ratio)) + idle * (V(next_ratio) - word);
 
         // divider output
-        drop = s + high;
-        rise = (here - e) / width + 0.5;
+        rise = past / width + 0.5;
         rise = rise < 0 ? 0 : (rise > 1 ? 1 : rise);
-        fall = (drop - here) / width + 0.5;
+        fall = (high - since) / width + 0.5;
         fall = fall < 0 ? 0 : (fall > 1 ? 1 : fall);
         level = loading ? 1 : rise;
         level = fall > level ? fall : level;
@@ -198,18 +216,21 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
         // Time step: short while a register moves and across either output's
         // ramps, otherwise up to the start of the next ramp of either output.
         busy = V(flag) > 0.05 && V(flag) < 0.95 || loading
-            || idle && (abs(V(next_finish) - e - m) > 0.01 || abs(V(next_start) - e) > 0.01
+            || idle && (abs(V(next_finish) - target) > 0.01 || abs(V(next_start) - e) > 0.01
                         || abs(V(next_ratio) - word) > 0.01);
         if (busy)
             $bound_step(tau);
         else if (!running)
             $bound_step(longest);
         else begin
-            left = (e - width - here) / f;
+            left = (-width - past) / f;
             step = left > width / (3 * f) ? left : width / (3 * f);
             next_mon = 4 * (nearest + (distance >= 0 ? 1 : 0));
             left_mon = (next_mon - mon_width / 2 - here_mon) / f;
-            step_mon = abs(distance) < mon_width / 2 || left_mon < mon_width / (3 * f) ? mon_width / (3 * f) : left_mon;
+            if (mon_exact)
+                step_mon = abs(distance) < mon_width / 2 || left_mon < mon_width / (3 * f) ? mon_width / (3 * f) : left_mon;
+            else
+                step_mon = 1.5 / f;
             step = step < step_mon ? step : step_mon;
             $bound_step(step < longest ? step : longest);
         end

@@ -75,7 +75,7 @@ def threshold_times(levels):
     return times
 
 
-def deck(osdi):
+def deck(osdi, origin=0):
     ramp = " ".join(f"{t * 1e6:.3f}u {v:.4f}" for t, v in RAMP)
     bands = []
     previous = [0.0] * 4
@@ -101,7 +101,7 @@ def deck(osdi):
         f".model ring furrow_ring vlo={VLO} vmid={VMID} vhi={VHI} delay={DELAY:g} mon_delay={DELAY:g}",
         "+ " + points,
         "nring vtune b0 b1 b2 b3 ring_en p0 p1 p2 p3 x0 x1 div mon phase finish start ratio flag ring",
-        ".ic v(phase)=0 v(finish)=16 v(start)=-16 v(ratio)=16 v(flag)=0",
+        f".ic v(phase)={origin} v(finish)={origin + 16} v(start)={origin - 16} v(ratio)=16 v(flag)=0",
         ".save v(div) v(mon) v(phase)",
         ".control",
         f"pre_osdi {osdi.name}",
@@ -117,19 +117,31 @@ def deck(osdi):
     ])
 
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
+def simulate(folder, origin=0):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the path"
-    folder = tmp_path_factory.mktemp("ring")
     osdi = folder / "ring_model.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/ring_model.va"), "-o", str(osdi)], check=True, capture_output=True)
-    (folder / "run.sp").write_text(deck(osdi))
+    (folder / "run.sp").write_text(deck(osdi, origin))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     cpu = [line for line in result.stdout.splitlines() if "Total analysis time" in line]
     print(cpu[-1] if cpu else "no CPU time printed")
     return measure.load_raw(folder / "run.raw", ["time", "v(div)", "v(mon)", "v(phase)"])
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("ring"))
+
+
+# a long run's phase, where the divider's registers must still hold exact counts
+FAR = 700000
+
+
+@pytest.fixture(scope="module")
+def far_run(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("ring_far"), FAR)
 
 
 def test_mon_edges_lie_on_the_integral_of_each_band(run):
@@ -175,6 +187,16 @@ def test_divider_edges_every_sixteen_cycles(run):
     assert len(edges) == len(expected)
     assert len(edges) > 1000
     assert np.max(np.abs(edges - expected)) < 5e-12
+
+
+def test_divider_edges_far_along_the_phase(far_run):
+    edges = measure.crossings(far_run["time"], far_run["v(div)"], 0.9)
+    total = phase_at([STOP - DELAY])[0]
+    expected = threshold_times(16.0 * np.arange(1, int(total // 16) + 1)) + DELAY
+    assert len(edges) == len(expected)
+    assert np.max(np.abs(edges - expected)) < 5e-12
+    phase = np.interp(edges, far_run["time"], far_run["v(phase)"]) - FAR
+    assert np.all(np.diff(np.round(phase)) == 16)
 
 
 def test_reference_integral_of_a_constant_band():
