@@ -147,6 +147,11 @@ FREQ_AFTER_RELEASE = 4
 # the drain and a few cycles more.
 WINDOW_TAIL_CYCLES = 100
 
+# Spread changes at a top only once the request has crossed into clk_div, so a
+# monitor start that shares its CTRL write can catch a top that spread misses.
+# A change of spread is written on its own, a period and this margin ahead.
+SPREAD_LEAD_CYCLES = PROFILE_CYCLES + 50
+
 
 def freq_code(nfrac):
     return int(round(nfrac * 65536))
@@ -191,6 +196,7 @@ class Plan:
         self.windows = []
         self.nfrac = RESET_NFRAC
         self.periods = DEFAULT_WINDOW
+        self.spread = False
         self.stop_cycle = 0
 
     def write(self, cycle, register, value):
@@ -203,6 +209,7 @@ class Plan:
         self.releases.append(cycle)
         self.nfrac = nfrac
         self.periods = DEFAULT_WINDOW
+        self.spread = False
         if nfrac != RESET_NFRAC:
             self.write(cycle + FREQ_AFTER_RELEASE, "freq", freq_code(nfrac))
         end = cycle + SLOT_CYCLES
@@ -211,11 +218,14 @@ class Plan:
         return end
 
     def window(self, cycle, spread, periods, bounds_for_spread):
-        """Bounds, window length and a CTRL write that sets spread and starts the monitor; returns the result's cycle.
-
-        Spread changes at the next top and the window begins at the same top, so
-        the whole window runs with the spread asked for.
-        """
+        """A change of spread if one is asked for, then the window length, bounds and a CTRL
+        write that starts the monitor; returns the cycle by which the result is in."""
+        changed = None
+        if spread != self.spread:
+            changed = cycle
+            self.write(cycle, "ctrl", CTRL_SPREAD if spread else 0)
+            self.spread = spread
+            cycle += SPREAD_LEAD_CYCLES
         if periods != self.periods:
             self.write(cycle, "window", periods)
             self.periods = periods
@@ -228,7 +238,7 @@ class Plan:
         end = start + PROFILE_CYCLES * (periods + 1) + WINDOW_TAIL_CYCLES
         self.windows.append({"nfrac": self.nfrac, "spread": spread, "periods": periods,
                              "bounds_for_spread": bounds_for_spread, "low": low, "high": high,
-                             "start": start, "end": end})
+                             "changed": changed, "start": start, "end": end})
         self.stop_cycle = end
         return end
 
@@ -569,63 +579,88 @@ def window_results(plan, vectors, vdd):
 
 
 def profile_figures(result, vectors, vdd):
-    """profile_err_pct over a spread window, the triangle aligned to the logic's own tops: over the
-    window's first period, where spread has just been turned on, and over the periods after it.
+    """profile_err_pct from the top where spread turned on to the end of the window after it,
+    the triangle aligned to that top: over the first period and over the periods after it.
 
     Turned on at a whole N.frac, the modulator's first accumulator wraps from 0 to
     nearly 1 at the first step down, so the divider's phase steps by a VCO cycle
     once. The loop's answer to that step belongs to turning spread on, not to the
     profile, so the first period is printed apart.
     """
+    if result["changed"] is None:
+        raise ModelError("the spread window has no change of spread before it to start the profile from")
     t = vectors["time"]
-    tops = np.sort(np.concatenate([rising(t, vectors["v(top)"], vdd), falling(t, vectors["v(top)"], vdd)]))
-    tops = tops[(tops > result["start_s"] - PROFILE_CYCLES * PERIOD_REF) & (tops <= result["start_s"])]
-    if len(tops) == 0:
-        raise ModelError("no top of the triangle before the spread window")
-    if result["periods"] < 2:
-        raise ModelError("a spread window needs a period after the first to judge the profile")
-    first = int(math.ceil((result["start_s"] - REFERENCE_FIRST) / PERIOD_REF))
+    turned = rising(t, vectors["v(spread_active)"], vdd)
+    turned = turned[(turned > write_time(result["changed"])) & (turned < result["start_s"])]
+    if len(turned) != 1:
+        raise ModelError(f"spread turned on {len(turned)} times before the window")
+    tops = np.concatenate([rising(t, vectors["v(top)"], vdd), falling(t, vectors["v(top)"], vdd)])
+    top = tops[np.argmin(np.abs(tops - turned[0]))]
+    if abs(top - turned[0]) > 2 * PERIOD_REF:
+        raise ModelError("spread did not turn on at a top of the triangle")
+    first = int(math.ceil((top - REFERENCE_FIRST) / PERIOD_REF))
     last = int(math.floor((result["stop_s"] - REFERENCE_FIRST) / PERIOD_REF))
+    if last - first < 2 * PROFILE_CYCLES:
+        raise ModelError("less than a period of spread after the first")
     figures = []
     for begin, end in ((first, first + PROFILE_CYCLES), (first + PROFILE_CYCLES, last)):
         edges = edge_time(np.arange(begin, end + 1))
-        figures.append(profile_error_pct(edges, np.interp(edges, t, vectors["v(phase)"]), tops[-1], result["nfrac"]))
+        figures.append(profile_error_pct(edges, np.interp(edges, t, vectors["v(phase)"]), top, result["nfrac"]))
     return figures
 
 
+def judge(plan, vectors, vdd):
+    """Lock times, monitor windows and spread profiles of one run, each printed as it is read."""
+    t = vectors["time"]
+    if np.any(vectors["v(cal_fail)"] > vdd / 2) or np.any(vectors["v(wr_err)"] > vdd / 2):
+        raise ModelError(f"{plan.name}: cal_fail or wr_err rose")
+    releases = [release_time(start["release"]) for start in plan.starts]
+    ends = [edge_time(start["end"] - RESET_CYCLES - 1) for start in plan.starts]
+    locks = lock_times(t, vectors["v(lock)"], releases, ends, vdd)
+    for start, lock in zip(plan.starts, locks):
+        print(f"{plan.name}: cold start at N = {start['nfrac']:g} locks {lock * 1e6:.3f} us after reset")
+    monitors, profiles = [], []
+    for result in window_results(plan, vectors, vdd):
+        state = "on" if result["spread"] else "off"
+        bounds = "on" if result["bounds_for_spread"] else "off"
+        print(f"{plan.name}: window of {result['periods']} periods at N = {result['nfrac']:g}, spread {state}, "
+              f"bounds for spread {bounds} ({result['low']} to {result['high']}): count {result['count']}, "
+              f"pass {result['pass']}, monitor error {result['error_pct']:.4f} %")
+        monitors.append(result)
+        if result["spread"]:
+            start, steady = profile_figures(result, vectors, vdd)
+            print(f"{plan.name}: profile error at N = {result['nfrac']:g}, {steady:.4f} % after the first period "
+                  f"of spread, {start:.4f} % over the first")
+            profiles.append(steady)
+    return locks, monitors, profiles
+
+
 def model_bench(corner):
-    """Measure the blocks, run both plans and print lock_us, profile_err_pct, monitor_err_pct and monitor_flags."""
+    """Measure the blocks, run both plans and print lock_us, profile_err_pct, monitor_err_pct
+    and monitor_flags. A run that fails is reported and the other still runs, but the
+    bench then fails and prints only the figures whose cases all ran."""
     if not RING_OSDI.is_file():
         raise ModelError(f"{RING_OSDI} is missing: run make osdi")
     runs = plans()
     figures = measure_blocks(corner, [MAIN_NFRAC[plan.name] for plan in runs])
     logic = loop.link_logic(corner, LOGIC)
-    locks, profiles, monitors = [], [], []
+    locks, monitors, profiles, failed = [], [], [], []
     for plan in runs:
         regulator = figures["regulators"][MAIN_NFRAC[plan.name]]
-        cpu = loop.run_deck(corner, plan.name, model_deck(corner, plan, figures, regulator, logic))
-        print(f"{plan.name}_cpu_s = {cpu:.0f}")
-        vectors = load_run(corner, plan)
-        t, vdd = vectors["time"], corner.vdd
-        if np.any(vectors["v(cal_fail)"] > vdd / 2) or np.any(vectors["v(wr_err)"] > vdd / 2):
-            raise ModelError(f"{plan.name}: cal_fail or wr_err rose")
-        releases = [release_time(start["release"]) for start in plan.starts]
-        ends = [edge_time(start["end"] - RESET_CYCLES - 1) for start in plan.starts]
-        for start, lock in zip(plan.starts, lock_times(t, vectors["v(lock)"], releases, ends, vdd)):
-            print(f"{plan.name}: cold start at N = {start['nfrac']:g} locks {lock * 1e6:.3f} us after reset")
-            locks.append(lock)
-        for result in window_results(plan, vectors, vdd):
-            state = "on" if result["spread"] else "off"
-            bounds = "on" if result["bounds_for_spread"] else "off"
-            print(f"{plan.name}: window of {result['periods']} periods at N = {result['nfrac']:g}, spread {state}, "
-                  f"bounds for spread {bounds} ({result['low']} to {result['high']}): count {result['count']}, "
-                  f"pass {result['pass']}, monitor error {result['error_pct']:.4f} %")
-            monitors.append(result)
-            if result["spread"]:
-                start, steady = profile_figures(result, vectors, vdd)
-                print(f"{plan.name}: profile error at N = {result['nfrac']:g}, {steady:.4f} % over the "
-                      f"{result['periods'] - 1} periods after the first, {start:.4f} % over the first")
-                profiles.append(steady)
+        try:
+            cpu = loop.run_deck(corner, plan.name, model_deck(corner, plan, figures, regulator, logic))
+            print(f"{plan.name}_cpu_s = {cpu:.0f}")
+            found = judge(plan, load_run(corner, plan), corner.vdd)
+        except (loop.RunError, measure.MeasureError) as problem:
+            print(f"{plan.name} failed: {problem}")
+            failed.append(plan.name)
+            continue
+        locks += found[0]
+        monitors += found[1]
+        profiles += found[2]
+    if failed:
+        raise ModelError(f"{', '.join(failed)} failed, so the bench's figures are incomplete")
+
     accuracy = [result["error_pct"] for result in monitors if result["periods"] == DEFAULT_WINDOW]
     if not profiles or {r["spread"] for r in monitors if r["periods"] == DEFAULT_WINDOW} != {True, False}:
         raise ModelError("the plans lack a spread window or a default window with spread on or off")

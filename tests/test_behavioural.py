@@ -71,9 +71,11 @@ def test_writes_take_effect_one_reference_edge_later():
 
 def test_schedule_lists_each_write_in_order():
     first, second = behavioural.plans()
-    # FREQ 7.96 and 15.8 four cycles after their releases, then the bounds and CTRL
-    assert first.schedule() == "1809_0_521667:3609_0_1035469:5405_3_25196:5406_4_25237:5407_1_3"
+    # FREQ 7.96 and 15.8 four cycles after their releases, spread on, then a period
+    # and 50 cycles later the bounds and the monitor's start
+    assert first.schedule() == "1809_0_521667:3609_0_1035469:5405_1_1:7055_3_25196:7056_4_25237:7057_1_3"
     assert second.schedule().startswith("9_0_524288:1805_3_12758:1806_4_12778:1807_1_2:")
+    assert second.schedule().endswith(":21210_1_1:22860_3_3198:22861_4_3202:22862_1_3")
     for plan in (first, second):
         cycles = [cycle for cycle, _, _ in plan.writes]
         assert cycles == sorted(cycles) and len(set(cycles)) == len(cycles)
@@ -89,6 +91,12 @@ def test_plans_cover_every_target_and_both_mismatches():
     assert (True, True, 8) in cases and (False, True, 8) in cases and (True, False, 2) in cases
     # the window register is written before the first short window only
     assert [value for _, address, value in second.writes if address == 2] == [2]
+    # spread is changed on its own, at least a period and a margin before its window starts
+    for window in first.windows + second.windows:
+        if window["spread"]:
+            assert window["start"] - window["changed"] > 1600 + 20
+        else:
+            assert window["changed"] is None
 
 
 def test_reset_pulses_before_each_later_release():
