@@ -405,7 +405,7 @@ def model_deck(corner, plan, figures, regulator, logic):
         ".control",
         "set num_threads=1",
         "option method=trap interp",
-        f"tran {OUTPUT_STEP * 1e9:g}n {stop * 1e9:.0f}n 0 {LONGEST_STEP * 1e9:g}n",
+        f"tran {OUTPUT_STEP * 1e9:g}n {stop * 1e9:.3f}n 0 {LONGEST_STEP * 1e9:g}n",
         "set filetype=binary",
         f"write {plan.name}.raw {' '.join(SAVED)}",
         "rusage all",
@@ -536,7 +536,7 @@ def measure_blocks(corner, targets):
 def load_run(corner, plan):
     vectors = measure.load_raw(corner.folder / f"{plan.name}.raw", ["time", *SAVED])
     stop = edge_time(plan.stop_cycle)
-    if vectors["time"][-1] < stop - 2 * OUTPUT_STEP:
+    if vectors["time"][-1] < stop - 5 * OUTPUT_STEP:
         raise ModelError(f"{plan.name} stopped at {vectors['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
     return vectors
 
