@@ -68,7 +68,29 @@ These figures come from `signoff sim signoff/furrow.toml linear|noise --corner C
 | loop_peaking (linear.peaking_max_db) | at most 2 dB | 0.97 | 0.77 | 1.23 | linear bench |
 | jitter (noise.jitter_ps) | at most 40 ps rms (stretch 30) | 22.7 | 22.4 | 22.6 | noise bench, estimate |
 
-With the loop resistor built at half its length (tests/faults/loop_resistor_half.patch) the peaking is 2.46 dB at tt and 3.03 dB at ff_cold. The crossings of process, temperature, supply and passives were run once outside CI and are recorded in doc/crossings.md. The model bench (cold start, spread and monitor) is not working yet, and its rows stay on the pending list.
+With the loop resistor built at half its length (tests/faults/loop_resistor_half.patch) the peaking is 2.46 dB at tt and 3.03 dB at ff_cold. The crossings of process, temperature, supply and passives were run once outside CI and are recorded in doc/crossings.md.
+
+### Behavioural model (development runs, not yet CI)
+
+These figures come from `signoff sim signoff/furrow.toml model --corner C -j 1`, one run a corner on the model-bench branch, not from a CI run. They come from the model, with its parameters measured on the schematic blocks at the same corner. The bench measures the blocks at the corner on the schematic (the ladder, all 16 bands at VLO, VMID and VHI, the pump at codes 10 to 45, the phase detector's reset pulse and delay, and the regulator's step response at the band and vctrl of each run's main target) and then runs the behavioural loop twice. The loop holds the whole logic (`rtl/`) in Icarus through d_cosim, the phase detector and pump as XSPICE flops with B-source currents that follow the code, the kit's R and C (the lpf cell), the force mux, the regulator's fitted pole as a B-source section, and the phase-domain ring, divider and prescaler of `model/ring_model.va`.
+
+| Run | Cases |
+|---|---|
+| run1 | cold starts from reset release at N = 16, 7.96 and 15.8, then spread on at 15.8 and a window of 8 periods with bounds for spread on |
+| run2 | a cold start at 8.0, a window of 8 periods with spread off and bounds for spread on, then windows of 2 periods with bounds for spread off, first with spread off and then on |
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cold_start (model.lock_us, worst of N = 16, 7.96, 15.8 and 8.0) | at most 30 us | 26.09 | 26.13 | 25.97 |
+| spread_profile (model.profile_err_pct, worst of 15.8 and 8.0) | at most 0.05% | 0.0415 | 0.0354 | 0.0396 |
+| monitor_accuracy (model.monitor_err_pct, 8 periods, spread on at 15.8 and off at 8.0) | at most 0.02% | 0.0007 | 0.0032 | 0.0008 |
+| monitor_spread_flag (model.monitor_flags) | 1 | 1 | 1 | 1 |
+| CPU of run1 and run2 | 300 s each | 217, 274 | 230, 250 | 208, 244 |
+| CPU of the whole bench (cpu_s) | | 669 | 633 | 648 |
+
+N = 7.96 and 16 are the bracket's edges of review finding R2 (398 MHz at ff_cold, 800 MHz at ss_hot), and every target runs at every corner. The machine ran other simulations beside these, and the same run's CPU time moved by up to a quarter between runs (run2 at tt took 219 s in an earlier run of the same deck and 274 s here). The lock times hardly move between corners, because the sequencer's steps are counted in reference cycles and the loop has settled well inside its 400 acquire cycles. The profile at 8.0 is the worse one, since a VCO cycle of the modulator's phase error is a larger share of the reference period there.
+
+The profile is judged from one period after spread turns on to the end of the window. When spread is turned on at a whole N.frac (8.0), the modulator's first accumulator sits at 0 and wraps to nearly 1 at the first step down, so the divider's phase steps by one VCO cycle once. The first period then reads 0.413% at tt, 0.407% at ss_hot and 0.423% at ff_cold (0.02% at 15.8). The bench prints that figure beside the row's.
 
 ### How the lock is judged
 
@@ -134,7 +156,7 @@ While working, run one bench at one corner, for example `make vco CORNER=ss_hot`
 | `signoff` | the project's sign-off command: it runs every bench at the corners and judges each figure against the specification's limits in `signoff/furrow.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 with d_cosim and OSDI | circuit simulation, with the logic in Icarus |
 | Icarus Verilog 13, Yosys with read_slang | logic benches and synthesis check |
-| OpenVAF | compiles the phase-domain oscillator (`model/oscillator.va`) for ngspice |
+| OpenVAF | compiles the phase-domain oscillator (`model/oscillator.va`) and the model's banded ring (`model/ring_model.va`) for ngspice |
 | SKY130A in `$PDK_ROOT` | device models and `sky130_fd_sc_hd` cells |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement, fitting, plots and tests (`requirements.txt`) |
 
