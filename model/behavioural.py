@@ -137,9 +137,9 @@ REFERENCE_FIRST = 10.25e-9
 RESET_CYCLES = 5
 FIRST_RELEASE = 5
 
-# Each cold start has this many cycles before the next one begins; the lock flag
-# must rise inside them. A FREQ write waits this long after release, because the
-# registers leave reset on the second clk_ref edge.
+# Each cold start has SLOT_CYCLES before the next reset, and its lock flag must
+# rise and stay up inside them. FREQ is written four cycles after release, because
+# the registers leave reset on the second clk_ref edge.
 SLOT_CYCLES = 1800
 FREQ_AFTER_RELEASE = 4
 
@@ -205,7 +205,7 @@ class Plan:
         self.writes.append((cycle, ADDRESS[register], int(value)))
 
     def cold_start(self, cycle, nfrac):
-        """Reset released before edge cycle, then FREQ unless nfrac is the reset value; returns the slot's end."""
+        """Reset released before edge cycle, then FREQ unless nfrac is the reset value. Returns the slot's end."""
         self.releases.append(cycle)
         self.nfrac = nfrac
         self.periods = DEFAULT_WINDOW
@@ -219,7 +219,7 @@ class Plan:
 
     def window(self, cycle, spread, periods, bounds_for_spread):
         """A change of spread if one is asked for, then the window length, bounds and a CTRL
-        write that starts the monitor; returns the cycle by which the result is in."""
+        write that starts the monitor. Returns the cycle by which the result is in."""
         changed = None
         if spread != self.spread:
             changed = cycle
@@ -463,7 +463,7 @@ def profile_error_pct(edges, phase, top, nfrac, average=AVERAGE_CYCLES, steps=64
     ideal triangle averaged over the same span, as a share of the carrier.
 
     edges are reference edge times across the judged span and phase the oscillator's
-    phase (cycles) at them; each span starts at one edge. The ideal's mean is taken
+    phase (cycles) at them, and each span starts at one edge. The ideal's mean is taken
     over `steps` points a span, which is exact to a few ppm of the depth at the corners.
     """
     edges = np.asarray(edges, float)

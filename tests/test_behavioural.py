@@ -161,7 +161,7 @@ def lock_trace(rises, falls, stop=100e-6, step=1e-9):
 
 
 def test_lock_time_from_each_release():
-    # releases at 0.1, 36.1 and 72.1 us; lock 25.0, 21.5 and 27.25 us later, dropped at each next reset
+    # releases at 0.1, 36.1 and 72.1 us, lock 25.0, 21.5 and 27.25 us later, dropped at each next reset
     t, lock = lock_trace([25.1e-6, 57.6e-6, 99.35e-6], [36.0e-6, 72.0e-6])
     releases, ends = [0.1e-6, 36.1e-6, 72.1e-6], [35.9e-6, 71.9e-6, 99.9e-6]
     times = behavioural.lock_times(t, lock, releases, ends, 1.8)
