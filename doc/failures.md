@@ -178,7 +178,14 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - Noise bench, budget by source: the MASH 1-1 gives 15.4 to 20.1 ps against the plan's 13 ps, because the 1.15 to 1.22 MHz bandwidth passes more of it than planned, and the regulator's OTA gives 9.3 to 14.5 ps against 6.5 ps (its input pair and the force-select gates in series with xm2's gate). The total of 22.4 to 22.7 ps still meets the 40 ps row and the 30 ps stretch. A trial copy with 4 times wider force gates gave 11.4 ps for the OTA, and one with a larger input pair and an 80 uA tail gave 8.3 ps; neither has been through the reg bench, so the cells are unchanged.
 - Noise bench, phase detector trip sweep: 117 to 333 s of CPU, because vctrl had no DC path and every point stepped gmin. A 1 Tohm hold and a 2 mV step cut it, but it is still the bench's largest part; the cause is not found.
 - Ring model, clk_mon test: one extra clk_mon edge on each stop and restart of the ring, because the output delay term used the gated frequency. It now uses the band's frequency whether or not the ring runs.
-- Model bench deck, tt, run 1 cut to 30 reference cycles with a plain RC stand-in and a one-pole regulator: no time step past the initial transient solution before the 120 s CPU limit. The kit's devices and the lpf cell are ruled out; the XSPICE and d_cosim event path, the ring model's register relaxations, the force-mux B-source and `option interp` are not. The model bench fails at once until the cause is found.
+- Model bench deck, tt, run 1 cut to 30 reference cycles with a plain RC stand-in and a one-pole regulator: no time step past the initial transient solution before the 120 s CPU limit. Cutting the deck down piece by piece (`interp` off, the s_xfer regulator, the force-mux B-source, the front, the lpf cell and the ring model each replaced) still stalled, and a stack trace showed ngspice spinning in d_cosim's Icarus link. benches/model_logic.v drove d_cosim through one 49-bit output port, and the link handles a port as one 32-bit value, so the first change of a bit above 31 left ngspice looping at t = 0. The wrapper now has two output ports (29 control bits and 20 count bits), and the same deck ran 30 us in 32 s of CPU.
+- Model bench schedule: model_logic refused its schedule ("unreadable at character 4"), because ngspice splits sim_args at commas. The fields are now joined by underscores.
+- Model bench regulator: with the stall mended, an s_xfer regulator left vctrl in lock at 1.14 to 1.19 V against 1.075 V with first-order B-source sections, so the sections are used here as in the loop bench's comparison.
+- Model bench speed: the first working deck took 0.48 s of CPU a microsecond, and clk_mon's exact edges were about a fifth of the time points. The ring model's `mon_exact = 0` bounds its step to 1.5 VCO cycles instead, enough for counting, which gives 0.375 s a microsecond.
+- Model bench, lost divider edge: run 2 at tt read a 3.0% profile error because the divider lost an edge at 469.89 us. The ring model's registers held whole cycle counts (about 1.9e5), where ngspice's relative Newton tolerance is about 190 cycles, so a half-loaded register survived when the load flag fell. The registers now count modulo 64 and the error is 0.041%. The new unit test (a divider at a phase of 700,000) passes on the old model too, so only the closed-loop rerun shows the mend.
+- Model bench, spread at ss_hot: the CTRL write that set spread and started the monitor landed 20 ns before a top, so spread started a period late and the window was wrong. A change of spread is now written on its own, a period and 50 cycles ahead of the monitor's start.
+- Model bench, stop time: run 1 at ss_hot failed the bench's check that the run reached its end (431.148 of 431.150 us). The stop time is now written to the picosecond with five output steps of slack, and a failed run no longer stops the other.
+- Model bench, spread turned on at a whole N.frac: at N = 8.0 the MASH's first accumulator sits at 0, and the first step down the triangle wraps the fraction to nearly 1 with no carry, so the divider gives one ratio of 7 and the phase steps by one VCO cycle once. Averaged over 32 reference cycles that reads 0.41 to 0.42% in the first profile period after spread turns on, against 0.02 to 0.04% afterwards. spread_profile is judged from one period after spread turns on, in lock with spread running, and the bench prints the first period's figure beside it. Resetting the accumulator to half scale would centre it, but at a whole N.frac its constant half-scale sum would make the second stage toggle every cycle, a ratio dither of plus and minus one at 25 MHz, so the RTL is unchanged.
 - Loop bench model comparison, tt, with the regulator as an XSPICE s_xfer: the phase-domain oscillator lost 0.4 to 1.2 cycles at divider edges once the pump switched. First-order B-source sections in its place matched the transistor edges within 40 ps.
 - Model comparison, reset edge: at ff_cold the comparison stopped at a guard that refused any divider edge within 2 ns of reset release, because the first edge came 0.71 ns after it (40.96 ns against 40.25 ns), too soon to clock the logic. The first edge after release is now left out and the second is numbered by matching the ratios read from it onward to the MASH's sequence, among the three numbers its count allows. ff_cold then runs with advance 2.
 - Model comparison, record length: over 10 cycles, models with half and twice the pump current scored 18.0 and 29.3% at tt, 16.5 and 26.8% at ss_hot and 23.1 and 34.2% at ff_cold, so half the bandwidth was not told apart by more than 20%. The start's leftover frequency is not the cause (model runs from the tt state with the ring set to exactly 790 MHz scored 18.5% against 18.1%). The loop barely moves in the first three cycles after the step (-2.404, -2.405, -2.364 ns at tt), and those shared values set the RMS. Model against model from the same states, half the current scored 23.6, 28.7 and 33.6% over 12, 14 and 16 cycles at tt. An earlier note gave 15.5 to 20.3% over 10 to 22 cycles, which these runs do not reproduce (18.1% at 10 cycles rising to 49.7% at 24). The record is now 16 cycles, the first ten still judged for counts, signs and slope: half and twice scored 31.4 and 41.9% at tt, 30.7 and 41.3% at ss_hot and 37.0 and 42.7% at ff_cold, for 67 to 105 s more CPU a corner.
