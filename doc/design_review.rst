@@ -6,7 +6,8 @@ requirements and the plan. Each finding below came with a worked failing case.
 The plan was changed for each one, and each has a test or run that must show the
 fix holds. A second reading of the plan added findings S1 to S4. Where the part
 that carries the test is not built yet, the finding is marked pending and the
-part stands in ``signoff/pending``.
+part stands in ``signoff/pending``. Figures name their bench, and the README
+gives the run they come from.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,10 @@ part stands in ``signoff/pending``.
        31 or 33 cycles, and a cold start of about 41 us.
      - The lock detector samples the divider's Gray count on the falling edge of
        the reference. Lock needs four equal windows and drops on any difference.
-     - Logic bench and model cold start at N = 15.8 and 7.96. Pending: the lock
-       detector and the model come with the rest of the logic.
+     - Logic bench cases cold_start_16p0, cold_start_15p8 and cold_start_7p96
+       (lock in 25.8 to 25.9 us), and the model bench's cold starts at N = 16,
+       15.8, 7.96 and 8.0 at every corner: lock in 26.1 us at worst
+       (cold_start met).
    * - R2
      - serious
      - At N = 16 and ss_hot, or 7.96 and ff_cold, a 2.3:1 band bank could not put
@@ -34,8 +37,10 @@ part stands in ``signoff/pending``.
        inside VLO to VHI. cal_fail rises only when the chosen band's VLO and VHI
        counts do not bracket the target.
      - vco bench at every corner (cover_low_mhz, cover_high_mhz,
-       overlap_min_pct). The model cold start and the logic's cal_fail case are
-       pending.
+       overlap_min_pct). Logic bench cases no_bracket_slow_ring and
+       no_bracket_fast_ring (cal_fail only at band 0 or 15). The model bench
+       runs the bracket's edges, N = 7.96 and 16, from reset at every corner
+       and locks in 26.1 us at worst.
    * - R3
      - serious
      - With a standard pfet mirror and pass device at ss_hot and 3 mA, the first
@@ -104,12 +109,17 @@ part stands in ``signoff/pending``.
        count with the start phase, and the 20-bit count wrapped and passed.
      - The window is a whole number of periods, 1 to 40, from the top of the
        triangle. Other writes are refused and set wr_err.
-     - Logic bench cases. Pending with the register block and monitor.
+     - Logic bench cases refused_window_0 and refused_window_41, and monitor
+       runs of 1, 8 and 40 periods with spread on and off. The model bench's
+       8-period windows read within 0.0032% of the loop's mean frequency
+       (monitor_accuracy met) and flag the wrong spread setting
+       (monitor_spread_flag met).
    * - R12
      - minor
      - FREQ = 7.96 with spread on sweeps down to 396 MHz.
      - FREQ is 8.0 to 16 with spread on. Other writes are refused.
-     - Logic bench case. Pending with the register block.
+     - Logic bench cases refused_freq_7p96_spread_on and
+       refused_spread_on_below_8.
    * - R13
      - minor
      - dfrtp_1's reset-to-Q alone is 0.32 ns at tt and 0.73 ns at ss, so a
@@ -140,8 +150,9 @@ part stands in ``signoff/pending``.
        pass every row.
      - The bias bench ramps VDD from 0 V at every corner and reports the time to
        settle.
-     - bias bench, start_us at every corner. Its use in the model's cold start
-       is pending with the model.
+     - bias bench, start_us at every corner (1.32 us at worst). The model's
+       cold start does not simulate the bias. It holds the sequencer's 1.5 us
+       start step, which is longer than that.
    * - S3
      - serious
      - Taking each trajectory from its first value after the step leaves a
@@ -160,8 +171,8 @@ part stands in ``signoff/pending``.
        acknowledge, and calibration and the monitor hang with no failure shown.
      - Each count request has a timeout in clk_ref. On expiry cal_fail rises, or
        the monitor finishes with count 0 and mon_pass low.
-     - Logic bench case with clk_mon stopped. Pending with the sequencer and
-       monitor.
+     - Logic bench cases clk_mon_stopped_in_search and
+       clk_mon_stopped_in_monitor.
    * - S5
      - serious
      - Found in the loop bench, not by the review. With C1 = 240 pF (fz = 110 kHz)
