@@ -161,11 +161,15 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         reset
         let tmax = 1 / (50 * $upper)
         let tstop = $settle + ($cycles + 2) / $lower
+        * Edges are counted from two steps in, because the first saved point can
+        * land after an edge in the first step, and a find at that edge fails.
+        let edge_from = $settle + 2 * tmax
+        set edge_from = $&edge_from
         tran $&tmax $&tstop $settle $&tmax
         let first = -1
         let last = -1
-        meas tran first when v(out)=$half rise=1 td=$settle
-        meas tran last when v(out)=$half rise=7 td=$settle
+        meas tran first when v(out)=$half rise=1 td=$edge_from
+        meas tran last when v(out)=$half rise=7 td=$edge_from
         if first gt 0 and last gt first
           let found = $cycles / (last - first)
           set found = $&found

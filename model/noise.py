@@ -502,7 +502,7 @@ def filter_deck(corner, vctrl):
         blocks.PUMP_LOAD,
         "xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2",
         "xlpf vdd 0 vctrl vmid presetlow lpf",
-        "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74",
+        "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=130 l=1 nf=13 ad=20.3 as=20.3 pd=4.06 ps=24.06",
         # the op needs a DC path at vctrl, so 1 TOhm holds it at the operating point
         f"vhold hold 0 dc {vctrl:.5f} ac 1",
         "rhold hold vctrl 1e12",

@@ -16,7 +16,7 @@ The phase detector is built from two `dfrtp_1` flops with a reset delay of about
 
 The calibration points VLO, VMID and VHI are 0.52, 0.60 and 0.68 of VDD. The pump code is set from clk_mon counts (VCO/8) over 128 reference cycles at VLO and VHI by icp = floor(154 N / (count_hi - count_lo) + 1/2), clamped to 10..45. The counts, the pump's LSB and the bracket all scale with VDD, so VDD, R and the oscillator's gain cancel from the loop gain, and the crossover stays near 0.8 MHz whatever the band.
 
-The regulator follows vctrl within 10 mV from 0.6 to 1.45 V. Its compensation is Cc = 1.25 pF in series with Rz = 2.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
+The regulator follows vctrl within 10 mV from 0.6 to 1.45 V. Above the loop bandwidth its input noise reaches the ring as supply noise, so the first stage runs on a 120 uA tail with a wide input pair, and the force-select gates in front of it are wide. Its compensation is Cc = 4 pF (three MIM units) in series with Rz = 0.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
 
 The divider is four TSPC 2/3 cells, dividing by M = 2^(2+x) + p. The logic registers p and x together on the divider's rising edge, and the divider takes the new word at its next rising edge for the division after that, so each ratio acts two divisions after the MASH produced it.
 
