@@ -397,6 +397,40 @@ def filter_capacitance(corner, preset):
     return C1_F * scale, C2_F * scale
 
 
+def input_deck(corner, band, preset):
+    """The vco with its regulator in lock's state, vctrl driven by a small signal at the preset."""
+    levels = {"f0": 0, "f1": 0, "en": 1, **{f"b{i}": level for i, level in enumerate(bits(band, 4))}}
+    return "\n".join([
+        f"* regulator input on vctrl at {corner.name}, band {band}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"vctl vctrl 0 dc {preset:.4f} ac 1",
+        *vco_lines({name: f"dc {level * corner.vdd}" for name, level in levels.items()}),
+        ".control",
+        "set num_threads=1",
+        "ac lin 3 1meg 2meg",
+        "let input = -imag(i(vctl)) / (2 * pi * frequency)",
+        "wrdata regulator_input.dat input",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def regulator_input(corner, band, preset):
+    """Capacitance that the regulator's input (force-select gates and xm2) adds to vctrl."""
+    run_deck(corner, "regulator_input", input_deck(corner, band, preset))
+    # an .ac plot writes each value as its real and imaginary parts
+    data = measure.load_columns(corner.folder / "regulator_input.dat", 3)
+    value = float(np.mean(data[:, 1]))
+    if not 0 < value < 10e-12:
+        raise RunError(f"the regulator's input reads {value * 1e12:.3g} pF on vctrl")
+    print(f"regulator input {value * 1e12:.2f} pF on vctrl")
+    return value
+
+
 def charging_capacitance(t, volts, current, after):
     """Capacitance that a constant current charges at the slope of volts after a time."""
     t = np.asarray(t, float)
@@ -709,7 +743,10 @@ class Progress:
 
 def lock(corner):
     band, preset, code, fit, vmid, bias = tune(corner, LOCK_NFRAC)
-    capacitance = filter_capacitance(corner, preset)
+    c1, c2 = filter_capacitance(corner, preset)
+
+    # the pump's charge also lands on the regulator's input, about 1 pF beside C2
+    capacitance = (c1, c2 + regulator_input(corner, band, preset))
     transistors_ok, divider_delay = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid, capacitance)
     settled = settling_run(corner, LOCK_NFRAC, code, fit, vmid, preset, divider_delay)
     print(f"locked = {int(transistors_ok and settled)}")
