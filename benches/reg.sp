@@ -101,8 +101,6 @@ set settle = 20e-9
 set cycles = 6
 set delta = 0.03
 set vreg_cap = 10e-12
-let record = $settle - 1e-9
-set record = $&record
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code = $band
   let bit = code % 2
@@ -163,13 +161,15 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         reset
         let tmax = 1 / (50 * $upper)
         let tstop = $settle + ($cycles + 2) / $lower
-        * The record starts 1 ns early, because an edge found from td=settle can
-        * be interpolated to just before settle, and a find at that edge fails.
-        tran $&tmax $&tstop $record $&tmax
+        * Edges are counted from two steps in, because the first saved point can
+        * land after an edge in the first step, and a find at that edge fails.
+        let edge_from = $settle + 2 * tmax
+        set edge_from = $&edge_from
+        tran $&tmax $&tstop $settle $&tmax
         let first = -1
         let last = -1
-        meas tran first when v(out)=$half rise=1 td=$settle
-        meas tran last when v(out)=$half rise=7 td=$settle
+        meas tran first when v(out)=$half rise=1 td=$edge_from
+        meas tran last when v(out)=$half rise=7 td=$edge_from
         if first gt 0 and last gt first
           let found = $cycles / (last - first)
           set found = $&found

@@ -386,6 +386,7 @@ def model_deck(corner, plan, figures, regulator, logic):
         f" up_zero={up_zero:.6g} up_step={up_step:.6g} down_zero={down_zero:.6g} down_step={down_step:.6g}"
         f" reset_s={figures['pfd']['reset_s']:.6g} delay_s={figures['pfd']['delay_s']:.6g}",
         "xlpf vdd 0 vctrl vmid preset lpf",
+        loop.REGULATOR_LOAD,
 
         "",
         "* force mux and regulator",

@@ -163,11 +163,12 @@ def bench(corner):
         if failed:
             raise RunError(f"the logic's calibration fails at N = {nfrac}")
         choices[nfrac] = (band, code) + operating_point(volts, frequencies[band], nfrac)
-    regulators = {}
+    regulators, inputs = {}, {}
     for band in sorted({choice[0] for choice in choices.values()}):
         inside = [choice[2] for choice in choices.values() if choice[0] == band]
         vctrl = float(np.median(inside))
         regulators[band] = blocks.regulator(corner, band, vctrl, bias)
+        inputs[band] = loop.regulator_input(corner, band, vctrl)
         print(f"regulator, band {band} at {vctrl:.3f} V: gain {regulators[band]['dc_gain']:.3f}, "
               f"pole {regulators[band]['poles_hz'][0] / 1e6:.1f} MHz")
 
@@ -175,8 +176,9 @@ def bench(corner):
     for nfrac, (band, code, vctrl, kvco) in choices.items():
         up, down = currents[code]
         icp = (up + down) / 2
-        model = Loop(icp, filter_values["r_ohm"], filter_values["c1_f"], filter_values["c2_f"], kvco, nfrac,
-                     regulators[band])
+        # the regulator's input sits on vctrl beside C2
+        model = Loop(icp, filter_values["r_ohm"], filter_values["c1_f"], filter_values["c2_f"] + inputs[band], kvco,
+                     nfrac, regulators[band])
         rows.append({
             "n": nfrac, "band": band, "code": code, "vctrl_v": vctrl, "kvco_hz_per_v": kvco, "icp_a": icp,
             "r_ohm": model.r, "c1_f": model.c1, "c2_f": model.c2,

@@ -54,6 +54,9 @@ POWER_CYCLES = 10
 
 SPEED_OPTIONS = "option method=trap bypass=1"
 
+# about 1 pF on vctrl, as the regulator's input (xm2 and the force-select gates)
+REGULATOR_LOAD = "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=130 l=1 nf=13 ad=20.3 as=20.3 pd=4.06 ps=24.06"
+
 OSDI = ROOT / "build" / "model" / "oscillator.osdi"
 OSCILLATOR_INSTANCE = "nosc {vctrl} p0 p1 p2 p3 x0 x1 {div} phase finish start ratio flag furrow_osc"
 WORD = ("x1", "x0", "p3", "p2", "p1", "p0")
@@ -413,6 +416,40 @@ def filter_capacitance(corner, preset):
     scale = total / (C1_F + C2_F)
     print(f"filter capacitance {total * 1e12:.1f} pF, {scale:.3f} of nominal")
     return C1_F * scale, C2_F * scale
+
+
+def input_deck(corner, band, preset):
+    """The vco with its regulator in lock's state, vctrl driven by a small signal at the preset."""
+    levels = {"f0": 0, "f1": 0, "en": 1, **{f"b{i}": level for i, level in enumerate(bits(band, 4))}}
+    return "\n".join([
+        f"* regulator input on vctrl at {corner.name}, band {band}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"vctl vctrl 0 dc {preset:.4f} ac 1",
+        *vco_lines({name: f"dc {level * corner.vdd}" for name, level in levels.items()}),
+        ".control",
+        "set num_threads=1",
+        "ac lin 3 1meg 2meg",
+        "let input = -imag(i(vctl)) / (2 * pi * frequency)",
+        "wrdata regulator_input.dat input",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def regulator_input(corner, band, preset):
+    """Capacitance that the regulator's input (force-select gates and xm2) adds to vctrl."""
+    run_deck(corner, "regulator_input", input_deck(corner, band, preset))
+    # an .ac plot writes each value as its real and imaginary parts
+    data = measure.load_columns(corner.folder / "regulator_input.dat", 3)
+    value = float(np.mean(data[:, 1]))
+    if not 0 < value < 10e-12:
+        raise RunError(f"the regulator's input reads {value * 1e12:.3g} pF on vctrl")
+    print(f"regulator input {value * 1e12:.2f} pF on vctrl")
+    return value
 
 
 def charging_capacitance(t, volts, current, after):
@@ -883,7 +920,7 @@ def model_deck(corner, nfrac, state, front, response, name):
         "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "vpreset preset 0 dc 0",
         "xlpf vdd 0 vctrl vmid preset lpf",
-        "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ the regulator's input device",
+        REGULATOR_LOAD,
         "cw_vctrl vctrl 0 20f",
         "cw_div div 0 10f",
         *regulator_lines(response, state["vctrl_v"]),
@@ -1007,7 +1044,10 @@ class Progress:
 
 def lock(corner):
     band, preset, code, fit, vmid, bias = tune(corner, LOCK_NFRAC)
-    capacitance = filter_capacitance(corner, preset)
+    c1, c2 = filter_capacitance(corner, preset)
+
+    # the pump's charge also lands on the regulator's input, about 1 pF beside C2
+    capacitance = (c1, c2 + regulator_input(corner, band, preset))
     transistors_ok, divider_delay, start = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid,
                                                          capacitance)
     settled = settling_run(corner, LOCK_NFRAC, code, fit, vmid, preset, divider_delay)
