@@ -66,7 +66,7 @@ The monitor waits for the top of the triangle and counts clk_mon over MON_WINDOW
 
 ## Floorplan and wire estimates
 
-The vco (regulator, Cc, Rz, decap, ring and band bank) is planned as one block of about 160 by 130 um, and its schematic carries wire loads estimated from that plan until it is drawn. The five ring stages sit in a row in the order 1, 5, 2, 4, 3, so every ring node spans one or two stage pitches. Each 20 um column holds the stage's pfet (8 fingers) and nfet (4 fingers), with its band bank below (about 18 by 18 um) and the four switches along the bank's lower edge. vreg runs along the pfet row on met3, and vss and the band lines run along the bottom on met1. The regulator's first stage, the 40-finger pass device, Cc, Rz, the minimum load and the stop sink sit beside the ring, and the 10 pF decap is six 28.7 um MIM units in two rows of three above the regulator.
+The vco (regulator, Cc, Rz, decap, ring and band bank) is planned as one block of about 160 by 130 um, and its schematic carries wire loads estimated from that plan until it is drawn. The five ring stages sit in a row in the order 1, 5, 2, 4, 3, so every ring node spans one or two stage pitches. Each 20 um column holds the stage's pfet (8 fingers) and nfet (4 fingers), with its band bank below (about 18 by 18 um) and the four switches along the bank's lower edge. vreg runs along the pfet row on met3, and vss and the band lines run along the bottom on met1. The regulator's first stage, the 40-finger pass device, Cc, Rz, the minimum load and the stop sink sit beside the ring, and the 10 pF decap is six 28.7 um MIM units in two rows of three above the regulator. The plan predates the regulator's wider first stage (a 400/1 um input pair, a 48/1 um mirror and Cc of three MIM units), which the drawn block must also hold beside the ring.
 
 The estimates use the kit's nominal capacitances to substrate from Magic's technology file. A 0.3 um met2 track with a neighbour 0.6 um away on each side is taken at 0.19 fF/um (81 aF/um to substrate and about 55 aF/um of sidewall to each neighbour).
 
