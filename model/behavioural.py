@@ -265,8 +265,8 @@ MAIN_NFRAC = {"run1": 15.8, "run2": 8.0}
 def plans():
     """Run 1: cold starts at 16, 7.96 and 15.8, then a default window at 15.8 with spread on
     and bounds for spread on. Run 2: a cold start at 8.0, a default window with spread
-    off and bounds for spread on, then two-period windows with bounds for spread off,
-    first with spread off and then on.
+    off and bounds for spread on, then a two-period window with spread on and bounds for
+    spread off. Run 2 is the longer, so it holds only what the rows need.
     """
     first = Plan("run1")
     cycle = FIRST_RELEASE
@@ -277,7 +277,6 @@ def plans():
     second = Plan("run2")
     cycle = second.cold_start(FIRST_RELEASE, 8.0)
     cycle = second.window(cycle, spread=False, periods=DEFAULT_WINDOW, bounds_for_spread=True)
-    cycle = second.window(cycle, spread=False, periods=2, bounds_for_spread=False)
     second.window(cycle, spread=True, periods=2, bounds_for_spread=False)
     return [first, second]
 

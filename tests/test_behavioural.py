@@ -75,7 +75,7 @@ def test_schedule_lists_each_write_in_order():
     # and 50 cycles later the bounds and the monitor's start
     assert first.schedule() == "1809_0_521667:3609_0_1035469:5405_1_1:7055_3_25196:7056_4_25237:7057_1_3"
     assert second.schedule().startswith("9_0_524288:1805_3_12758:1806_4_12778:1807_1_2:")
-    assert second.schedule().endswith(":21210_1_1:22860_3_3198:22861_4_3202:22862_1_3")
+    assert second.schedule().endswith(":16307_1_1:17957_2_2:17958_3_3198:17959_4_3202:17960_1_3")
     for plan in (first, second):
         cycles = [cycle for cycle, _, _ in plan.writes]
         assert cycles == sorted(cycles) and len(set(cycles)) == len(cycles)

@@ -77,7 +77,7 @@ These figures come from `signoff sim signoff/furrow.toml model --corner C -j 1`,
 | Run | Cases |
 |---|---|
 | run1 | cold starts from reset release at N = 16, 7.96 and 15.8, then spread on at 15.8 and a window of 8 periods with bounds for spread on |
-| run2 | a cold start at 8.0, a window of 8 periods with spread off and bounds for spread on, then windows of 2 periods with bounds for spread off, first with spread off and then on |
+| run2 | a cold start at 8.0, a window of 8 periods with spread off and bounds for spread on, then a window of 2 periods with spread on and bounds for spread off |
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
