@@ -3,22 +3,20 @@
 
 * bias mirror
 xmb ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 10 uA diode, L = 1 for mirror accuracy
-xmt tail ib_reg vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06 $ 12 units, 120 uA tail; the pair's white noise falls with its current
+xmt tail ib_reg vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ 4 units, 40 uA tail
 
 * first stage
-xm1 nd vfb tail vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 $ weak inversion for gm and low Vgs at vctrl = 0.8 V, gate area against flicker
-xm2 ng vsel tail vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 $ matched to xm1
-xm3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=1.74 ps=18.32 $ LVT, W/L scaled with the current: xm4 stays saturated with ng near VDD at light load
-xm4 ng nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=1.74 ps=18.32 $ matched to xm3
-cng ng vss 10f $ wire estimate, gate strap across M6's 40 fingers and xm2's drain strap
-cnd nd vss 6f $ wire estimate, xm1's drain strap to the mirror
+xm1 nd vfb tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ near weak inversion for low Vgs at vctrl = 0.8 V
+xm2 ng vsel tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ matched to xm1
+xm3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ LVT and wide: xm4 stays saturated with ng near VDD at light load
+xm4 ng nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ matched to xm3
+cng ng vss 6f $ wire estimate, gate strap across M6's 40 fingers
+cnd nd vss 3f $ wire estimate
 
 * pass device and compensation
 xm6 vreg ng vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18 $ LVT and wide, still saturated at 0.4 V dropout (ss_hot, vctrl = 1.3 V)
-xcc1 vreg cz sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ 1.33 pF; three make 4 pF, scaled with the pair's gm for a least unity gain of 23.9 MHz at ss_hot (reg bench, schematic)
-xcc2 vreg cz sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ as xcc1
-xcc3 vreg cz sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ as xcc1
-xrz cz ng vss sky130_fd_pr__res_high_po_1p41 l=2.7 $ 0.9 kOhm, well above 1/gm6; its zero near 45 MHz holds the margin at the lightest load (ss, -40 C)
+xcc vreg cz sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF; unity gain at least 22 MHz at ss_hot over every load case (reg bench, schematic)
+xrz cz ng vss sky130_fd_pr__res_high_po_0p69 l=5 $ 2.9 kOhm, well above 1/gm6; its zero near 50 MHz holds the margin at the lightest load (ss, -40 C)
 * 10 pF decap as six units in two rows of three, bottom plates on vss
 xcd1 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 1.67 pF, under the 30 um unit limit
 xcd2 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ as xcd1
@@ -50,7 +48,7 @@ xt4 vdd vss low vsel f1b f1 vco_tgate
 xt5 vdd vss high vsel f1 f1b vco_tgate
 clow low vss 3f $ wire estimate
 chigh high vss 3f $ wire estimate
-cvsel vsel vss 8f $ wire estimate, xm2's gate strap
+cvsel vsel vss 5f $ wire estimate
 
 * ring, stage 1 stops it while en is low
 xn1 r1 out st vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=6 ad=3.262 as=4.35 pd=1.74 ps=9.82 $ 1.5 times the other stages to offset the series enable device
@@ -98,6 +96,6 @@ cp3 p3 vss 3.8f $ bottom plate and its tap to the switch
 
 * transmission gate for the force select
 .subckt vco_tgate vdd vss a y s sb
-xn a s y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ wide, because two gates in series add their thermal noise at xm2's gate
-xp a sb y vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9 $ LVT conducts at 1.3 V where the nfet is off; wide as xn
+xn a s y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+xp a sb y vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT conducts at 1.3 V where the nfet is off
 .ends vco_tgate

@@ -54,8 +54,8 @@ POWER_CYCLES = 10
 
 SPEED_OPTIONS = "option method=trap bypass=1"
 
-# about 1 pF on vctrl, as the regulator's input (xm2 and the force-select gates)
-REGULATOR_LOAD = "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=130 l=1 nf=13 ad=20.3 as=20.3 pd=4.06 ps=24.06"
+# the regulator's input device xm2 on vctrl, as a load
+REGULATOR_LOAD = "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74"
 
 OSDI = ROOT / "build" / "model" / "oscillator.osdi"
 OSCILLATOR_INSTANCE = "nosc {vctrl} p0 p1 p2 p3 x0 x1 {div} phase finish start ratio flag furrow_osc"
@@ -1046,7 +1046,7 @@ def lock(corner):
     band, preset, code, fit, vmid, bias = tune(corner, LOCK_NFRAC)
     c1, c2 = filter_capacitance(corner, preset)
 
-    # the pump's charge also lands on the regulator's input, about 1 pF beside C2
+    # the pump's charge also lands on the regulator's input beside C2
     capacitance = (c1, c2 + regulator_input(corner, band, preset))
     transistors_ok, divider_delay, start = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid,
                                                          capacitance)

@@ -19,7 +19,7 @@ xcp vdd vss up dn cp_en_buf ib_cp c0_buf c1_buf c2_buf c3_buf c4_buf c5_buf vctr
 xlpf vdd vss vctrl vmid preset_buf lpf
 
 * The regulator's input and the div output buffer load these nodes in the IP.
-xregload vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=13 ad=20.3 as=20.3 pd=4.06 ps=24.06 $ 1.03 pF, as the regulator's input (xm2 and the force-select gates) loads vctrl
+xregload vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ as the regulator's input device xm2, which vctrl drives
 xdivload div vss vss vdd vdd div_out sky130_fd_sc_hd__buf_2
 
 * wire loads (estimates)

@@ -16,7 +16,7 @@ The phase detector is built from two `dfrtp_1` flops with a reset delay of about
 
 The calibration points VLO, VMID and VHI are 0.52, 0.60 and 0.68 of VDD. The pump code is set from clk_mon counts (VCO/8) over 128 reference cycles at VLO and VHI by icp = floor(154 N / (count_hi - count_lo) + 1/2), clamped to 10..45. The counts, the pump's LSB and the bracket all scale with VDD, so VDD, R and the oscillator's gain cancel from the loop gain, and the crossover stays near 0.8 MHz whatever the band.
 
-The regulator follows vctrl within 10 mV from 0.6 to 1.45 V. Above the loop bandwidth its input noise reaches the ring as supply noise, so the first stage runs on a 120 uA tail with a wide input pair, and the force-select gates in front of it are wide. Its compensation is Cc = 4 pF (three MIM units) in series with Rz = 0.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
+The regulator follows vctrl within 10 mV from 0.6 to 1.45 V. Its compensation is Cc = 1.25 pF in series with Rz = 2.9 kOhm from vreg to the pass device's gate. While the ring is stopped a 0.5 mA sink holds the pass device's transconductance up, and a permanent 0.3 mA load does the same for the light load of the ring's DC point.
 
 The divider is four TSPC 2/3 cells, dividing by M = 2^(2+x) + p. The logic registers p and x together on the divider's rising edge, and the divider takes the new word at its next rising edge for the division after that, so each ratio acts two divisions after the MASH produced it.
 
@@ -66,7 +66,7 @@ The monitor waits for the top of the triangle and counts clk_mon over MON_WINDOW
 
 ## Floorplan and wire estimates
 
-The vco (regulator, Cc, Rz, decap, ring and band bank) is planned as one block of about 160 by 130 um, and its schematic carries wire loads estimated from that plan until it is drawn. The five ring stages sit in a row in the order 1, 5, 2, 4, 3, so every ring node spans one or two stage pitches. Each 20 um column holds the stage's pfet (8 fingers) and nfet (4 fingers), with its band bank below (about 18 by 18 um) and the four switches along the bank's lower edge. vreg runs along the pfet row on met3, and vss and the band lines run along the bottom on met1. The regulator's first stage, the 40-finger pass device, Cc, Rz, the minimum load and the stop sink sit beside the ring, and the 10 pF decap is six 28.7 um MIM units in two rows of three above the regulator. The plan predates the regulator's wider first stage (a 400/1 um input pair, a 48/1 um mirror and Cc of three MIM units), which the drawn block must also hold beside the ring.
+The vco (regulator, Cc, Rz, decap, ring and band bank) is planned as one block of about 160 by 130 um, and its schematic carries wire loads estimated from that plan until it is drawn. The five ring stages sit in a row in the order 1, 5, 2, 4, 3, so every ring node spans one or two stage pitches. Each 20 um column holds the stage's pfet (8 fingers) and nfet (4 fingers), with its band bank below (about 18 by 18 um) and the four switches along the bank's lower edge. vreg runs along the pfet row on met3, and vss and the band lines run along the bottom on met1. The regulator's first stage, the 40-finger pass device, Cc, Rz, the minimum load and the stop sink sit beside the ring, and the 10 pF decap is six 28.7 um MIM units in two rows of three above the regulator.
 
 The estimates use the kit's nominal capacitances to substrate from Magic's technology file. A 0.3 um met2 track with a neighbour 0.6 um away on each side is taken at 0.19 fF/um (81 aF/um to substrate and about 55 aF/um of sidewall to each neighbour).
 

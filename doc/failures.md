@@ -193,7 +193,7 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - Crossings, pfd at ss, -40 C, 1.71 V, third attempt (kept): the 1.33 and 0.64 gains came from a drift of the pump's cascode bias, not from slow switching. The four cascode gates that swing each cycle draw 4 to 6 uA on average from vcp and vcn, near half the diodes' 11 uA, so vcn sagged 100 mV with a time constant of about 11 cycles, and the bench's cycles 2 to 6 were read at different points of that drift. After 30 aligned cycles the old pump read gains of 1.00 and 1.10 but an offset of 51.4 ps at ss_cold (code 16) and 53.8 ps at ss_hot (code 20), over the 50 ps row that the bench had read as 32.5 ps. Both bias branches now run at four times their current with devices four times wider, so vcn sags about 20 mV: 0.91 to 1.22 and 28.2 ps at ss_cold, and every pfd and cp row holds at tt, ss_hot and ff_cold. Eight times gave 57 to 59 ps of offset at ff_cold. The pfd bench still starts each code from its operating point, because a warm-up long enough to settle would about double its CPU time.
 - Crossings, reg bench at ff, 125 C, 1.71 V and at ss with low R and C: no figure, because the bench's edge threshold read v(vdd) from the previous .ac plot, where it is 0 V. The supply is now kept in a variable after the stopped-ring op. The ff, 125 C, 1.71 V case then gives pm 71.6 deg, ugf 33.0 MHz and window 0.665 to 1.45 V.
 - Crossings, reg bench at ss, 125 C, 1.71 V, low R and C: with the threshold fixed the run was voided again at band 13 and VLO, because the first edge found from td = 20 ns was interpolated to 19.996 ns, before the saved record began, so `find ... at=` failed. The record now starts 1 ns before the measured window: 70.2 deg, 35.8 MHz, 35.0 dB and a window of 0.60 to 1.45 V.
-- Noise bench, regulator OTA (third attempt, kept): 12.85, 14.50 and 9.30 ps at tt, ss_hot and ff_cold against the plan's 6.5 ps. A device-by-device `.noise` split at tt put about 66% in the input pair (white and flicker about equal near the loop bandwidth), 24% in the pfets of the two force-select gates in series with xm2's gate (about 3.7 kOhm each) and 8% in the mirror. The tail is now 120 uA, the pair 400/1, the mirror 48/1 and the force gates 8/0.15 and 32/0.35, with Cc raised to 4 pF and Rz cut to 0.9 kOhm so the unity gain and the zero stay where they were: 5.00, 5.94 and 3.61 ps, and the jitter estimate falls from 22.8 to 19.6 ps at tt. Without the new Cc, 80 and 120 uA tails left 22 and 4 degrees of margin with the ring stopped at ss_hot.
-- Reg bench at ff_cold after the OTA change: no figure, because in band 12 at VLO the first ring edge came 44 ps after the 20 ns start, before the first saved point, and the find at that edge was out of its interval. Edges are now counted from two steps in, which also covers the crossing case above.
-- Loop bench at ss_hot after the OTA change: loop_pump_slope read 0.721 against its 0.75 floor, because the charge counted C1 and C2 only while the regulator's input on vctrl had grown from 0.1 to about 1 pF. The bench now measures that input by `.ac` at the preset and adds it to C2, which gives 0.790 (and 0.972 at tt). The linear loop, the model bench and the model comparison carry the same load.
-- Transistor decks' first nanosecond (open): the whole-loop deck starts with every kit buffer near 0.85 V. As the buffers settle, the regulator's input (now about 1 pF) pulls vctrl down by 35 mV at tt (1 mV before), so the pump-off start reads the ring about 5% low (768 against 809 MHz) and the preset is corrected 20 to 30 mV too far. The power bench's window then runs at 820.8 MHz instead of about 794, and the slope at ss_hot falls from 0.819 to 0.790. Setting vsel's initial condition alone kicks vctrl 26 mV the other way, so the deck's initial point needs mending as a whole.
+- Noise bench, regulator OTA (third attempt, not kept): 12.85, 14.50 and 9.30 ps at tt, ss_hot and ff_cold against the plan's 6.5 ps. A device-by-device `.noise` split at tt put about 66% in the input pair (white and flicker about equal near the loop bandwidth), 24% in the pfets of the two force-select gates in series with xm2's gate (about 3.7 kOhm each) and 8% in the mirror. A 120 uA tail, a 400/1 pair, a 48/1 mirror, force gates of 8/0.15 and 32/0.35, Cc raised to 4 pF and Rz cut to 0.9 kOhm (so the unity gain and the zero stay put) gave 5.00, 5.94 and 3.61 ps and a jitter estimate of 19.6, 18.2 and 21.1 ps, with every reg, vco and noise row met (without the new Cc, 80 and 120 uA tails left 22 and 4 degrees of margin with the ring stopped at ss_hot). The clean-clone CI run of 9405bb4 then showed what it costs the loop. The regulator's input on vctrl grew from about 0.1 to 1 pF, and the lock test's settling run at tt moved 19.2 ps between its last two windows against the 20 ps rule (4.1 ps before) with a mean phase error of 83.6 ps (32.1 before). The model comparison at ff_cold told half the pump current apart by only 18.3% (20% needed, 37.0% before), and the loop bench took 969 to 1281 s of CPU a corner against the 15-minute line. The cells are back as they were, so the OTA stays at 9.3 to 14.5 ps, over its line in the budget but inside the jitter row and its stretch. A quieter first stage needs a smaller input capacitance on vctrl, or a loop bench whose start holds vctrl through the first nanosecond (below).
+- Reg bench at ff_cold with the wider OTA: no figure, because in band 12 at VLO the first ring edge came 44 ps after the 20 ns start, before the first saved point, and the find at that edge was out of its interval. Edges are now counted from two steps in, which also covers the crossing case above.
+- Loop bench at ss_hot with the wider OTA: loop_pump_slope read 0.721 against its 0.75 floor, because the charge counted C1 and C2 only while the regulator's input on vctrl had grown from 0.1 to about 1 pF. The bench now measures that input by `.ac` at the preset and adds it to C2 (0.790 then), and the linear loop adds it to C2 as well. The mend stays with the cells as they are, where it adds about 0.1 pF.
+- Transistor decks' first nanosecond (open): the whole-loop deck starts with every kit buffer near 0.85 V. As the buffers settle, the regulator's input pulls vctrl down, by 1 mV at tt with the cells as they are. With the wider OTA's 1 pF the pull was 35 mV, so the pump-off start read the ring about 5% low (768 against 809 MHz) and the preset was corrected 20 to 30 mV too far, and the power bench's window ran at 820.8 MHz instead of about 794, and the slope at ss_hot fell from 0.819 to 0.790. Setting vsel's initial condition alone kicks vctrl 26 mV the other way, so the deck's initial point needs mending as a whole.
