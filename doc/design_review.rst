@@ -70,9 +70,9 @@ gives the run they come from.
        difference is divided by the RMS of the transistor response.
      - tests/test_agreement.py: a known response scores 0% against itself,
        and half and twice the bandwidth over 20% at ten cycles and over 30% at
-       16. loop bench at every corner over 16 cycles: step_err_pct 1.5, 1.5
-       and 0.2% at tt, ss_hot and ff_cold (model_agreement met), with half
-       and twice the pump current at 30.7 to 42.7%.
+       16. loop bench at every corner over 16 cycles: step_err_pct 0.4, 1.6
+       and 0.4% at tt, ss_hot and ff_cold (model_agreement met), with half
+       and twice the pump current at 32.0 to 42.4%.
    * - R7
      - moderate
      - pfet_01v8_lvt has no model below L = 0.35 um, and the standard pfet's
@@ -133,7 +133,7 @@ gives the run they come from.
      - Bandwidth spread budget of 30%.
      - linear bench (``model/linear.py``) over N = 7.96 to 16 with the band
        and code that the logic's search and trim pick from each corner's
-       counts: bandwidth 1.085 to 1.283 MHz over all bands and corners, a
+       counts: bandwidth 1.087 to 1.285 MHz over all bands and corners, a
        spread of 18% (loop_bw_low and loop_bw_high met).
    * - S1
      - serious
@@ -289,7 +289,10 @@ reading and R24 to R28 from the second.
      - clkbuf bench driven by the ring, dead zone judged on the pump's charge,
        offset at the codes in use.
      - clkbuf, pfd and cp benches at every corner: duty 50.3 to 53.9% with the
-       ring driving the buffer, dead-zone charge gains 0.90 to 1.19 (met).
+       ring driving the buffer, dead-zone charge gains 0.90 to 1.17 (met).
+       The pump's cascode bias now runs at four times its current, because
+       its drift over the first cycles had read as a dead zone at ss, -40 C
+       and 1.71 V (doc/crossings.md).
    * - R23
      - minor
      - This table still gave the ring as nfet_01v8 at L = 0.3 um, with no
@@ -297,8 +300,8 @@ reading and R24 to R28 from the second.
      - R7 states the ring as built. The ring's flicker noise goes into the
        noise budget.
      - R7 above. noise bench at every corner: the ring's impulse sensitivity
-       from charge kicks and its devices' noise with flicker, 2.3 ps of the
-       22.4 to 22.7 ps estimate (jitter met, stretch met).
+       from charge kicks and its devices' noise with flicker, 1.7 to 2.8 ps
+       of the 22.4 to 22.8 ps estimate (jitter met, stretch met).
    * - R24
      - serious
      - A phase integrator at 790 MHz placed its edges up to 186 ps off with
@@ -334,7 +337,7 @@ reading and R24 to R28 from the second.
        from those cycles' edges.
      - loop bench at every corner: the model starts from the state at the
        step with the ring's gain fitted over the same 16 cycles, and
-       step_err_pct is 1.5, 1.5 and 0.2% at tt, ss_hot and ff_cold (met).
+       step_err_pct is 0.4, 1.6 and 0.4% at tt, ss_hot and ff_cold (met).
    * - R28
      - serious
      - From measured floors the whole run came to about 275 CPU-minutes, over
@@ -343,3 +346,7 @@ reading and R24 to R28 from the second.
        warm-ups in the loop and power benches, a faster vco bench. Every bench
        prints its CPU time.
      - CI time printed by ``.ci/run``, and the README's table of CPU times.
+       The model's cases run in two runs a corner of 235 to 287 s of CPU
+       each (met). The clean-clone CI run of 20f7ae3 took 50 minutes, and
+       the loop bench 983 to 1307 s a corner with every core busy, so both
+       stand in ``signoff/pending``.

@@ -92,7 +92,11 @@ With these loads the ring was widened by 1.25 (stage nfet 15/0.15 um, pfet 30/0.
 
 ## Measured figures
 
-Every figure, with its source, is in the README's table of results, from one `.ci/run` on a clean clone of commit f6993ee. In short, on the schematic with estimated wire loads at tt, ss_hot and ff_cold: the 16 bands cover 133 to 1945 MHz inside the calibration bracket with at least 78% overlap, the regulator's least phase margin is 73.2 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, and the whole IP takes 7.7 mW near 800 MHz at tt (logic not included).
+Every figure, with its source, is in the README's tables of results, from one `.ci/run` on a clean clone of commit 20f7ae3. In short, on the schematic with estimated wire loads at tt, ss_hot and ff_cold: the 16 bands cover 133 to 1945 MHz inside the calibration bracket with at least 78% overlap, the regulator's least phase margin is 73.2 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, the model follows the transistors' response to a 2 ns step within 1.6% RMS, and the whole IP takes 7.8 mW near 800 MHz at tt (logic not included).
+
+## Loop dynamics, noise and the model
+
+The linear loop in the same CI run (model from the schematic blocks at each corner, N = 7.96 to 16 with the band and code that the calibration picks) gives a closed-loop bandwidth of 1.09 to 1.29 MHz over every band and corner and at most 1.23 dB of peaking. The jitter estimate from 10 kHz to 25 MHz at 790 MHz is 22.4 to 22.8 ps rms over the corners, from simulated sensitivities and device noise, not from a noisy transient. The MASH 1-1 gives most of it (15.4 to 20.1 ps) and the regulator's OTA the next (9.3 to 14.5 ps). In the behavioural model, a cold start from reset release to lock, band search and trim included, takes at most 26.13 us at N = 7.96 to 16, the spread profile keeps within 0.04% of the ideal triangle, and the monitor's count over its default window lies within 0.0032% of the loop's mean frequency.
 
 ## Plots
 
@@ -104,6 +108,14 @@ The settling run of the loop bench at tt in the same CI run (phase-domain oscill
 
 ![Lock transient](plots/lock.png)
 
+Closed-loop response over the bands from the linear bench in the same CI run (model from the schematic blocks):
+
+![Closed-loop response](plots/closed_loop.png)
+
+Output phase noise by source at tt from the noise bench in the same CI run (estimate from `.noise` and charge kicks on the schematic):
+
+![Phase noise by source](plots/phase_noise.png)
+
 ## Known limits
 
-The power bench averages 10 reference cycles right after the pump is enabled, with the VCO at about 794 MHz rather than 800 MHz. With auto-relock set, a loop that never declares lock after a calibration stays in acquisition with lock low and does not search again. The vco is not drawn yet, so every figure comes from schematics with estimated wire loads.
+The power bench averages 10 reference cycles right after the pump is enabled, with the VCO at about 794 MHz rather than 800 MHz. With auto-relock set, a loop that never declares lock after a calibration stays in acquisition with lock low and does not search again. When spread is turned on at a whole N.frac (8.0 or 16), the modulator's first accumulator sits at 0, so the divider's phase steps by one VCO cycle once and the frequency averaged over 32 reference cycles is off by about 0.41% in the first profile period (0.02% at 15.8). The vco is not drawn yet, so every figure comes from schematics with estimated wire loads.
