@@ -11,7 +11,7 @@ LOGIC_RTL := $(RTL) rtl/reset_sync.sv rtl/furrow_registers.sv rtl/calibration_se
 	rtl/pump_trim.sv rtl/frequency_counter.sv rtl/lock_detect.sv rtl/division_counter.sv \
 	rtl/register_crossing.sv rtl/triangle_profile.sv rtl/frequency_monitor.sv rtl/furrow_logic.sv
 
-.PHONY: all rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
+.PHONY: all gds tuning-schematic rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
 	vco reg loop power pfd cp bias lpf clkbuf divider prescaler
 
 all: rtl
@@ -66,6 +66,17 @@ $(BUILD)/model/ring_model.osdi: model/ring_model.va | $(BUILD)/model
 $(BUILD)/model:
 	mkdir -p $@
 
+# the drawn vco, remade on every call: a fault's patch to the script must reach the GDS
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: | $(BUILD)/gds
+	rm -f $(BUILD)/gds/vco.gds
+	$(MAGIC) layout/vco.tcl < /dev/null > $(BUILD)/gds/vco.log 2>&1 || { tail -20 $(BUILD)/gds/vco.log; exit 1; }
+	@grep -q "^vco.gds written" $(BUILD)/gds/vco.log || { tail -20 $(BUILD)/gds/vco.log; echo "make gds: no GDS written"; exit 1; }
+
+$(BUILD)/gds:
+	mkdir -p $@
+
 # tests
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -77,13 +88,13 @@ logic: $(BUILD)/rtl/tb_mash.vvp $(BUILD)/rtl/tb_furrow_logic.vvp $(BUILD)/rtl/tb
 # every configuration in signoff/, each run whole; a failed one fails the target after the rest have run
 CONFIGS := $(filter-out signoff/dev_% %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl osdi
+signoff: rtl osdi gds
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: rtl rtl-synth unit logic signoff
 
 # one bench at one corner while working: make vco CORNER=ss_hot
-vco reg loop power pfd cp bias lpf clkbuf divider prescaler cosim_check: rtl osdi
+vco reg loop power pfd cp bias lpf clkbuf divider prescaler cosim_check: rtl osdi gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # signoff sim of one bench at one corner, its progress shown as it comes: config, bench, corner, out folder.
@@ -120,8 +131,14 @@ loop-full: rtl
 	then echo "make loop-full: LOCKED at $(CORNER) (full_locked = 1)"; \
 	else echo "make loop-full: NOT LOCKED at $(CORNER), or the run failed"; exit 1; fi
 
-plots:
+# the vco bench on the bare schematic, for the tuning plot's dashed curves
+tuning-schematic: rtl osdi
+	for corner in tt ss_hot ff_cold; do \
+	signoff sim $(CONFIG) vco --corner $$corner --schematic -j 1 --out $(BUILD)/signoff/vco_schematic || exit 1; done
+
+plots: gds
 	$(PYTHON) model/plots.py
+	$(PYTHON_EXE) layout/vco_png.py $(BUILD)/gds/vco.gds doc/plots/vco_layout.png
 
 clean:
 	rm -rf $(BUILD)

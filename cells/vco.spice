@@ -10,21 +10,18 @@ xm1 nd vfb tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 
 xm2 ng vsel tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ matched to xm1
 xm3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ LVT and wide: xm4 stays saturated with ng near VDD at light load
 xm4 ng nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ matched to xm3
-cng ng vss 6f $ wire estimate, gate strap across M6's 40 fingers
-cnd nd vss 3f $ wire estimate
 
 * pass device and compensation
 xm6 vreg ng vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18 $ LVT and wide, still saturated at 0.4 V dropout (ss_hot, vctrl = 1.3 V)
 xcc vreg cz sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF; unity gain at least 22 MHz at ss_hot over every load case (reg bench, schematic)
 xrz cz ng vss sky130_fd_pr__res_high_po_0p69 l=5 $ 2.9 kOhm, well above 1/gm6; its zero near 50 MHz holds the margin at the lightest load (ss, -40 C)
-* 10 pF decap as six units in two rows of three, bottom plates on vss
+* 10 pF decap, six units in two rows of three, bottom plates on vss
 xcd1 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 1.67 pF, under the 30 um unit limit
 xcd2 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ as xcd1
 xcd3 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ as xcd1
 xcd4 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ as xcd1
 xcd5 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ as xcd1
 xcd6 vreg vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ as xcd1
-cvreg vreg vss 30f $ wire estimate, met3 rail along the ring and its feed from M6
 
 * minimum load and stopped-ring sink
 xmbl vreg ib_reg vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=15 ad=9.28 as=9.28 pd=8.64 ps=8.64 $ 30 units; 0.3 mA keeps gm6 up where the ring's DC point draws 0.1 mA (reg bench, tt, schematic)
@@ -46,9 +43,6 @@ xt2 vdd vss vmid high f0b f0 vco_tgate
 xt3 vdd vss vhi high f0 f0b vco_tgate
 xt4 vdd vss low vsel f1b f1 vco_tgate
 xt5 vdd vss high vsel f1 f1b vco_tgate
-clow low vss 3f $ wire estimate
-chigh high vss 3f $ wire estimate
-cvsel vsel vss 5f $ wire estimate
 
 * ring, stage 1 stops it while en is low
 xn1 r1 out st vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=6 ad=3.262 as=4.35 pd=1.74 ps=9.82 $ 1.5 times the other stages to offset the series enable device
@@ -60,22 +54,14 @@ xs3 vreg vss r2 r3 b0 b1 b2 b3 vco_stage
 xs4 vreg vss r3 r4 b0 b1 b2 b3 vco_stage
 xs5 vreg vss r4 out b0 b1 b2 b3 vco_stage
 xk1 vss r1 b0 b1 b2 b3 vco_bank
-cr1 r1 vss 15f $ wire estimate, as cy in vco_stage
-cout out vss 6f $ wire estimate, route to the clock buffer
 
-* band lines across the five banks
-cb0 b0 vss 10f $ wire estimate
-cb1 b1 vss 10f $ wire estimate
-cb2 b2 vss 10f $ wire estimate
-cb3 b3 vss 10f $ wire estimate
 .ends vco
 
 * inverting ring stage with its bank
 .subckt vco_stage vreg vss a y b0 b1 b2 b3
-xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=4 ad=2.175 as=3.262 pd=1.16 ps=9.24 $ LVT at minimum L; band 0 reaches 971 MHz at ss_hot and VHI with wires estimated, room for 17% extraction loss (vco bench, schematic)
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=4 ad=2.175 as=3.262 pd=1.16 ps=9.24 $ LVT at minimum L; band 0 reaches 854 MHz at ss_hot and VHI on the extracted vco (vco bench)
 xp y a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=8 ad=4.35 as=5.438 pd=2.32 ps=10.4 $ LVT minimum L, twice the nfet width
 xk vss y b0 b1 b2 b3 vco_bank
-cy y vss 15f $ wire estimate: drain and gate straps, route of up to two stage pitches, bank strap
 .ends vco_stage
 
 * binary-weighted capacitors switched to vss
@@ -88,10 +74,6 @@ xs0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xs1 p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
 xs2 p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 $ scaled with its capacitor
 xs3 p3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ scaled with its capacitor
-cp0 p0 vss 1.2f $ bottom plate and its tap to the switch
-cp1 p1 vss 1.8f $ bottom plate and its tap to the switch
-cp2 p2 vss 2.8f $ bottom plate and its tap to the switch
-cp3 p3 vss 3.8f $ bottom plate and its tap to the switch
 .ends vco_bank
 
 * transmission gate for the force select

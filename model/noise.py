@@ -51,6 +51,10 @@ NODE_DEVICES = {
 }
 RING_DEVICES = ("xvco.xn1.", "xvco.xne.", "xvco.xp1.", "xvco.xpe.", "xvco.xk1.", "xvco.xs")
 
+# nets of each stage in the extracted vco, whose devices lose their schematic names
+STAGE_NETS = {"r1": ("r1", "st", "xk1_"), "r2": ("r2", "xs2_")}
+RING_NETS = ("r1", "r2", "r3", "r4", "out", "st", "xk1_", "xs2_", "xs3_", "xs4_", "xs5_")
+
 # MASH sequence from the RTL
 MASH_DIVISIONS = 131072
 MASH_SEGMENT = 32768
@@ -95,6 +99,47 @@ def probe_subckt(text, cell, nodes, name):
         if node not in used:
             raise RunError(f"{cell} has no node {node}")
     return "\n".join([f".subckt {name} {' '.join(ports + list(nodes))}", *body, ".ends", ""])
+
+
+def device_groups(text):
+    """Ring devices by stage, and all ring devices, as name prefixes inside the vco instance xvco.
+
+    The schematic names them by instance. In the extracted vco every device is flat (X0, X1, ...), so a
+    transistor belongs to a stage when its drain or source is on one of that stage's nets.
+    """
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "vco"]), None)
+    if start is None:
+        raise RunError("the netlist has no subcircuit vco")
+    body = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            body.append(line)
+    if any(line.split()[0].lower() in ("xs2", "xn1") for line in body):
+        return NODE_DEVICES, RING_DEVICES
+
+    def on(words, nets):
+        return any(w == n or (n.endswith("_") and w.startswith(n)) for w in words for n in nets)
+
+    stages, ring = {node: [] for node in STAGE_NETS}, []
+    for line in body:
+        words = line.lower().split()
+        if len(words) < 6 or "fet" not in words[5]:
+            continue
+        channel = (words[1], words[3])
+        prefix = f"xvco.{words[0]}."
+        if on(channel, RING_NETS):
+            ring.append(prefix)
+        for node, nets in STAGE_NETS.items():
+            if on(channel, nets):
+                stages[node].append(prefix)
+    if not all(stages.values()):
+        raise RunError("the extracted vco has no transistor on a ring stage's nets")
+    return {node: tuple(found) for node, found in stages.items()}, tuple(ring)
 
 
 def write_probes(corner):
@@ -354,12 +399,13 @@ def ring(corner, band, vctrl, bias, probes):
     print(f"node_r2_swing_v = {swing:.3f}")
     print(f"isf_rms = {np.sqrt(np.mean(gamma ** 2)):.3f}")
     print(f"isf_dc = {np.mean(gamma):.3f}")
+    node_devices, _ = device_groups(Path(corner.netlist).read_text(errors="replace"))
     white_total = flicker_total = 0.0
     for node, weight in NODE_WEIGHTS.items():
         white, flicker = [], {}
         for j in range(len(grid)):
             f, found = load_noise(corner.folder / f"ring_{node}_{j}.raw")
-            mine = select(found, NODE_DEVICES[node])
+            mine = select(found, node_devices[node])
             white.append(np.median(sum(w for w, _ in mine.values())))
             for device, (_, flick) in mine.items():
                 flicker.setdefault(device, []).append(flick / HOLD_OHM ** 2)
@@ -490,7 +536,8 @@ def regulator_noise(corner, band, vctrl):
     """Noise at vreg from the regulator's own devices and from the bias, with the ring at its DC point."""
     loop.run_deck(corner, "regulator_noise", regulator_deck(corner, band, vctrl))
     f, found = load_noise(corner.folder / "regulator_noise.raw")
-    return f, select(found, ("xvco.",), RING_DEVICES), select(found, ("xbias.",))
+    _, ring_devices = device_groups(Path(corner.netlist).read_text(errors="replace"))
+    return f, select(found, ("xvco.",), ring_devices), select(found, ("xbias.",))
 
 
 def filter_deck(corner, vctrl):

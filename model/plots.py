@@ -17,23 +17,36 @@ sys.path.insert(0, str(ROOT))
 from model import measure
 
 RUNS = Path(os.environ.get("PLOT_RUNS", ROOT / "build" / "signoff" / "furrow" / "spec"))
+SCHEMATIC_RUNS = ROOT / "build" / "signoff" / "vco_schematic" / "spec"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
+def band_curves(table):
+    rows = list(csv.DictReader(open(table)))
+    for band in range(16):
+        points = [row for row in rows if int(row["band"]) == band]
+        yield band, [float(row["vctrl_v"]) for row in points], [float(row["frequency_hz"]) / 1e6 for row in points]
+
+
 def tuning():
+    """Extracted vco from the last signoff run, with the bare schematic of make tuning-schematic dashed where run."""
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         table = RUNS / "vco" / corner / "tuning.csv"
         if not table.is_file():
             raise SystemExit(f"{table} is missing: run make signoff")
-        rows = list(csv.DictReader(open(table)))
-        for band in range(16):
-            points = [row for row in rows if int(row["band"]) == band]
-            axis.plot([float(row["vctrl_v"]) for row in points],
-                      [float(row["frequency_hz"]) / 1e6 for row in points], marker=".", linewidth=1)
+        colours = plt.cm.viridis(np.linspace(0, 0.9, 16))
+        for band, vctrl, frequency in band_curves(table):
+            axis.plot(vctrl, frequency, color=colours[band], linewidth=1)
+        schematic = SCHEMATIC_RUNS / "vco" / corner / "tuning.csv"
+        title = f"{corner}, extracted"
+        if schematic.is_file():
+            for band, vctrl, frequency in band_curves(schematic):
+                axis.plot(vctrl, frequency, color=colours[band], linewidth=0.8, linestyle="--")
+            title += " (schematic dashed)"
         axis.axhspan(398, 800, color="0.9", zorder=0)
-        axis.set_title(f"{corner} (schematic)")
+        axis.set_title(title, fontsize=9)
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (MHz)")
     figure.suptitle("vco bench: 16 bands inside VLO to VHI")

@@ -305,3 +305,34 @@ def test_missing_or_garbled_table_fails(tmp_path):
     (tmp_path / "short.csv").write_text("offset_hz,ring_dbc_hz\n1e4,-90\n1e5\n")
     with pytest.raises(RunError):
         noise.read_table(tmp_path / "short.csv")
+
+
+EXTRACTED_VCO = """* vco, extracted by Magic
+.subckt vco vdd vss vctrl vlo vmid vhi f0 f1 en b0 b1 b2 b3 ib_reg vreg vfb out
+X0 r1 out st vss sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=4 as=0.6 ps=4 w=3.75 l=0.15
+X1 st en vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=8 as=1 ps=8 w=7.5 l=0.15
+X2 r2 r1 vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=4 as=0.6 ps=4 w=3.75 l=0.15
+X3 xs2_xk_p0 b0 vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15
+X4 r2 xs2_xk_p0 sky130_fd_pr__cap_mim_m3_1 l=3.96 w=3.3
+X5 vreg ng vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.6 pd=4 as=0.6 ps=4 w=5 l=0.35
+X6 out r4 vreg vreg sky130_fd_pr__pfet_01v8_lvt ad=0.6 pd=4 as=0.6 ps=4
++ w=3.75 l=0.35
+Cw0 r1 vss 1e-15
+.ends
+"""
+
+
+def test_extracted_ring_devices_are_found_by_their_nets():
+    stages, ring = noise.device_groups(EXTRACTED_VCO)
+    assert stages == {"r1": ("xvco.x0.", "xvco.x1."), "r2": ("xvco.x2.", "xvco.x3.")}
+    assert ring == ("xvco.x0.", "xvco.x1.", "xvco.x2.", "xvco.x3.", "xvco.x6.")
+
+
+def test_schematic_ring_devices_keep_their_instance_names():
+    text = ".subckt vco vdd vss\nxs2 vreg vss r1 r2 b0 b1 b2 b3 vco_stage\n.ends\n"
+    assert noise.device_groups(text) == (noise.NODE_DEVICES, noise.RING_DEVICES)
+
+
+def test_a_netlist_without_the_vco_is_refused():
+    with pytest.raises(RunError):
+        noise.device_groups(".subckt pfd a b\n.ends\n")
