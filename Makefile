@@ -134,7 +134,7 @@ loop-full: rtl
 # the vco bench on the bare schematic, for the tuning plot's dashed curves
 tuning-schematic: rtl osdi
 	for corner in tt ss_hot ff_cold; do \
-	signoff sim $(CONFIG) vco --corner $$corner --schematic -j 1 --out $(BUILD)/signoff/vco_schematic || exit 1; done
+	signoff sim $(CONFIG) vco --corner $$corner --schematic --samples 0 -j 1 --out $(BUILD)/signoff/vco_schematic/$$corner || exit 1; done
 
 plots: gds
 	$(PYTHON) model/plots.py

@@ -300,6 +300,11 @@ def vco_lines(sources):
     ]
 
 
+def tune_stop_ns(band):
+    """The upper bands run down to about 120 MHz on the extracted vco at ss_hot, so they get a longer record."""
+    return 70 if band < BANDS // 2 else 100
+
+
 def tune_deck(corner, cases, bias):
     """The vco with its bias and clock buffer, one transient a (band, vctrl) case.
 
@@ -324,7 +329,7 @@ def tune_deck(corner, cases, bias):
             lines.append(f"alter vs{bit} dc = {level * corner.vdd}")
         lines += [
             f"alter vctl dc = {volts:.4f}",
-            "tran 20p 70n 0 20p",
+            f"tran 20p {tune_stop_ns(band)}n 0 20p",
             f"wrdata {label}.dat v(ck_div)",
             "destroy all",
         ]

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure
 
 RUNS = Path(os.environ.get("PLOT_RUNS", ROOT / "build" / "signoff" / "furrow" / "spec"))
-SCHEMATIC_RUNS = ROOT / "build" / "signoff" / "vco_schematic" / "spec"
+SCHEMATIC_RUNS = ROOT / "build" / "signoff" / "vco_schematic"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -39,7 +39,7 @@ def tuning():
         colours = plt.cm.viridis(np.linspace(0, 0.9, 16))
         for band, vctrl, frequency in band_curves(table):
             axis.plot(vctrl, frequency, color=colours[band], linewidth=1)
-        schematic = SCHEMATIC_RUNS / "vco" / corner / "tuning.csv"
+        schematic = SCHEMATIC_RUNS / corner / "spec" / "vco" / corner / "tuning.csv"
         title = f"{corner}, extracted"
         if schematic.is_file():
             for band, vctrl, frequency in band_curves(schematic):

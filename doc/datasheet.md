@@ -64,31 +64,30 @@ A write outside these ranges, a write to addresses 5 to 7, FREQ under 8.0 with s
 
 The monitor waits for the top of the triangle and counts clk_mon over MON_WINDOW whole profile periods, so spread averages out exactly: the count is 200 N a period (25,600 for 8 periods at N = 16) and 0.25% lower with spread on. mon_done falls at a start and rises at the end, and mon_pass is set when the count lies within MON_LOW and MON_HIGH. A start during a count is ignored. A stopped clk_mon, or a top that never comes, ends the run with count 0 and mon_pass low.
 
-## Floorplan and wire estimates
+## Drawn vco
 
-The vco (regulator, Cc, Rz, decap, ring and band bank) is planned as one block of about 160 by 130 um, and its schematic carries wire loads estimated from that plan until it is drawn. The five ring stages sit in a row in the order 1, 5, 2, 4, 3, so every ring node spans one or two stage pitches. Each 20 um column holds the stage's pfet (8 fingers) and nfet (4 fingers), with its band bank below (about 18 by 18 um) and the four switches along the bank's lower edge. vreg runs along the pfet row on met3, and vss and the band lines run along the bottom on met1. The regulator's first stage, the 40-finger pass device, Cc, Rz, the minimum load and the stop sink sit beside the ring, and the 10 pF decap is six 28.7 um MIM units in two rows of three above the regulator.
+The vco block (regulator, Cc, Rz, decap, force select, stopped-ring sink, the five ring stages and their band banks) is drawn by one Magic script, `layout/vco.tcl`, which places the kit's devices through Magic's sky130 generators and draws every wire itself. `make gds` writes `build/gds/vco.gds`, and `signoff/vco.toml` checks it: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `cells/vco.spice`, and a capacitance-only extraction that every bench holding the vco then simulates in place of the schematic.
 
-The estimates use the kit's nominal capacitances to substrate from Magic's technology file. A 0.3 um met2 track with a neighbour 0.6 um away on each side is taken at 0.19 fF/um (81 aF/um to substrate and about 55 aF/um of sidewall to each neighbour).
+![vco layout](plots/vco_layout.png)
 
-| Layer | Area (aF/um²) | Fringe (aF/um, each edge) |
+The five ring stages are one tile (22.4 by 35.5 um), drawn alike, with stage 1's tile adding the enable devices in the same footprint. Each tile holds its inverter between the vreg and vss rails and its band bank below, and the band lines b0 to b3 run through the tiles by abutment. The tiles sit in the order 1, 5, 2, 4, 3, so each ring node runs at most two tile pitches along a metal2 track above the row. The decap (six 28.7 um MIM units) sits over the row with its vreg strip nearest the stages, which takes vreg down into every tile's rail at four points. The regulator is to the right of the decap, and the force select is beside the ring.
+
+| Figure | Value | Source |
 |---|---|---|
-| poly | 106 | 55 |
-| li | 37 | 41 |
-| met1 | 25.8 | 40.6 |
-| met2 | 17.5 | 37.8 |
-| met3 | 12.4 | 41.0 |
-| met4 | 8.4 | 36.7 |
+| vco.area_um2 | 18119 um2 | signoff pex of `build/gds/vco.gds`, CI run RUN |
+| vco.wiring_fF | 1308 fF | the same |
 
-| Node | Basis | Estimate |
-|---|---|---|
-| each ring node | met1 drain straps 3.5 fF, poly and li gate strap 2.2 fF, 40 um of met2 route 7.7 fF, met4 strap and vias on the bank 1.9 fF | 15 fF |
-| out, added | 30 um of met2 to the clock buffer | 6 fF |
-| bank bottom plates p0 to p3 | met3 plate area and edge, a 5 um tap to the switch | 1.2, 1.8, 2.8, 3.8 fF |
-| b0 to b3 | 100 um of met1 and the switch gates | 10 fF each |
-| vreg | 110 um met3 rail 3 um wide, met2 drops, feed from the pass device | 30 fF |
-| ng | strap over the pass device's 40 gates and routes | 6 fF |
+The extraction counts the MIMs' own plate-edge capacitance as wiring: about 435 fF on the decap, 56 fF on Cc and 24 fF on each ring node's bank (top plate to bottom plate, in series with its switch). The table compares the extracted capacitance of each net (every wiring capacitor on it, coupling ones included) with the floorplan's estimates that the schematic carried before the block was drawn (`python3 model/wiring.py`).
 
-With these loads the ring was widened by 1.25 (stage nfet 15/0.15 um, pfet 30/0.35 um) and the bank by 1.2 (unit 28.9 fF), so band 0 at ss_hot and VHI reaches 971 MHz on the schematic. An extracted ring can then still lose 17.6% against the estimate (run at 0.82 of this schematic) before range_high fails, which we take as room for contact and local coupling capacitance and the estimate's own error (about 6% of a 135 fF node). The bands span 3.1 to 1 at ff_cold.
+WIRING
+
+The ring runs slower than with the estimates but keeps range_high. Band 0 at ss_hot and VHI reaches 854 MHz on the extracted vco against 971 MHz on the schematic with estimated wires (vco bench). The tuning curves below show the extracted vco in solid lines and the bare schematic (no wire loads, `make tuning-schematic`) dashed.
+
+![Tuning curves, extracted and schematic](plots/tuning.png)
+
+| Corner | band 0 at VHI, bare schematic | band 0 at VHI, extracted | ratio |
+|---|---|---|---|
+RATIOS
 
 ## Measured figures
 

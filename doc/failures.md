@@ -197,3 +197,15 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - Reg bench at ff_cold with the wider OTA: no figure, because in band 12 at VLO the first ring edge came 44 ps after the 20 ns start, before the first saved point, and the find at that edge was out of its interval. Edges are now counted from two steps in, which also covers the crossing case above.
 - Loop bench at ss_hot with the wider OTA: loop_pump_slope read 0.721 against its 0.75 floor, because the charge counted C1 and C2 only while the regulator's input on vctrl had grown from 0.1 to about 1 pF. The bench now measures that input by `.ac` at the preset and adds it to C2 (0.790 then), and the linear loop adds it to C2 as well. The mend stays with the cells as they are, where it adds about 0.1 pF.
 - Transistor decks' first nanosecond (open): the whole-loop deck starts with every kit buffer near 0.85 V. As the buffers settle, the regulator's input pulls vctrl down, by 1 mV at tt with the cells as they are. With the wider OTA's 1 pF the pull was 35 mV, so the pump-off start read the ring about 5% low (768 against 809 MHz) and the preset was corrected 20 to 30 mV too far, and the power bench's window ran at 820.8 MHz instead of about 794, and the slope at ss_hot fell from 0.819 to 0.790. Setting vsel's initial condition alone kicks vctrl 26 mV the other way, so the deck's initial point needs mending as a whole.
+
+## Drawn vco
+
+- Ring tile, shared guard-ring tap: overlapping the tap strips of the xn1 and xne guard rings to share one side broke licon spacing (licon.2), because the two generators place their contacts at different pitches. The rings now sit 0.35 um apart, and xn1's ring has its own metal2 tie to vss.
+- Ring tile, gate loop: a metal1 gate loop 0.26 um past the last source strip hit the 0.32 um via1 pads on the source strips (m1.2). The loop now runs 0.31 um past the last strip.
+- Ring tile, bank switch contacts: guard-ring metal1 on both the left and top sides of a one-finger switch put the corner mcons too close (mcon.2) and left a metal1 sliver. Only the left side carries metal1 now, strapped to the vss line.
+- Ring tile, single gate pads: an unstrapped gate pad of a minimum-length device fails metal1 minimum area (m1.6). Each pad is extended by 0.04 to 0.06 um instead of strapped, which would load the stage's input.
+- Force select, output strap: the inverters' output strap ran beside the drain strip, joined to it by a 0.2 um bar, and left a 0.115 um slot between two metal1 shapes of one net (met1.2, 8 errors in KLayout and 32 in Magic). The joining metal1 is now as tall as the drain strip, so the two merge.
+- Regulator port labels: a label drawn over a rail with via1 cuts shrank to a small metal2 piece. Rail labels now sit on the rail's via-free outer strip.
+- GDS left from an earlier build: a Tcl error stopped one Magic run before `gds write`, and the checks then judged the old GDS and passed. `make gds` now deletes the GDS first, feeds Magic no input, and fails unless the script prints that it wrote the GDS.
+- Extracted vco, ring speed: band 0 at ss_hot and VHI fell from 971 MHz (schematic with the floorplan's wire estimates) to 854 MHz on the extracted vco (vco bench). The ring nodes carry 47 to 53 fF of extracted wiring capacitance against the estimate of 15 to 21 fF, but about 24 fF of it is the extractor's own plate-edge capacitance of the bank's MIMs, between the top plate and its bottom plate, which sits in series with the switch and adds little in band 0. range_high still holds with 6.7% to spare, so neither the layout nor the sizes were changed.
+- Extracted vco, tuning record: the linear and model benches stopped at ss_hot with "only 5 rising edges", because the upper bands at VLO run down to 124 MHz on the extracted vco and the 70 ns tuning record kept only five edges in its last 60%. Bands 8 to 15 now get a 100 ns record; the linear bench at ss_hot then gave 1.30 MHz and 0.77 dB (signoff sim, extracted vco).
