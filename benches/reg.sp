@@ -1,12 +1,15 @@
-reg bench: regulator loop gain by Middlebrook injection, supply rejection and follower window
+reg bench: regulator loop gain by Middlebrook injection, supply rejection and follower window, on the vco alone
 
 .param point=0 bit0=0 bit1=0 bit2=0 bit3=0 running=1 stopped_start=0 injection=1 ripple=0 shift=0
 .param load_i=0 load_g=0 load_v=0 load_c=0 load_a=0 load_n=1
 vdd vdd 0 dc {vdd} ac {ripple}
 
-* bias and the pump's reference diode
-xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias
-xcp_diode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias currents and calibration levels as the bias block gives them
+* ib_reg is 10.16 to 10.43 uA over tt, ss_hot and ff_cold in the bias bench, and the ladder is 0.52, 0.60 and 0.68 of vdd
+iib_reg vdd ib_reg dc 10.3u
+vvlo vlo 0 {0.52 * vdd}
+vvmid vmid 0 {0.60 * vdd}
+vvhi vhi 0 {0.68 * vdd}
 
 vctrl vctrl 0 {(0.52 + 0.04 * point) * vdd + shift}
 
@@ -32,17 +35,12 @@ xdut vdd_vco 0 vctrl vlo vmid vhi f f en b0 b1 b2 b3 ib_reg vreg vfb out vco
 * injection between the output and the feedback gate
 vinj vfb vreg dc 0 ac {injection}
 
-* next stage, with its own loads as estimates
-xclk vdd 0 vreg out clk_out ck_div ck_mon clkbuf
-cclk_out clk_out 0 1p
-cck_div ck_div 0 25f
-cck_mon ck_mon 0 10f
+* clock buffer's input: its 100 fF coupling MIM in series with the receiver's gate
+cclk_in out 0 20f
 
 * running ring's equivalent load, on vreg while the ring itself is stopped
 bload vreg 0 i = {load_a} * pwr(v(vreg), {load_n}) + {load_i} + {load_g} * (v(vreg) - {load_v})
 cload vreg 0 {load_c}
-cvlo vlo 0 50f
-cvhi vhi 0 50f
 
 .control
 set num_threads=1

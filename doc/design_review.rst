@@ -278,9 +278,11 @@ reading and R24 to R28 from the second.
        The 10 pF decap was one MIM larger than the kit's unit allows.
      - Wire loads estimated from a floorplan of the vco. The decap is an array
        of units.
-     - vco bench at every corner: band 0 at ss_hot and VHI reaches 971 MHz with
-       the wire estimates, room for 17.6% more extraction loss (range_high
-       met). The extracted vco is pending with its layout.
+     - vco bench at every corner on the extracted vco (layout/vco.tcl, CI
+       run of be57823): band 0 at ss_hot and VHI reaches 854 MHz, 0.75 of the
+       bare schematic (range_high met, 6.7% to spare). The ring nodes carry
+       47 to 53 fF of extracted capacitance against the 15 fF estimate, about
+       24 fF of it the bank MIMs' own plate edges.
    * - R22
      - minor
      - The clock buffer's duty came from an ideal symmetric tap, the dead zone
@@ -327,7 +329,10 @@ reading and R24 to R28 from the second.
        reach reg_pm.
      - The Rz fault shorts Rz in the layout script and the schematic in one
        patch, with a build step that remakes the GDS.
-     - Pending with the vco layout.
+     - faults check in the CI run of be57823: with tests/faults/rz_shorted.patch
+       and ``make gds``, the extracted vco still matches its schematic and
+       reg_pm falls to 45.2 to 49.4 degrees (caught). The same patch is a fault
+       of signoff/vco.toml against reg_pm_extracted.
    * - R27
      - serious
      - The settling run shares the model's oscillator and divider, so

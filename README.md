@@ -10,7 +10,7 @@ Furrow-Spread is a spread-spectrum clock generator IP for SKY130. It is a fracti
  BIAS (beta multiplier, V/R pump reference, VLO/VMID/VHI ladder) feeds CP, REG and the LPF preset.
 ```
 
-The circuits are hand-written SPICE subcircuits in `cells/`, one block a file. The logic is SystemVerilog in `rtl/` (top `furrow_logic`: registers, cold-start calibration with band search and pump trim, lock detector, spread profile, MASH 1-1 and divider control, frequency monitor) and enters the transistor decks through Icarus (ngspice's d_cosim) and `sky130_fd_sc_hd__buf_2` cells. The benches are plain ngspice decks in `benches/`, and the Python that measures, fits and runs the loop is in `model/`. The design's own notes are in `doc/`: the datasheet, the design review table (`doc/design_review.rst`) and the design failures met so far (`doc/failures.md`).
+The circuits are hand-written SPICE subcircuits in `cells/`, one block a file. The logic is SystemVerilog in `rtl/` (top `furrow_logic`: registers, cold-start calibration with band search and pump trim, lock detector, spread profile, MASH 1-1 and divider control, frequency monitor) and enters the transistor decks through Icarus (ngspice's d_cosim) and `sky130_fd_sc_hd__buf_2` cells. The benches are plain ngspice decks in `benches/`, and the Python that measures, fits and runs the loop is in `model/`. The design's own notes are in `doc/`: the datasheet, the design review table (`doc/design_review.rst`) and the design failures met so far (`doc/failures.md`). The vco block is drawn by one Magic script, `layout/vco.tcl` (`make gds` writes `build/gds/vco.gds`), and every bench that holds the vco simulates the netlist that signoff extracts from it.
 
 ## Results
 
@@ -163,9 +163,10 @@ While working, run one bench at one corner, for example `make vco CORNER=ss_hot`
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command: it runs every bench at the corners and judges each figure against the specification's limits in `signoff/furrow.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
+| `signoff` | the project's sign-off command: it runs every bench at the corners and judges each figure against the specification's limits in `signoff/furrow.limits.toml`, and checks the drawn vco in `signoff/vco.toml` against `signoff/vco.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 with d_cosim and OSDI | circuit simulation, with the logic in Icarus |
 | Icarus Verilog 13, Yosys with read_slang | logic benches and synthesis check |
+| Magic 8.3, Netgen, KLayout | draw the vco from `layout/vco.tcl` with the kit's device generators; signoff runs DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with them; `layout/vco_png.py` draws the layout plot |
 | OpenVAF | compiles the phase-domain oscillator (`model/oscillator.va`) and the model's banded ring (`model/ring_model.va`) for ngspice |
 | SKY130A in `$PDK_ROOT` | device models and `sky130_fd_sc_hd` cells |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement, fitting, plots and tests (`requirements.txt`) |

@@ -79,15 +79,33 @@ The five ring stages are one tile (22.4 by 35.5 um), drawn alike, with stage 1's
 
 The extraction counts the MIMs' own plate-edge capacitance as wiring: about 435 fF on the decap, 56 fF on Cc and 24 fF on each ring node's bank (top plate to bottom plate, in series with its switch). The table compares the extracted capacitance of each net (every wiring capacitor on it, coupling ones included) with the floorplan's estimates that the schematic carried before the block was drawn (`python3 model/wiring.py`).
 
-WIRING
+| net | extracted (fF) | estimate (fF) |
+|---|---|---|
+| r1 | 52.7 | 15 |
+| r2 | 51.9 | 15 |
+| r3 | 46.8 | 15 |
+| r4 | 50.6 | 15 |
+| out | 49.6 | 21 |
+| vreg | 685.9 | 30 |
+| ng | 32.8 | 6 |
+| nd | 13.5 | 3 |
+| low | 4.7 | 3 |
+| high | 4.6 | 3 |
+| vsel | 24.0 | 5 |
+| b0 | 20.2 | 10 |
+| b1 | 25.0 | 10 |
+| b2 | 28.6 | 10 |
+| b3 | 26.5 | 10 |
 
-The ring runs slower than with the estimates but keeps range_high. Band 0 at ss_hot and VHI reaches 854 MHz on the extracted vco against 971 MHz on the schematic with estimated wires (vco bench). The tuning curves below show the extracted vco in solid lines and the bare schematic (no wire loads, `make tuning-schematic`) dashed.
+The estimates were low for every net, mostly because the generated devices' own strips and straps carry more capacitance than the floorplan counted (about 9 fF on each ring node's drains and 33 fF on ng, much of it to the neighbouring source strips). The extracted regulator still keeps its margin (reg_pm_extracted below). The ring runs slower than with the estimates but keeps range_high. Band 0 at ss_hot and VHI reaches 854 MHz on the extracted vco against 971 MHz on the schematic with estimated wires (vco bench). The tuning curves below show the extracted vco in solid lines and the bare schematic (no wire loads, `make tuning-schematic`, signoff sim of the vco bench on the schematic at each corner, run outside CI) dashed. The extracted ring runs at 0.74 to 0.75 of the bare schematic in band 0 at VHI and at about 0.91 in band 15 at VLO, where the bank's capacitance outweighs the wiring.
 
 ![Tuning curves, extracted and schematic](plots/tuning.png)
 
 | Corner | band 0 at VHI, bare schematic | band 0 at VHI, extracted | ratio |
 |---|---|---|---|
-RATIOS
+| tt | 1630 MHz | 1211 MHz | 0.743 |
+| ss_hot | 1144 MHz | 854 MHz | 0.746 |
+| ff_cold | 2311 MHz | 1723 MHz | 0.746 |
 
 ## Measured figures
 

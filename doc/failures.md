@@ -209,3 +209,4 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - GDS left from an earlier build: a Tcl error stopped one Magic run before `gds write`, and the checks then judged the old GDS and passed. `make gds` now deletes the GDS first, feeds Magic no input, and fails unless the script prints that it wrote the GDS.
 - Extracted vco, ring speed: band 0 at ss_hot and VHI fell from 971 MHz (schematic with the floorplan's wire estimates) to 854 MHz on the extracted vco (vco bench). The ring nodes carry 47 to 53 fF of extracted wiring capacitance against the estimate of 15 to 21 fF, but about 24 fF of it is the extractor's own plate-edge capacitance of the bank's MIMs, between the top plate and its bottom plate, which sits in series with the switch and adds little in band 0. range_high still holds with 6.7% to spare, so neither the layout nor the sizes were changed.
 - Extracted vco, tuning record: the linear and model benches stopped at ss_hot with "only 5 rising edges", because the upper bands at VLO run down to 124 MHz on the extracted vco and the 70 ns tuning record kept only five edges in its last 60%. Bands 8 to 15 now get a 100 ns record; the linear bench at ss_hot then gave 1.30 MHz and 0.77 dB (signoff sim, extracted vco).
+- vco configuration, reg bench: with bias and clkbuf listed in signoff/vco.toml without a layout, reg_pm_extracted failed with "bias, clkbuf has no layout yet", because a row of kind analog is judged only on extracted netlists. The reg bench now holds the vco alone, fed by a 10.3 uA source for ib_reg (10.16 to 10.43 uA over the corners in the bias bench) and the ladder's fractions of vdd, with the clock buffer's input as 20 fF. Both configurations run this one deck. At tt on the extracted vco it reads 75.38 degrees against 75.61 with the bias and clock buffer as schematics.
