@@ -279,7 +279,7 @@ reading and R24 to R28 from the second.
      - Wire loads estimated from a floorplan of the vco. The decap is an array
        of units.
      - vco bench at every corner on the extracted vco (layout/vco.tcl, CI
-       run of be57823): band 0 at ss_hot and VHI reaches 854 MHz, 0.75 of the
+       run of 497cff8): band 0 at ss_hot and VHI reaches 854 MHz, 0.75 of the
        bare schematic (range_high met, 6.7% to spare). The ring nodes carry
        47 to 53 fF of extracted capacitance against the 15 fF estimate, about
        24 fF of it the bank MIMs' own plate edges.
@@ -329,10 +329,10 @@ reading and R24 to R28 from the second.
        reach reg_pm.
      - The Rz fault shorts Rz in the layout script and the schematic in one
        patch, with a build step that remakes the GDS.
-     - faults check in the CI run of be57823: with tests/faults/rz_shorted.patch
+     - faults check in the CI run of 497cff8: with tests/faults/rz_shorted.patch
        and ``make gds``, the extracted vco still matches its schematic and
-       reg_pm falls to 45.2 to 49.4 degrees (caught). The same patch is a fault
-       of signoff/vco.toml against reg_pm_extracted.
+       reg_pm falls to 45.3 to 49.5 degrees (caught). The same patch is a fault
+       of signoff/vco.toml against reg_pm_extracted (caught).
    * - R27
      - serious
      - The settling run shares the model's oscillator and divider, so
@@ -342,7 +342,8 @@ reading and R24 to R28 from the second.
        from those cycles' edges.
      - loop bench at every corner: the model starts from the state at the
        step with the ring's gain fitted over the same 16 cycles, and
-       step_err_pct is 0.4, 1.6 and 0.4% at tt, ss_hot and ff_cold (met).
+       step_err_pct is 3.7, 7.5 and 2.6% at tt, ss_hot and ff_cold on the
+       extracted vco in the CI run of 497cff8 (met).
    * - R28
      - serious
      - From measured floors the whole run came to about 275 CPU-minutes, over
@@ -351,7 +352,7 @@ reading and R24 to R28 from the second.
        warm-ups in the loop and power benches, a faster vco bench. Every bench
        prints its CPU time.
      - CI time printed by ``.ci/run``, and the README's table of CPU times.
-       The model's cases run in two runs a corner of 235 to 287 s of CPU
-       each (met). The clean-clone CI run of 20f7ae3 took 50 minutes, and
-       the loop bench 983 to 1307 s a corner with every core busy, so both
-       stand in ``signoff/pending``.
+       The model's cases run in two runs a corner of 197 to 214 s of CPU
+       each (met). The clean-clone CI run of 497cff8, with the extracted vco,
+       took 76 minutes, and the loop bench 848 to 1120 s a corner with every
+       core busy, so both stand in ``signoff/pending``.

@@ -74,7 +74,7 @@ The five ring stages are one tile (22.4 by 35.5 um), drawn alike, with stage 1's
 
 | Figure | Value | Source |
 |---|---|---|
-| vco.area_um2 | 18119 um2 | signoff pex of `build/gds/vco.gds`, CI run RUN |
+| vco.area_um2 | 18119 um2 | signoff pex of `build/gds/vco.gds`, CI run of 497cff8 |
 | vco.wiring_fF | 1308 fF | the same |
 
 The extraction counts the MIMs' own plate-edge capacitance as wiring: about 435 fF on the decap, 56 fF on Cc and 24 fF on each ring node's bank (top plate to bottom plate, in series with its switch). The table compares the extracted capacitance of each net (every wiring capacitor on it, coupling ones included) with the floorplan's estimates that the schematic carried before the block was drawn (`python3 model/wiring.py`).
@@ -97,7 +97,7 @@ The extraction counts the MIMs' own plate-edge capacitance as wiring: about 435 
 | b2 | 28.6 | 10 |
 | b3 | 26.5 | 10 |
 
-The estimates were low for every net, mostly because the generated devices' own strips and straps carry more capacitance than the floorplan counted (about 9 fF on each ring node's drains and 33 fF on ng, much of it to the neighbouring source strips). The extracted regulator still keeps its margin (reg_pm_extracted below). The ring runs slower than with the estimates but keeps range_high. Band 0 at ss_hot and VHI reaches 854 MHz on the extracted vco against 971 MHz on the schematic with estimated wires (vco bench). The tuning curves below show the extracted vco in solid lines and the bare schematic (no wire loads, `make tuning-schematic`, signoff sim of the vco bench on the schematic at each corner, run outside CI) dashed. The extracted ring runs at 0.74 to 0.75 of the bare schematic in band 0 at VHI and at about 0.91 in band 15 at VLO, where the bank's capacitance outweighs the wiring.
+The estimates were low for every net, mostly because the generated devices' own strips and straps carry more capacitance than the floorplan counted (about 9 fF on each ring node's drains and 33 fF on ng, much of it to the neighbouring source strips). The extracted regulator still keeps its margin (reg_pm_extracted in the README). The ring runs slower than with the estimates but keeps range_high. Band 0 at ss_hot and VHI reaches 854 MHz on the extracted vco against 971 MHz on the schematic with estimated wires (vco bench). The tuning curves below show the extracted vco in solid lines and the bare schematic (no wire loads, `make tuning-schematic`, signoff sim of the vco bench on the schematic at each corner, run outside CI) dashed. The extracted ring runs at 0.74 to 0.75 of the bare schematic in band 0 at VHI and at about 0.91 in band 15 at VLO, where the bank's capacitance outweighs the wiring.
 
 ![Tuning curves, extracted and schematic](plots/tuning.png)
 
@@ -109,30 +109,28 @@ The estimates were low for every net, mostly because the generated devices' own 
 
 ## Measured figures
 
-Every figure, with its source, is in the README's tables of results, from one `.ci/run` on a clean clone of commit 20f7ae3. In short, on the schematic with estimated wire loads at tt, ss_hot and ff_cold: the 16 bands cover 133 to 1945 MHz inside the calibration bracket with at least 78% overlap, the regulator's least phase margin is 73.2 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, the model follows the transistors' response to a 2 ns step within 1.6% RMS, and the whole IP takes 7.8 mW near 800 MHz at tt (logic not included).
+Every figure, with its source, is in the README's tables of results, from one `.ci/run` on a clean clone of commit 497cff8. In short, with the vco extracted from its layout and the other blocks as schematics, at tt, ss_hot and ff_cold: the 16 bands cover 124 to 1723 MHz inside the calibration bracket with at least 80.9% overlap, the regulator's least phase margin is 73.1 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, the model follows the transistors' response to a 2 ns step within 7.5% RMS, and the whole IP takes 7.8 mW near 800 MHz at tt (logic not included).
 
 ## Loop dynamics, noise and the model
 
-The linear loop in the same CI run (model from the schematic blocks at each corner, N = 7.96 to 16 with the band and code that the calibration picks) gives a closed-loop bandwidth of 1.09 to 1.29 MHz over every band and corner and at most 1.23 dB of peaking. The jitter estimate from 10 kHz to 25 MHz at 790 MHz is 22.4 to 22.8 ps rms over the corners, from simulated sensitivities and device noise, not from a noisy transient. The MASH 1-1 gives most of it (15.4 to 20.1 ps) and the regulator's OTA the next (9.3 to 14.5 ps). In the behavioural model, a cold start from reset release to lock, band search and trim included, takes at most 26.13 us at N = 7.96 to 16, the spread profile keeps within 0.04% of the ideal triangle, and the monitor's count over its default window lies within 0.0032% of the loop's mean frequency.
+The linear loop in the same CI run (model from the blocks at each corner with the vco extracted, N = 7.96 to 16 with the band and code that the calibration picks) gives a closed-loop bandwidth of 1.09 to 1.30 MHz over every band and corner and at most 1.23 dB of peaking. The calibration re-fits the loop to the extracted ring by itself, because the pump code comes from clk_mon counts at VLO and VHI: at ss_hot it now picks code 19 where the schematic with estimated wires gave 17. The jitter estimate from 10 kHz to 25 MHz at 790 MHz is 21.2 to 22.8 ps rms over the corners, from simulated sensitivities and device noise, not from a noisy transient. The MASH 1-1 gives most of it (15.3 to 19.7 ps) and the regulator's OTA the next (9.9 to 13.2 ps). In the behavioural model, a cold start from reset release to lock, band search and trim included, takes at most 26.13 us at N = 7.96 to 16, the spread profile keeps within 0.042% of the ideal triangle, and the monitor's count over its default window lies within 0.0007% of the loop's mean frequency.
 
 ## Plots
 
-Tuning curves from the vco bench in the same CI run (schematic):
-
-![Tuning curves](plots/tuning.png)
-
-The settling run of the loop bench at tt in the same CI run (phase-domain oscillator around the transistor bias, phase detector, pump and filter):
+The settling run of the loop bench at tt in the same CI run (phase-domain oscillator around the transistor bias, phase detector, pump and filter, fitted to the extracted vco):
 
 ![Lock transient](plots/lock.png)
 
-Closed-loop response over the bands from the linear bench in the same CI run (model from the schematic blocks):
+Closed-loop response over the bands from the linear bench in the same CI run (model from the blocks, vco extracted):
 
 ![Closed-loop response](plots/closed_loop.png)
 
-Output phase noise by source at tt from the noise bench in the same CI run (estimate from `.noise` and charge kicks on the schematic):
+Output phase noise by source at tt from the noise bench in the same CI run (estimate from `.noise` and charge kicks, vco extracted):
 
 ![Phase noise by source](plots/phase_noise.png)
 
 ## Known limits
 
 The power bench averages 10 reference cycles right after the pump is enabled, with the VCO at about 794 MHz rather than 800 MHz. With auto-relock set, a loop that never declares lock after a calibration stays in acquisition with lock low and does not search again. When spread is turned on at a whole N.frac (8.0 or 16), the modulator's first accumulator sits at 0, so the divider's phase steps by one VCO cycle once and the frequency averaged over 32 reference cycles is off by about 0.41% in the first profile period (0.02% at 15.8). The vco is not drawn yet, so every figure comes from schematics with estimated wire loads.
+
+The vco is signed off on a capacitance-only extraction. Wire resistance, antennas, density and the voltage across each device are not checked, and the other analog blocks are still schematics with junction areas. The extraction also counts the MIMs' plate-edge capacitance beside the kit's own MIM model, which adds about 24 fF between each bank capacitor's plates and about 5% to Cc.
