@@ -77,9 +77,8 @@ SOURCES = ("ring", "mash", "fold", "ota", "bias", "r", "pump", "pfd")
 
 # netlist probes
 
-def probe_subckt(text, cell, nodes, name):
-    """A copy of a subcircuit of the netlist under a new name, with inner nodes added to its ports."""
-    lines = text.splitlines()
+def subckt_span(lines, cell):
+    """Indices of a subcircuit's .subckt line and of its .ends line."""
     start = next((i for i, line in enumerate(lines)
                   if line.split()[:2] == [".subckt", cell] or line.lower().split()[:2] == [".subckt", cell]), None)
     if start is None:
@@ -87,6 +86,13 @@ def probe_subckt(text, cell, nodes, name):
     end = next((i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")), None)
     if end is None:
         raise RunError(f"the subcircuit {cell} has no .ends")
+    return start, end
+
+
+def probe_subckt(text, cell, nodes, name):
+    """A copy of a subcircuit of the netlist under a new name, with inner nodes added to its ports."""
+    lines = text.splitlines()
+    start, end = subckt_span(lines, cell)
     header = start
     while header + 1 < end and lines[header + 1].startswith("+"):
         header += 1
@@ -108,13 +114,9 @@ def device_groups(text):
     transistor belongs to a stage when its drain or source is on one of that stage's nets.
     """
     lines = text.splitlines()
-    start = next((i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "vco"]), None)
-    if start is None:
-        raise RunError("the netlist has no subcircuit vco")
+    start, end = subckt_span(lines, "vco")
     body = []
-    for line in lines[start + 1:]:
-        if line.lower().startswith(".ends"):
-            break
+    for line in lines[start + 1:end]:
         if line.startswith("+") and body:
             body[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
