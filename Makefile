@@ -83,7 +83,7 @@ unit:
 
 logic: $(BUILD)/rtl/tb_mash.vvp $(BUILD)/rtl/tb_furrow_logic.vvp $(BUILD)/rtl/tb_furrow_reset.vvp
 	vvp -n $<
-	$(PYTHON) model/logic_bench.py
+	$(PYTHON) benches/logic_bench.py
 
 # every configuration in signoff/, each run whole; a failed one fails the target after the rest have run
 CONFIGS := $(filter-out signoff/dev_% %.limits.toml,$(wildcard signoff/*.toml))
@@ -137,7 +137,7 @@ tuning-schematic: rtl osdi
 	signoff sim $(CONFIG) vco --corner $$corner --schematic --samples 0 -j 1 --out $(BUILD)/signoff/vco_schematic/$$corner || exit 1; done
 
 plots: gds
-	$(PYTHON) model/plots.py
+	$(PYTHON) benches/plots.py
 	$(PYTHON_EXE) layout/vco_png.py $(BUILD)/gds/vco.gds doc/plots/vco_layout.png
 
 clean:

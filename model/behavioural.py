@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop, measure
+from benches import loop, measure
 
 F_REF = 50e6
 PERIOD_REF = 1 / F_REF
@@ -505,7 +505,8 @@ def monitor_flags(results):
 
 def measure_blocks(corner, targets):
     """Everything the model takes from the blocks at this corner, each from its own deck."""
-    from model import blocks, linear
+    from benches import blocks
+    from model import linear
     figures = {"ladder": blocks.ladder(corner)}
     volts = {name[1:]: value for name, value in figures["ladder"].items()}
     bias = loop.settled_bias(corner, 16)

@@ -14,8 +14,8 @@ from scipy import optimize, signal
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, loop, measure
-from model.loop import RunError
+from benches import blocks, loop, measure
+from benches.loop import RunError
 
 F_REF = 50e6
 PUMP_CODES = range(10, 46)

@@ -18,8 +18,8 @@ from scipy import optimize, signal
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, loop, measure
-from model.loop import RunError
+from benches import blocks, loop, measure
+from benches.loop import RunError
 
 F_REF = loop.F_REF
 NFRAC = 15.8

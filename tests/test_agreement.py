@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import agreement, loop
+from benches import agreement, loop
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_REF = 20e-9

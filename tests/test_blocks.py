@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model import blocks
-from model.loop import RunError
+from benches import blocks
+from benches.loop import RunError
 
 
 # counts

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import divider_post
+from benches import divider_post
 
 PERIOD = 1e-9
 STEP = 20e-12

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import linear
-from model.loop import RunError
+from benches.loop import RunError
 
 PLAIN = {"dc_gain": 1.0, "poles_hz": [], "zeros_hz": []}
 

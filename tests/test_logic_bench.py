@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from model import logic_bench
+from benches import logic_bench
 
 
 def test_figures_read():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import agreement, loop
+from benches import agreement, loop
 
 
 def test_monitor_count_floors_the_prescaled_count():

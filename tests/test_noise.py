@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import linear, noise
-from model.loop import RunError
+from benches.loop import RunError
 
 CARRIER = 790e6
 

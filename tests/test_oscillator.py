@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop, measure
+from benches import loop, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["benches/loop_logic.v", "rtl/mash11.sv", "rtl/divider_control.sv"]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure, reg_post, vco_post
+from benches import measure, reg_post, vco_post
 
 
 def write_square(path, frequency, duration=60e-9, step=10e-12):

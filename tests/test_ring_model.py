@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 

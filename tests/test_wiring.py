@@ -1,6 +1,6 @@
 import pytest
 
-from model import wiring
+from benches import wiring
 
 
 def test_coupling_capacitance_counts_on_both_nets(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure
+from benches import measure
 
 BANDS = 16
 ENDS = ("lo", "hi")

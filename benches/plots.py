@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure
+from benches import measure
 
 RUNS = Path(os.environ.get("PLOT_RUNS", ROOT / "build" / "signoff" / "furrow" / "spec"))
 SCHEMATIC_RUNS = ROOT / "build" / "signoff" / "vco_schematic"

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import agreement, measure
+from benches import agreement, measure
 
 F_REF = 50e6
 PERIOD_REF = 1 / F_REF
@@ -1000,7 +1000,7 @@ def charge_split(corner, state, vectors, front):
 
 def compare_model(corner, nfrac, state):
     """step_err_pct of the model, and of models with half and twice the pump current, against the transistors."""
-    from model import blocks
+    from benches import blocks
     check_osdi()
     code = state["code"]
     i_up, i_down = blocks.pump(corner, [code])[code]

@@ -12,8 +12,8 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop, measure
-from model.loop import RunError
+from benches import loop, measure
+from benches.loop import RunError
 
 BANDS = 16
 POINTS = ("lo", "mid", "hi")
