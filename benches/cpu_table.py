@@ -39,6 +39,9 @@ def collect(top):
     runs = []
     for log in sorted(p for name in LOGS for p in Path(top).rglob(name)):
         parts = list(log.relative_to(top).parent.parts)
+        # drc, lvs and extraction logs are signoff's own, not bench runs
+        if "spec" not in parts:
+            continue
         config, fault, bench, run = place(parts)
         runs.append((config, fault, bench, run, run_cpu(log.read_text(errors="replace"))))
     return runs

@@ -35,6 +35,7 @@ def test_summary_adds_runs_and_names_missing(tmp_path):
     write(tmp_path, "furrow/spec/vco/tt/run.log", "cpu_s = 100\n")
     write(tmp_path, "furrow/spec/vco/ss_hot/run.log", "cpu_s = 40\n")
     write(tmp_path, "furrow/spec/loop/tt/command.log", "loop bench failed\n")
+    write(tmp_path, "vco/lvs/run.log", "cpu_s = 1000\n")
     text, total, missing = cpu_table.summary(cpu_table.collect(tmp_path))
     assert total == 140
     assert missing == 1
