@@ -45,14 +45,42 @@ xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2
 xlpf vdd 0 vctrl vmid presetlow lpf
 .ic v(vctrl)={0.6*vdd} v(xlpf.c1_top)={0.6*vdd}
 
+.options klu method=trap reltol=5e-5 trtol=1
+
+* mismatch samples (MC_MM_SWITCH = 1) run only what cp_static_offset_samples reads
+vmismatch mismatch 0 {mc_mm_switch}
+
 .control
 set num_threads=1
-option klu method=trap
 op
 let vd = v(vdd)
 set vdval = $&vd
 let vh = vd / 2
 set half = $&vh
+let sampled = v(mismatch) gt 0.5
+set sampled = $&sampled
+
+* A sample runs every code whose nominal margin at tt to the row's 150 ps
+* lies within a quarter of the least margin. The margins are the nominal
+* run's 150 - |offset| at tt, for codes 10, 16 and 20.
+set limit_ps = 150
+compose nominal_margin values 149.8 137.7 134.3
+set codes = ( 10 16 20 )
+if $sampled eq 1
+  let least = vecmin(nominal_margin)
+  set codes = ( )
+  set index = 0
+  foreach code 10 16 20
+    let margin = nominal_margin[$index]
+    echo "margin{$code}_tt_ps = $&margin"
+    if margin le 1.25 * least
+      set codes = ( $codes $code )
+    end
+    let index = $index + 1
+    set index = $&index
+  end
+  echo sample codes: $codes
+end
 
 * running results live in shell variables, as every tran starts a new plot
 set ok = 1
@@ -63,7 +91,7 @@ set offset_worst = 0
 set gain_low = 100
 set gain_high = -100
 
-foreach code 10 16 20
+foreach code $codes
   let rest = $code
   foreach bit 0 1 2 3 4 5
     let drive = (rest - 2 * floor(rest / 2)) * $vdval
@@ -71,9 +99,11 @@ foreach code 10 16 20
     alter vc{$bit}i dc = $&drive
   end
 
-  * The pump's current spikes at each edge are far larger than its net charge, so the step must
-  * stay at 5 ps. At 20 ps the aligned cycle's charge was off by 11 ps of pump current.
-  tran 5p 142n 0 5p
+  * The pump's current spikes at each edge are far larger than its net
+  * charge. A fixed 5 ps step left the 20 ps leads' gains 0.03 and the
+  * offset 0.5 ps off the converged values; reltol 5e-5 with trtol 1 puts
+  * the steps at the edges and is as close, at a third of the time.
+  tran 20p 142n 0 50p
 
   * mid-level edges and pump charge of cycles 2 to 6, each from 20k + 1 ns
   foreach k 2 3 4 5 6
@@ -122,29 +152,32 @@ foreach code 10 16 20
   let pump_ua = (q5 - q6) / 2n * 1e6
   let ok = ok & pump_ua gt 1
   let offset_ps = q2 / (pump_ua * 1e-6) * 1e12
-  let lead_gain = (q3 - q2) / (pump_ua * 1e-6 * 20p)
-  let lag_gain = (q2 - q4) / (pump_ua * 1e-6 * 20p)
   echo "pump{$code}_ua = $&pump_ua"
   echo "offset{$code}_ps = $&offset_ps"
-  echo "lead{$code}_gain = $&lead_gain"
-  echo "lag{$code}_gain = $&lag_gain"
-
   set ok = $&ok
   if abs(offset_ps) gt $offset_worst
     let worst = abs(offset_ps)
     set offset_worst = $&worst
   end
-  if lead_gain lt $gain_low
-    set gain_low = $&lead_gain
-  end
-  if lag_gain lt $gain_low
-    set gain_low = $&lag_gain
-  end
-  if lead_gain gt $gain_high
-    set gain_high = $&lead_gain
-  end
-  if lag_gain gt $gain_high
-    set gain_high = $&lag_gain
+  if $sampled eq 0
+    let margin = $limit_ps - abs(offset_ps)
+    echo "margin{$code}_ps = $&margin"
+    let lead_gain = (q3 - q2) / (pump_ua * 1e-6 * 20p)
+    let lag_gain = (q2 - q4) / (pump_ua * 1e-6 * 20p)
+    echo "lead{$code}_gain = $&lead_gain"
+    echo "lag{$code}_gain = $&lag_gain"
+    if lead_gain lt $gain_low
+      set gain_low = $&lead_gain
+    end
+    if lag_gain lt $gain_low
+      set gain_low = $&lag_gain
+    end
+    if lead_gain gt $gain_high
+      set gain_high = $&lead_gain
+    end
+    if lag_gain gt $gain_high
+      set gain_high = $&lag_gain
+    end
   end
 end
 
@@ -159,11 +192,13 @@ if $ok eq 0
 end
 
 echo "measures_ok = $ok"
-echo "reset_ns = $reset"
 echo "up_lead_ok = $up_lead"
 echo "dn_lead_ok = $dn_lead"
-echo "dead_zone_gain_min = $gain_low"
-echo "dead_zone_gain_max = $gain_high"
+if $sampled eq 0
+  echo "reset_ns = $reset"
+  echo "dead_zone_gain_min = $gain_low"
+  echo "dead_zone_gain_max = $gain_high"
+end
 echo "pump_offset_abs_ps = $offset_worst"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
