@@ -1,7 +1,6 @@
 Clock buffer driven by the ring: duty cycle, delay and edges near 400 and 800 MHz
 
 .param share=0.6 bit0=0 bit1=0 bit2=0 bit3=0 couple=0
-.include $ROOT/cells/divider.spice
 vdd vdd 0 {vdd}
 
 * bias and the pump's reference diode
@@ -33,20 +32,14 @@ xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
 * in at vreg and the running tap averages about vreg / 2.
 .ic v(xbuf.b)={couple}
 
-* loads: output pad, divider at ratio 16, prescaler and the counter's clock input
+* loads: output pad, and the divider's and the prescaler's clock inputs
+* The divider and prescaler stand in as their input capacitance. In full
+* (the divider at ratio 16) they moved no duty by more than 0.1 points nor
+* the edge by more than 2 ps, within the spread between solvers, and took
+* three quarters of the time.
 cpad clk_out 0 1p
-vword word 0 0
-vwordx1 word_x1 0 {vdd}
-xbp0 word 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
-xbp1 word 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
-xbp2 word 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
-xbp3 word 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
-xbx0 word 0 0 vdd vdd x0 sky130_fd_sc_hd__buf_2
-xbx1 word_x1 0 0 vdd vdd x1 sky130_fd_sc_hd__buf_2
-xdiv vdd 0 ck_div p0 p1 p2 p3 x0 x1 fout divider
-cfout fout 0 15f
-xpre vdd 0 ck_mon mon prescaler
-xmon mon 0 0 vdd vdd mon_buf sky130_fd_sc_hd__buf_2
+cdiv ck_div 0 30f
+cmon ck_mon 0 10f
 
 .control
 set num_threads=1
