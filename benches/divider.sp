@@ -14,17 +14,19 @@ vfast fast 0 pulse(0 {vreg} 480n 130p 130p 391p 1.04167n)
 btap tap 0 v = time < 479.6n ? v(slow) : v(fast)
 rtap tap in 500
 
-* clock buffer and its other loads
+* clock buffer, its pad and the prescaler's clock input
+* The prescaler and the phase detector are left out past their input stages:
+* with them in full, no edge of ck_div or fout moved by more than 0.14 ps.
 xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
 cpad clk_out 0 1p
-xpre vdd 0 ck_mon mon prescaler
-xmon mon 0 0 vdd vdd mon_buf sky130_fd_sc_hd__buf_2
+cmon ck_mon 0 10f
 
 xdiv vdd 0 ck_div p0 p1 p2 p3 x0 x1 fout divider
 
-* fout loads: phase detector, logic clock input, wire
-vref ref 0 0
-xpfd vdd 0 ref fout up dn pfd
+* fout loads: phase detector's input inverter, logic clock input, wire
+xpfd_p fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpfd_n fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cpfd fout_b 0 5f
 xclk fout 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_2
 cfout fout 0 10f
 
@@ -45,7 +47,7 @@ xbp2 p2_l 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 xbp1 p1_l 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
 xbp0 p0_l 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
