@@ -15,8 +15,9 @@ btap tap 0 v = time < 479.6n ? v(slow) : v(fast)
 rtap tap in 500
 
 * clock buffer, its pad and the prescaler's clock input
-* The prescaler and the phase detector are left out past their input stages:
-* with them in full, no edge of ck_div or fout moved by more than 0.14 ps.
+* The prescaler stands in as its input capacitance and the phase detector as
+* its input inverter. With both in full, no edge of ck_div or fout moved by
+* more than 0.5 ps over the record, at a third more CPU.
 xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
 cpad clk_out 0 1p
 cmon ck_mon 0 10f
