@@ -45,7 +45,7 @@ xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2
 xlpf vdd 0 vctrl vmid presetlow lpf
 .ic v(vctrl)={0.6*vdd} v(xlpf.c1_top)={0.6*vdd}
 
-.options klu method=trap reltol=5e-5 trtol=1
+.options klu method=trap reltol=1e-5 trtol=1
 
 * mismatch samples (MC_MM_SWITCH = 1) run only what cp_static_offset_samples reads
 vmismatch mismatch 0 {mc_mm_switch}
@@ -64,7 +64,7 @@ set sampled = $&sampled
 * lies within a quarter of the least margin. The margins are the nominal
 * run's 150 - |offset| at tt, for codes 10, 16 and 20.
 set limit_ps = 150
-compose nominal_margin values 149.8 137.7 134.3
+compose nominal_margin values 149.9 137.9 134.3
 set codes = ( 10 16 20 )
 if $sampled eq 1
   let least = vecmin(nominal_margin)
@@ -100,9 +100,10 @@ foreach code $codes
   end
 
   * The pump's current spikes at each edge are far larger than its net
-  * charge. A fixed 5 ps step left the 20 ps leads' gains 0.03 and the
-  * offset 0.5 ps off the converged values; reltol 5e-5 with trtol 1 puts
-  * the steps at the edges and is as close, at a third of the time.
+  * charge, so the steps are set by reltol 1e-5 and trtol 1 rather than by
+  * tmax. A fixed 5 ps step left the gains up to 0.03 and the offsets 0.6 ps
+  * off the same run with a 20 ps bound; this one stays within 0.02 and
+  * 0.3 ps in half the time.
   tran 20p 142n 0 50p
 
   * mid-level edges and pump charge of cycles 2 to 6, each from 20k + 1 ns
