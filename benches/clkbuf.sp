@@ -33,10 +33,10 @@ xbuf vdd 0 vreg in clk_out ck_div ck_mon clkbuf
 .ic v(xbuf.b)={couple}
 
 * loads: output pad, and the divider's and the prescaler's clock inputs
-* The divider and prescaler stand in as their input capacitance. In full
-* (the divider at ratio 16) they moved no duty by more than 0.1 points nor
-* the edge by more than 2 ps, within the spread between solvers, and took
-* three quarters of the time.
+* The divider and the prescaler stand in as their input capacitance, which
+* saves three quarters of the time. Against both in full (the divider at
+* ratio 16) the duty moved by up to 0.4 points and the edge by up to 5 ps,
+* no more than replacing either one alone or changing the solver moves them.
 cpad clk_out 0 1p
 cdiv ck_div 0 30f
 cmon ck_mon 0 10f
