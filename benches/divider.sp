@@ -9,8 +9,15 @@ vreg vreg 0 {vreg}
 
 * ring tap imitation, 800 MHz, then 960 MHz (1.2 x the top band) from 480 ns,
 * when the driver turns to its sweep; the switch falls in a low phase of both
-vslow slow 0 pulse(0 {vreg} 0 156p 156p 469p 1.25n)
-vfast fast 0 pulse(0 {vreg} 480n 130p 130p 391p 1.04167n)
+* The trapezoids are B-sources, because the breakpoints at a pulse source's
+* corners force short steps that cost a fifth of the run. Against pulse
+* sources, no count changed and no edge of ck_div or fout moved by more
+* than 5 ps (0.2 ps on average).
+.param slow_period=1.25n fast_period=1.04167n
+.func phase(t, period) {t - period * floor(t / period)}
+.func trapezoid(p, edge, fall) {min(1, max(0, min(p / edge, (fall - p) / edge)))}
+bslow slow 0 v = {vreg} * trapezoid(phase(time, slow_period), 156p, 781p)
+bfast fast 0 v = {vreg} * (time > 480n) * trapezoid(phase(time - 480n, fast_period), 130p, 651p)
 btap tap 0 v = time < 479.6n ? v(slow) : v(fast)
 rtap tap in 500
 
