@@ -65,10 +65,164 @@ def check_ladder(volts, vdd):
 
 # bands and counts
 
-def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None):
+BAND_SETTLE_S = 20e-9
+BAND_CYCLES = 14
+BAND_STEPS = 50
+BAND_TRIES = 4
+
+# first guesses with nothing measured yet, and the spread of a guess from a neighbour
+FIRST_UPPER_HZ = 1.8e9
+FIRST_LOWER_HZ = 0.3e9
+VOLT_RATIO = 1.5
+VOLT_SPAN = 0.08
+BAND_RATIO = 1.3
+
+
+def band_guess(cases, index, vdd):
+    """Control lines that set upper and lower, the bounds on case index's frequency in Hz,
+    from the cases measured before it (fcaseJ holds case J's frequency).
+
+    The nearest voltage of the same band comes first, scaled by another band's own ratio
+    between the two voltages where one has been measured, and then the same voltage of the
+    nearest band. Band codes add capacitance, so a higher band runs slower.
+    """
+    band, volts, _ = cases[index]
+    earlier = list(enumerate(cases[:index]))
+
+    def found(match):
+        hits = [j for j, case in earlier if match(case)]
+        return hits[-1] if hits else None
+
+    same_band = [j for j, case in earlier if case[0] == band]
+    if same_band:
+        j = min(reversed(same_band), key=lambda k: abs(cases[k][1] - volts))
+        other = cases[j][1]
+        for _, (b, v, _) in reversed(earlier):
+            if b == band:
+                continue
+            here = found(lambda case: case[0] == b and abs(case[1] - volts) < 1e-6)
+            there = found(lambda case: case[0] == b and abs(case[1] - other) < 1e-6)
+            if here is not None and there is not None:
+                return [f"let upper = $fcase{j} * $fcase{here} / $fcase{there} * 1.05",
+                        f"let lower = $fcase{j} * $fcase{here} / $fcase{there} / 1.1"]
+        steps = max(1.0, abs(volts - other) / (VOLT_SPAN * vdd))
+        if volts > other:
+            return [f"let upper = $fcase{j} * {VOLT_RATIO ** steps:.4f}", f"let lower = $fcase{j}"]
+        return [f"let upper = $fcase{j}", f"let lower = $fcase{j} / {VOLT_RATIO ** steps:.4f}"]
+
+    same_volts = [j for j, case in earlier if abs(case[1] - volts) < 1e-6]
+    if same_volts:
+        j = min(reversed(same_volts), key=lambda k: abs(cases[k][0] - band))
+        apart = band - cases[j][0]
+        spread = min(BAND_RATIO ** abs(apart), 4.0)
+        if apart > 0:
+            return [f"let upper = $fcase{j} * 1.02", f"let lower = $fcase{j} / {spread:.4f}"]
+        return [f"let upper = $fcase{j} * {spread:.4f}", f"let lower = $fcase{j} / 1.02"]
+    return [f"let upper = {FIRST_UPPER_HZ:g}", f"let lower = {FIRST_LOWER_HZ:g}"]
+
+
+def band_deck(corner, cases, bias, known=()):
+    """The vco with its bias and clock buffer, one short transient a (band, vctrl) case.
+
+    en rises after the operating point and each record starts once vreg has recovered
+    from the change from the stop sink to the ring. The step is a 50th of the period
+    that the cases before predict, and the record holds about 14 cycles, of which the
+    post reads the last 60%. A case that runs faster than its step allows, or too slowly
+    for its cycles, is run again with wider bounds. known holds (band, vctrl, Hz)
+    measured before, which only guide the guesses.
+    """
+    lines = [
+        f"* band frequencies at {corner.name}",
+        corner.includes(),
+        ".param case_volts=1.0 bit0=0 bit1=0 bit2=0 bit3=0 couple=0",
+        ".options klu method=trap",
+        "vdd vdd 0 {vdd}",
+        "vctl vctrl 0 {case_volts}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        PUMP_LOAD,
+        *loop.vco_lines({"f0": "dc 0", "f1": "dc 0", **{f"b{i}": f"{{bit{i} * vdd}}" for i in range(4)},
+                         "en": "pwl(0 0 1n 0 1.2n {vdd})"}),
+        *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
+
+        # clkbuf's coupling capacitor starts with its running charge, trip + vreg / 2,
+        # because its receiver's own bias would take about 35 ns to get there
+        ".ic v(xclk.b)={couple}",
+        ".control",
+        "set num_threads=1",
+        loop.SPEED_OPTIONS,
+        "op",
+        "let trip = v(xclk.b)",
+        "set trip = $&trip",
+        "destroy all",
+    ]
+    settle = BAND_SETTLE_S
+    guides = [(band, volts, None) for band, volts, _ in known] + list(cases)
+    lines += [f"set fcase{index} = {frequency:.6g}" for index, (_, _, frequency) in enumerate(known)]
+    for index, (band, volts, label) in enumerate(guides):
+        if label is None:
+            continue
+        lines += [f"alterparam bit{bit} = {level}" for bit, level in enumerate(loop.bits(band, 4))]
+        lines += [
+            f"alterparam case_volts = {volts:.5f}",
+            f"let start = $trip + {volts / 2:.5f}",
+            "alterparam couple = $&start",
+            *band_guess(guides, index, corner.vdd),
+            "set upper = $&upper",
+            "set lower = $&lower",
+            "set tries = 0",
+            "set found = 0",
+            f"while $tries lt {BAND_TRIES}",
+            "  reset",
+            f"  let tmax = 1 / ({BAND_STEPS} * $upper)",
+            f"  let tstop = {settle:g} + {BAND_CYCLES} / $lower",
+            "  set tstop = $&tstop",
+            f"  tran $&tmax $tstop {settle:g} $&tmax",
+            "  let level = (vecmax(v(ck_div)) + vecmin(v(ck_div))) / 2",
+            "  let span = -1",
+            "  meas tran span trig v(ck_div) val=$&level rise=2 targ v(ck_div) val=$&level rise=7",
+            "  let cycles = 0",
+            "  if span gt 0",
+            "    let found = 5 / span",
+            "    set found = $&found",
+            f"    let cycles = $found * ($tstop - {settle:g})",
+            "  else",
+            "    set found = 0",
+            "  end",
+            "  if $found eq 0",
+            "    let lower = $lower / 1.6",
+            "    set lower = $&lower",
+            "  else",
+            "    if $found gt $upper",
+            "      let upper = $found * 1.1",
+            "      set upper = $&upper",
+            "    else",
+            f"      if cycles lt {BAND_CYCLES - 2}",
+            "        let lower = $found / 1.05",
+            "        set lower = $&lower",
+            "      else",
+            "        break",
+            "      end",
+            "    end",
+            "  end",
+            "  let tries = $tries + 1",
+            "  set tries = $&tries",
+            "end",
+            "if $found eq 0",
+            f"  echo error: band {band} at {volts:.4f} V, the ring does not run",
+            "end",
+            f"wrdata {label}.dat v(ck_div)",
+            f"set fcase{index} = $found",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None, known=None):
     """clk_out frequency of each band asked for at VLO, VMID and VHI, in Hz.
 
     volts maps lo, mid and hi to vctrl; by default they are the ladder's own values.
+    known, a result of an earlier call at the same volts, only guides the time steps.
     """
     which = list(which)
     points = list(points)
@@ -79,7 +233,8 @@ def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None):
     cases = [(band, volts[point], f"band_{band}_{point}") for band in which for point in points]
     for _, _, label in cases:
         (corner.folder / f"{label}.dat").unlink(missing_ok=True)
-    loop.run_deck(corner, "bands", loop.tune_deck(corner, cases, bias))
+    guides = [(band, volts[point], frequency) for band, row in (known or {}).items() for point, frequency in row.items()]
+    loop.run_deck(corner, "bands", band_deck(corner, cases, bias, guides))
     found = {}
     for band, _, label in cases:
         frequency = measure.frequency(*measure.load_real(corner.folder / f"{label}.dat"))

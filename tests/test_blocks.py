@@ -215,3 +215,29 @@ def test_cycle_means_remove_the_ripple():
     v = 1.0 + 0.1 * np.sin(2 * np.pi * t / 1.25e-9) + 1e6 * t
     middles, means = blocks.cycle_means(t, v, np.arange(0, 20e-9, 1.25e-9))
     assert np.allclose(means, 1.0 + 1e6 * middles, atol=1e-5)
+
+
+# time-step guesses of the band deck
+
+def test_band_guess_first_case_is_wide():
+    assert blocks.band_guess([(0, 0.936, "a")], 0, 1.8) == ["let upper = 1.8e+09", "let lower = 3e+08"]
+
+
+def test_band_guess_next_band_is_slower():
+    cases = [(3, 0.936, "a"), (4, 0.936, "b"), (2, 0.936, "c")]
+    assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.02", "let lower = $fcase0 / 1.3000"]
+    assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 1.3000", "let lower = $fcase0 / 1.02"]
+
+
+def test_band_guess_follows_the_voltage():
+    # one bracket step up in the same band, then down, with no other band to scale from
+    up = blocks.band_guess([(5, 0.936, "a"), (5, 1.080, "b")], 1, 1.8)
+    assert up == ["let upper = $fcase0 * 1.5000", "let lower = $fcase0"]
+    down = blocks.band_guess([(5, 1.080, "a"), (5, 0.936, "b")], 1, 1.8)
+    assert down == ["let upper = $fcase0", "let lower = $fcase0 / 1.5000"]
+
+
+def test_band_guess_scales_by_another_band():
+    cases = [(0, 0.936, "a"), (0, 1.080, "b"), (1, 0.936, "c"), (1, 1.080, "d")]
+    assert blocks.band_guess(cases, 3, 1.8) == ["let upper = $fcase2 * $fcase1 / $fcase0 * 1.05",
+                                                "let lower = $fcase2 * $fcase1 / $fcase0 / 1.1"]
