@@ -72,10 +72,12 @@ BAND_TRIES = 4
 
 # first guesses with nothing measured yet, and the spread of a guess from a neighbour
 FIRST_UPPER_HZ = 1.8e9
-FIRST_LOWER_HZ = 0.3e9
+FIRST_LOWER_HZ = 0.4e9
 VOLT_RATIO = 1.5
 VOLT_SPAN = 0.08
 BAND_RATIO = 1.3
+# each band code's capacitance over the ring's own, so f goes as 1 / (1 + BAND_LOAD band)
+BAND_LOAD = 0.156
 
 
 def band_guess(cases, index, vdd):
@@ -84,7 +86,8 @@ def band_guess(cases, index, vdd):
 
     The nearest voltage of the same band comes first, scaled by another band's own ratio
     between the two voltages where one has been measured, and then the same voltage of the
-    nearest band. Band codes add capacitance, so a higher band runs slower.
+    nearest band. Band codes add capacitance, so a higher band runs slower, about as
+    1 / (1 + BAND_LOAD band) at every corner.
     """
     band, volts, _ = cases[index]
     earlier = list(enumerate(cases[:index]))
@@ -114,11 +117,14 @@ def band_guess(cases, index, vdd):
     if same_volts:
         j = min(reversed(same_volts), key=lambda k: abs(cases[k][0] - band))
         apart = band - cases[j][0]
-        spread = min(BAND_RATIO ** abs(apart), 4.0)
-        if apart > 0:
-            return [f"let upper = $fcase{j} * 1.02", f"let lower = $fcase{j} / {spread:.4f}"]
-        return [f"let upper = $fcase{j} * {spread:.4f}", f"let lower = $fcase{j} / 1.02"]
-    return [f"let upper = {FIRST_UPPER_HZ:g}", f"let lower = {FIRST_LOWER_HZ:g}"]
+        if apart == 1:
+            return [f"let upper = $fcase{j} * 1.02", f"let lower = $fcase{j} / {BAND_RATIO}"]
+        if apart == -1:
+            return [f"let upper = $fcase{j} * {BAND_RATIO}", f"let lower = $fcase{j} / 1.02"]
+        ratio = (1 + BAND_LOAD * cases[j][0]) / (1 + BAND_LOAD * band)
+        return [f"let upper = $fcase{j} * {ratio * 1.1:.4f}", f"let lower = $fcase{j} * {ratio / 1.15:.4f}"]
+    scale = 1 + BAND_LOAD * band
+    return [f"let upper = {FIRST_UPPER_HZ / scale:.4g}", f"let lower = {FIRST_LOWER_HZ / scale:.4g}"]
 
 
 def band_deck(corner, cases, bias, known=()):
@@ -134,26 +140,32 @@ def band_deck(corner, cases, bias, known=()):
     lines = [
         f"* band frequencies at {corner.name}",
         corner.includes(),
-        ".param case_volts=1.0 bit0=0 bit1=0 bit2=0 bit3=0 couple=0",
         ".options klu method=trap",
         "vdd vdd 0 {vdd}",
-        "vctl vctrl 0 {case_volts}",
+        "vctl vctrl 0 dc 1.0",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
         PUMP_LOAD,
-        *loop.vco_lines({"f0": "dc 0", "f1": "dc 0", **{f"b{i}": f"{{bit{i} * vdd}}" for i in range(4)},
+        *loop.vco_lines({"f0": "dc 0", "f1": "dc 0", **{f"b{i}": "dc 0" for i in range(4)},
                          "en": "pwl(0 0 1n 0 1.2n {vdd})"}),
         *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
 
-        # clkbuf's coupling capacitor starts with its running charge, trip + vreg / 2,
-        # because its receiver's own bias would take about 35 ns to get there
-        ".ic v(xclk.b)={couple}",
+        # clkbuf's coupling capacitor starts with its running charge, trip + vreg / 2, because
+        # its receiver's own bias would take about 35 ns to get there. A switch holds the node
+        # through the operating point and lets go before en rises; it stands in for .ic, which
+        # would need a reset, and so a reload of the circuit, for each case.
+        "vcouple couple 0 dc 0",
+        "vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)",
+        "shold xclk.b couple hold 0 holdswitch",
+        ".model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
         ".control",
         "set num_threads=1",
         loop.SPEED_OPTIONS,
+        "alter vhold pwl = [ 0 0 1n 0 ]",
         "op",
         "let trip = v(xclk.b)",
         "set trip = $&trip",
         "destroy all",
+        "alter vhold pwl = [ 0 1 0.5n 1 0.6n 0 ]",
     ]
     settle = BAND_SETTLE_S
     guides = [(band, volts, None) for band, volts, _ in known] + list(cases)
@@ -161,18 +173,17 @@ def band_deck(corner, cases, bias, known=()):
     for index, (band, volts, label) in enumerate(guides):
         if label is None:
             continue
-        lines += [f"alterparam bit{bit} = {level}" for bit, level in enumerate(loop.bits(band, 4))]
+        lines += [f"alter vsb{bit} dc = {level * corner.vdd:g}" for bit, level in enumerate(loop.bits(band, 4))]
         lines += [
-            f"alterparam case_volts = {volts:.5f}",
+            f"alter vctl dc = {volts:.5f}",
             f"let start = $trip + {volts / 2:.5f}",
-            "alterparam couple = $&start",
+            "alter vcouple dc = $&start",
             *band_guess(guides, index, corner.vdd),
             "set upper = $&upper",
             "set lower = $&lower",
             "set tries = 0",
             "set found = 0",
             f"while $tries lt {BAND_TRIES}",
-            "  reset",
             f"  let tmax = 1 / ({BAND_STEPS} * $upper)",
             f"  let tstop = {settle:g} + {BAND_CYCLES} / $lower",
             "  set tstop = $&tstop",

@@ -220,24 +220,20 @@ def test_cycle_means_remove_the_ripple():
 # time-step guesses of the band deck
 
 def test_band_guess_first_case_is_wide():
-    assert blocks.band_guess([(0, 0.936, "a")], 0, 1.8) == ["let upper = 1.8e+09", "let lower = 3e+08"]
+    assert blocks.band_guess([(0, 0.936, "a")], 0, 1.8) == ["let upper = 1.8e+09", "let lower = 4e+08"]
+    # band 8 has 2.248 times band 0's load
+    assert blocks.band_guess([(8, 1.08, "a")], 0, 1.8) == ["let upper = 8.007e+08", "let lower = 1.779e+08"]
 
 
 def test_band_guess_next_band_is_slower():
     cases = [(3, 0.936, "a"), (4, 0.936, "b"), (2, 0.936, "c")]
-    assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.02", "let lower = $fcase0 / 1.3000"]
-    assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 1.3000", "let lower = $fcase0 / 1.02"]
+    assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.02", "let lower = $fcase0 / 1.3"]
+    assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 1.3", "let lower = $fcase0 / 1.02"]
 
 
-def test_band_guess_follows_the_voltage():
-    # one bracket step up in the same band, then down, with no other band to scale from
-    up = blocks.band_guess([(5, 0.936, "a"), (5, 1.080, "b")], 1, 1.8)
-    assert up == ["let upper = $fcase0 * 1.5000", "let lower = $fcase0"]
-    down = blocks.band_guess([(5, 1.080, "a"), (5, 0.936, "b")], 1, 1.8)
-    assert down == ["let upper = $fcase0", "let lower = $fcase0 / 1.5000"]
-
-
-def test_band_guess_scales_by_another_band():
-    cases = [(0, 0.936, "a"), (0, 1.080, "b"), (1, 0.936, "c"), (1, 1.080, "d")]
-    assert blocks.band_guess(cases, 3, 1.8) == ["let upper = $fcase2 * $fcase1 / $fcase0 * 1.05",
-                                                "let lower = $fcase2 * $fcase1 / $fcase0 / 1.1"]
+def test_band_guess_far_band_on_the_load_model():
+    # band 8 to band 4: (1 + 8 x 0.156) / (1 + 4 x 0.156) = 1.3842, so 1.5227 and 1.2037
+    cases = [(8, 1.08, "a"), (4, 1.08, "b"), (12, 1.08, "c")]
+    assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.5227", "let lower = $fcase0 * 1.2037"]
+    # band 12 starts from band 8, the nearer, and is slower: 2.248 / 2.872 = 0.7827
+    assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 0.8610", "let lower = $fcase0 * 0.6806"]
