@@ -306,6 +306,55 @@ def choose(counts_table, nfrac, program=CALIBRATION_RUN):
     return parse_choice(result.returncode, result.stdout + result.stderr)
 
 
+def parse_missing(text):
+    """(point, band) of the count that the calibration run asked for and did not have, or None."""
+    found = re.findall(r"asked for \+(lo|mid|hi)(\d+), which is missing", text)
+    if len(found) != 1:
+        return None
+    point, band = found[0]
+    return point, int(band)
+
+
+def ask(counts_table, nfrac, program=CALIBRATION_RUN):
+    """The logic's choice as choose gives it, or the (point, band) count that it asked for first and the table lacks."""
+    if not Path(program).is_file():
+        raise RunError(f"{program} is missing: run make rtl")
+    result = subprocess.run(["vvp", "-n", str(program), *calibration_arguments(counts_table, nfrac)],
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    missing = parse_missing(text)
+    if result.returncode == 2 and missing is not None:
+        return None, missing
+    return parse_choice(result.returncode, text), None
+
+
+def calibrate(corner, bias, volts, targets, rounds=12):
+    """Band and code the logic picks at each N of targets, measuring only the counts it asks for.
+
+    The sequencer runs on the counts measured so far; each count it asks for and the table
+    lacks is measured, and it runs again. Returns the frequencies measured (band, then
+    point) and the choice (band, code, cal_fail) at each N.
+    """
+    frequencies = {}
+    for _ in range(rounds):
+        table = counts(frequencies)
+        choices, wanted = {}, {}
+        for nfrac in targets:
+            choice, missing = ask(table, nfrac)
+            if missing is None:
+                choices[nfrac] = choice
+            else:
+                point, band = missing
+                wanted.setdefault(point, set()).add(band)
+        if not wanted:
+            return frequencies, choices
+        for point, which in sorted(wanted.items()):
+            found = bands(corner, bias, sorted(which), [point], volts, known=frequencies)
+            for band, row in found.items():
+                frequencies.setdefault(band, {}).update(row)
+    raise RunError(f"the logic still asked for counts after {rounds} rounds of measurement")
+
+
 # pump
 
 def pump_deck(corner, codes, vmid):
@@ -532,8 +581,12 @@ REGULATOR_RAMP = 0.1e-9
 REGULATOR_STOP = 90e-9
 
 
-def regulator_deck(corner, band, vctrl, bias, step, raw):
-    """The vco with its bias and clkbuf, the ring running, and a step on vctrl."""
+def regulator_deck(corner, band, vctrl, bias, step, raw, frequency=None):
+    """The vco with its bias and clkbuf, the ring running, and a step on vctrl.
+
+    Given the ring's frequency, the deck runs on KLU with a 50th of its period as the
+    step; without it, on a 20 ps step.
+    """
     at = REGULATOR_STEP_AT * 1e9
     ramp = REGULATOR_RAMP * 1e9
     lines = [
@@ -549,10 +602,13 @@ def regulator_deck(corner, band, vctrl, bias, step, raw):
 
     # en rises after the operating point, so the ring leaves its trip point at once
     sources["en"] = "pwl(0 0 1n 0 1.2n {vdd})"
+    tmax = f"{min(20.0, 1e12 / (BAND_STEPS * frequency)):.3f}p" if frequency else "20p"
+    if frequency:
+        lines.append(".options klu")
     lines += [
         *loop.vco_lines(sources),
         *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
-        *control(loop.SPEED_OPTIONS, f"tran 20p {REGULATOR_STOP * 1e9:g}n 0 20p", "set filetype=binary",
+        *control(loop.SPEED_OPTIONS, f"tran {tmax} {REGULATOR_STOP * 1e9:g}n 0 {tmax}", "set filetype=binary",
                  f"write {raw} v(vreg) v(ck_div)"),
     ]
     return "\n".join(lines)
@@ -603,18 +659,20 @@ def fit_step(t, v, step_at, step_v, before=15e-9, tail=0.25):
     return {"dc_gain": float(gain), "poles_hz": [float(1 / (2 * np.pi * tau))], "zeros_hz": []}
 
 
-def regulator(corner, band, vctrl, bias=None):
+def regulator(corner, band, vctrl, bias=None, frequency=None):
     """Closed-loop response from vctrl to vreg with the ring running in a band: DC gain and poles.
 
     The same transient runs with the step and without it, and the response is their
-    difference, because vreg still creeps by a few mV after the ring's start.
+    difference, because vreg still creeps by a few mV after the ring's start. frequency,
+    the ring's own near vctrl in Hz, sets a step a 50th of its period.
     """
     bias = bias if bias is not None else loop.settled_bias(corner, 16)
     runs = {}
     for run, step in (("step", REGULATOR_STEP_V), ("base", 0.0)):
         raw = corner.folder / f"regulator_{run}.raw"
         raw.unlink(missing_ok=True)
-        loop.run_deck(corner, f"regulator_b{band}_{run}", regulator_deck(corner, band, vctrl, bias, step, raw.name))
+        loop.run_deck(corner, f"regulator_b{band}_{run}", regulator_deck(corner, band, vctrl, bias, step, raw.name,
+                                                                             frequency))
         vectors = measure.load_raw(raw, ["time", "v(vreg)", "v(ck_div)"])
         edges = measure.crossings(vectors["time"], vectors["v(ck_div)"], corner.vdd / 2)
         edges = edges[edges > REGULATOR_STEP_AT - 20e-9]

@@ -73,28 +73,89 @@ def lock(corner="tt"):
     figure.savefig(PLOTS / "lock.png", dpi=80)
 
 
-def closed_loop():
-    from model import linear
+def closed_loop_figure(folders, run, path):
+    """|closed_loop| of every grid point, one panel a corner; folders maps corner to its linear run folder."""
+    from benches import linear_bench
+
+    f = np.logspace(4, 7.3, 400)
+    figure, axes = plt.subplots(1, len(folders), figsize=(11, 3.6), sharey=True, squeeze=False)
+    for axis, (corner, folder) in zip(axes[0], folders.items()):
+        rows = linear_bench.read_table(Path(folder) / linear_bench.TABLE)
+        colours = plt.cm.viridis(np.linspace(0, 1, 16))
+        for row in rows:
+            axis.semilogx(f, 20 * np.log10(np.abs(row["loop"].closed_loop(f))), color=colours[row["band"]],
+                          linewidth=0.7)
+        bands = sorted({row["band"] for row in rows})
+        axis.axhline(-3, color="0.6", linewidth=0.6)
+        axis.axhline(2, color="0.6", linewidth=0.6, linestyle=":")
+        axis.set_title(f"{corner}: bands {', '.join(map(str, bands))}", fontsize=9)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylim(-20, 4)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0][0].set_ylabel("closed loop (dB)")
+    figure.suptitle(f"linear bench, {run}: closed-loop response over N = 7.96 to 16 after the logic's trim "
+                    "(vco extracted from its layout)", fontsize=9)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return Path(path)
+
+
+def phase_noise_figure(folder, run, out):
+    """Output phase noise by source from a noise run's table, with their sum."""
+    from benches import noise_bench
+    from model.noise import BAND_HZ
+
+    f, sources = noise_bench.read_table(Path(folder) / "phase_noise.csv")
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    total = np.zeros_like(f)
+    for name, values in sources.items():
+        axis.semilogx(f, values, linewidth=1, label=name)
+        total += 10 ** (values / 10)
+    axis.semilogx(f, 10 * np.log10(total), color="k", linewidth=1.8, label="sum")
+    axis.axvspan(*BAND_HZ, color="0.93", zorder=0)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_ylim(max(-180, np.min(10 * np.log10(total)) - 40), np.max(10 * np.log10(total)) + 10)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    axis.set_title(f"noise bench, {run}: output phase noise by source at 790 MHz, {Path(folder).name}\n"
+                   "(estimate from .noise and charge kicks, vco extracted from its layout)", fontsize=9)
+    figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    return Path(out)
+
+
+def closed_loop(run):
+    from benches import linear_bench
 
     folders = {corner: RUNS / "linear" / corner for corner in CORNERS}
     for folder in folders.values():
-        if not (folder / linear.TABLE).is_file():
-            raise SystemExit(f"{folder / linear.TABLE} is missing: run make signoff")
-    linear.closed_loop_plot(folders, PLOTS / "closed_loop.png")
+        if not (folder / linear_bench.TABLE).is_file():
+            raise SystemExit(f"{folder / linear_bench.TABLE} is missing: run make signoff")
+    closed_loop_figure(folders, run, PLOTS / "closed_loop.png")
 
 
-def phase_noise(corner="tt"):
-    from model import noise
-
+def phase_noise(run, corner="tt"):
     folder = RUNS / "noise" / corner
     if not (folder / "phase_noise.csv").is_file():
         raise SystemExit(f"{folder / 'phase_noise.csv'} is missing: run make signoff")
-    noise.plot(folder, PLOTS / "phase_noise.png")
+    phase_noise_figure(folder, run, PLOTS / "phase_noise.png")
 
 
 PLOTTERS = {"tuning": tuning, "lock": lock, "closed_loop": closed_loop, "phase_noise": phase_noise}
 
+# plots that name the run they come from, as PLOT_RUN gives it (for example "CI run of 497cff8")
+NAMED = ("closed_loop", "phase_noise")
+
 if __name__ == "__main__":
     PLOTS.mkdir(parents=True, exist_ok=True)
+    run = os.environ.get("PLOT_RUN", "last signoff run")
     for name in sys.argv[1:] or list(PLOTTERS):
-        PLOTTERS[name]()
+        if name in NAMED:
+            PLOTTERS[name](run)
+        else:
+            PLOTTERS[name]()

@@ -237,3 +237,36 @@ def test_band_guess_far_band_on_the_load_model():
     assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.5227", "let lower = $fcase0 * 1.2037"]
     # band 12 starts from band 8, the nearer, and is slower: 2.248 / 2.872 = 0.7827
     assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 0.8610", "let lower = $fcase0 * 0.6806"]
+
+
+def test_missing_count_is_read_from_the_run():
+    assert blocks.parse_missing("error: the logic asked for +lo5, which is missing\n") == ("lo", 5)
+    assert blocks.parse_missing("band = 5\ncode = 16\ncal_fail = 0\n") is None
+
+
+def test_ask_names_each_count_the_search_needs():
+    frequencies = {b: {"lo": 0.7 * 1300e6 * 0.92 ** b, "mid": 1300e6 * 0.92 ** b, "hi": 1.3 * 1300e6 * 0.92 ** b}
+                   for b in range(16)}
+    known, asked = {}, []
+    while True:
+        choice, missing = blocks.ask(blocks.counts(known), 15.8)
+        if missing is None:
+            break
+        asked.append(missing)
+        known.setdefault(missing[1], {})[missing[0]] = frequencies[missing[1]][missing[0]]
+    assert choice == (6, 16, False)
+    assert asked == [("mid", 8), ("mid", 4), ("mid", 6), ("mid", 5), ("lo", 6), ("hi", 6)]
+
+
+def test_band_guess_follows_the_voltage():
+    # one bracket step up in the same band, then down, with no other band to scale from
+    up = blocks.band_guess([(5, 0.936, "a"), (5, 1.080, "b")], 1, 1.8)
+    assert up == ["let upper = $fcase0 * 1.5000", "let lower = $fcase0"]
+    down = blocks.band_guess([(5, 1.080, "a"), (5, 0.936, "b")], 1, 1.8)
+    assert down == ["let upper = $fcase0", "let lower = $fcase0 / 1.5000"]
+
+
+def test_band_guess_scales_by_another_band():
+    cases = [(0, 0.936, "a"), (0, 1.080, "b"), (1, 0.936, "c"), (1, 1.080, "d")]
+    assert blocks.band_guess(cases, 3, 1.8) == ["let upper = $fcase2 * $fcase1 / $fcase0 * 1.05",
+                                                "let lower = $fcase2 * $fcase1 / $fcase0 / 1.1"]

@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from model import linear
+from benches import linear_bench
 from benches.loop import RunError
+from model import linear
+from model.linear import ModelError
 
 PLAIN = {"dc_gain": 1.0, "poles_hz": [], "zeros_hz": []}
 
@@ -111,13 +113,13 @@ def test_step_with_every_term_settles_to_zero():
 
 
 def test_loop_refuses_bad_parameters():
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         linear.Loop(-7.5e-6, 6e3, 240e-12, 6e-12, 1.8e9, 15.8, PLAIN)
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         linear.Loop(7.5e-6, 6e3, 240e-12, 6e-12, 1.8e9, 15.8, {"dc_gain": 1.0, "poles_hz": [-25e6], "zeros_hz": []})
 
 
-# bench parts
+# tuning curve
 
 def test_operating_point_on_the_quadratic():
     volts = {"vlo": 0.936, "vmid": 1.08, "vhi": 1.224}
@@ -130,6 +132,8 @@ def test_operating_point_on_the_quadratic():
     dv = vctrl - 1.08
     assert 800e6 + 2e9 * dv + 1e9 * dv ** 2 == pytest.approx(850e6, rel=1e-6)
     assert kvco == pytest.approx(2e9 + 2e9 * dv, rel=1e-6)
+    with pytest.raises(ModelError):
+        linear.operating_point(volts, row, 30.0)
 
 
 def test_worst_picks_either_order():
@@ -139,9 +143,11 @@ def test_worst_picks_either_order():
     assert linear.worst(rows[::-1], "bw_hz", max) == (1.2e6, "N 16, band 2, code 15")
 
 
+# bench parts
+
 def test_grid_holds_the_ends():
-    assert linear.GRID[0] == 7.96 and linear.GRID[-1] == 16.0 and 15.8 in linear.GRID
-    assert all(b - a <= 0.25 + 1e-9 for a, b in zip(linear.GRID, linear.GRID[1:]))
+    assert linear_bench.GRID[0] == 7.96 and linear_bench.GRID[-1] == 16.0 and 15.8 in linear_bench.GRID
+    assert all(b - a <= 0.25 + 1e-9 for a, b in zip(linear_bench.GRID, linear_bench.GRID[1:]))
 
 
 def test_table_round_trip(tmp_path):
@@ -150,8 +156,8 @@ def test_table_round_trip(tmp_path):
            "r_ohm": 6e3, "c1_f": 240e-12, "c2_f": 6e-12, "reg_gain": 0.99, "reg_poles_hz": "2.5e+07",
            "reg_zeros_hz": "", "crossover_hz": model.crossover_hz(), "bw_hz": model.bandwidth_hz(),
            "peaking_db": model.peaking_db()}
-    linear.write_table(tmp_path / "linear.csv", [row])
-    back = linear.read_table(tmp_path / "linear.csv")
+    linear_bench.write_table(tmp_path / "linear.csv", [row])
+    back = linear_bench.read_table(tmp_path / "linear.csv")
     assert back[0]["band"] == 2 and back[0]["code"] == 15
     assert back[0]["loop"].bandwidth_hz() == pytest.approx(row["bw_hz"], rel=1e-5)
 
@@ -159,10 +165,10 @@ def test_table_round_trip(tmp_path):
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "linear.csv"
     with pytest.raises(RunError):
-        linear.read_table(path)
-    path.write_text(",".join(linear.COLUMNS) + "\n" + ",".join(["1.0"] * 9 + ["x"] + ["1"] * 5) + "\n")
+        linear_bench.read_table(path)
+    path.write_text(",".join(linear_bench.COLUMNS) + "\n" + ",".join(["1.0"] * 9 + ["x"] + ["1"] * 5) + "\n")
     with pytest.raises(RunError):
-        linear.read_table(path)
+        linear_bench.read_table(path)
     path.write_text("n,band\n15.8,2\n")
     with pytest.raises(RunError):
-        linear.read_table(path)
+        linear_bench.read_table(path)

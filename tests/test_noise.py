@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from model import linear, noise
+from benches import noise_bench, plots
 from benches.loop import RunError
+from model import linear, noise
+from model.linear import ModelError
 
 CARRIER = 790e6
 
@@ -49,15 +51,15 @@ def test_falling_phase_noise_integrates_to_its_known_jitter():
 def test_integration_refuses_bad_spectra():
     f = np.logspace(3, 8, 50)
     good = np.full_like(f, 1e-12)
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         noise.jitter_s(f[f < 1e7], good[f < 1e7])
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         noise.jitter_s(f, np.where(f > 1e6, np.nan, good))
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         noise.jitter_s(f, -good)
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         noise.jitter_s(f[::-1], good)
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         noise.jitter_s(f, good[:-1])
 
 
@@ -84,7 +86,7 @@ def test_phase_shifts_read_a_known_kick_response():
         return 1e-12 * math.sin(2 * math.pi * ((t - 10e-9) / period % 1.0))
 
     edges = kicked_edges(period, kicks, shift_of, 200, drift=2e-17)
-    found_period, phases, shifts = noise.phase_shifts(edges, kicks)
+    found_period, phases, shifts = noise_bench.phase_shifts(edges, kicks)
     assert found_period == pytest.approx(period, rel=1e-3)
     assert phases == pytest.approx([(s + 0.5) / 10 for s in range(10)], abs=0.01)
     assert shifts == pytest.approx([shift_of(t) for t in kicks], abs=2e-15)
@@ -99,11 +101,11 @@ def test_later_edge_is_a_negative_sensitivity():
 def test_phase_shifts_need_edges_around_every_kick():
     edges = 10e-9 + np.arange(30) * 1.25e-9
     with pytest.raises(RunError):
-        noise.phase_shifts(edges, [10.5e-9])
+        noise_bench.phase_shifts(edges, [10.5e-9])
     with pytest.raises(RunError):
-        noise.phase_shifts(edges, [edges[-2]])
+        noise_bench.phase_shifts(edges, [edges[-2]])
     with pytest.raises(RunError):
-        noise.phase_shifts(edges[::-1], [20e-9])
+        noise_bench.phase_shifts(edges[::-1], [20e-9])
 
 
 def test_on_grid_wraps_the_cycle():
@@ -124,20 +126,20 @@ def test_ring_phase_noise_white_and_flicker_parts():
 
     _, flicker_part = noise.ring_phase_noise(np.abs(h), white, flat, f)
     assert flicker_part == pytest.approx((2e11) ** 2 * 1e-20 / (2 * np.pi * f) ** 2)
-    with pytest.raises(RunError):
+    with pytest.raises(ModelError):
         noise.ring_phase_noise(h, white, {"device": np.ones((3, 2))}, f)
 
 
 # MASH
 
 def test_rtl_sequence_matches_the_reference_modulator():
-    ratios = noise.mash_ratios(15.8, 4096)
+    ratios = noise_bench.mash_ratios(15.8, 4096)
     assert np.array_equal(ratios, reference_mash(52429, 4096))
     assert ratios.mean() == pytest.approx(15.8, abs=2e-3)
 
 
 def test_mash_divider_error_has_first_order_shaping():
-    error = noise.divider_error(reference_mash(52429, noise.MASH_DIVISIONS))
+    error = noise.divider_error(reference_mash(52429, noise_bench.MASH_DIVISIONS))
     f, density = noise.sequence_psd(error)
     for low, high in ((5e6, 25e6), (1e6, 5e6)):
         inside = (f > low) & (f < high)
@@ -156,19 +158,19 @@ def test_sequence_density_of_white_noise():
 
 def test_ratio_output_must_be_whole():
     good = "divisions = 3\n15\n16\n15\nend\n"
-    assert list(noise.parse_ratios(0, good, 3)) == [15, 16, 15]
+    assert list(noise_bench.parse_ratios(0, good, 3)) == [15, 16, 15]
     with pytest.raises(RunError):
-        noise.parse_ratios(0, good, 4)
+        noise_bench.parse_ratios(0, good, 4)
     with pytest.raises(RunError):
-        noise.parse_ratios(3, good, 3)
+        noise_bench.parse_ratios(3, good, 3)
     with pytest.raises(RunError):
-        noise.parse_ratios(0, good.replace("end\n", ""), 3)
+        noise_bench.parse_ratios(0, good.replace("end\n", ""), 3)
     with pytest.raises(RunError):
-        noise.parse_ratios(0, good.replace("16", "16.5"), 3)
+        noise_bench.parse_ratios(0, good.replace("16", "16.5"), 3)
     with pytest.raises(RunError):
-        noise.parse_ratios(0, good.replace("16", "19"), 3)
+        noise_bench.parse_ratios(0, good.replace("16", "19"), 3)
     with pytest.raises(RunError):
-        noise.mash_ratios(15.8, 16, program="/nonexistent/mash_sequence.vvp")
+        noise_bench.mash_ratios(15.8, 16, program="/nonexistent/mash_sequence.vvp")
 
 
 # folding by pump mismatch
@@ -224,57 +226,59 @@ def test_contributions_split_white_and_flicker():
         "onoise_r.xb.r0": np.array([3.0, 3.0]),
         "onoise_r.xb.r0_1overf": np.array([0.0, 0.0]),
     }
-    found = noise.contributions(vectors)
+    found = noise_bench.contributions(vectors)
     assert sorted(found) == ["m.xa.msky130_fd_pr__nfet_01v8", "r.xb.r0"]
     white, flicker = found["m.xa.msky130_fd_pr__nfet_01v8"]
     assert list(white) == [1.0, 1.0] and list(flicker) == [4.0, 1.0]
-    assert list(noise.summed(noise.select(found, ("xb.",)))) == [3.0, 3.0]
+    assert list(noise_bench.summed(noise_bench.select(found, ("xb.",)))) == [3.0, 3.0]
     with pytest.raises(RunError):
-        noise.summed(noise.select(found, ("xc.",)))
+        noise_bench.summed(noise_bench.select(found, ("xc.",)))
     with pytest.raises(RunError):
-        noise.contributions({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+        noise_bench.contributions({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
     with pytest.raises(RunError):
-        noise.contributions({"onoise_r1": np.array([1.0, np.nan])})
+        noise_bench.contributions({"onoise_r1": np.array([1.0, np.nan])})
 
 
 def test_probe_adds_inner_nodes_to_the_ports():
     text = ".subckt ring a b\n+ c\nx1 a n1 inv\nx2 n1 b inv\n.ends\n"
-    probe = noise.probe_subckt(text, "ring", ["n1"], "ring_probe")
+    probe = noise_bench.probe_subckt(text, "ring", ["n1"], "ring_probe")
     assert probe.splitlines()[0] == ".subckt ring_probe a b c n1"
     assert "x2 n1 b inv" in probe
     with pytest.raises(RunError):
-        noise.probe_subckt(text, "other", ["n1"], "p")
+        noise_bench.probe_subckt(text, "other", ["n1"], "p")
     with pytest.raises(RunError):
-        noise.probe_subckt(text, "ring", ["n9"], "p")
+        noise_bench.probe_subckt(text, "ring", ["n9"], "p")
     with pytest.raises(RunError):
-        noise.probe_subckt(text, "ring", ["a"], "p")
+        noise_bench.probe_subckt(text, "ring", ["a"], "p")
 
 
 def test_slew_reads_the_edge_asked_for():
     t = np.linspace(0, 4e-9, 4001)
     v = np.interp(t, [0, 1e-9, 1.1e-9, 2e-9, 2.4e-9, 4e-9], [0, 0, 1.8, 1.8, 0, 0])
-    assert noise.slew_at(t, v, 0.9, True, 0) == pytest.approx(1.8 / 0.1e-9, rel=1e-3)
-    assert noise.slew_at(t, v, 0.9, False, 0) == pytest.approx(1.8 / 0.4e-9, rel=1e-3)
+    assert noise_bench.slew_at(t, v, 0.9, True, 0) == pytest.approx(1.8 / 0.1e-9, rel=1e-3)
+    assert noise_bench.slew_at(t, v, 0.9, False, 0) == pytest.approx(1.8 / 0.4e-9, rel=1e-3)
     with pytest.raises(RunError):
-        noise.slew_at(t, v, 0.9, True, 3e-9)
+        noise_bench.slew_at(t, v, 0.9, True, 3e-9)
 
 
-def test_trip_point_of_an_inverter():
-    sweep = np.linspace(0, 1.8, 1801)
-    out = 1.8 / (1 + np.exp((sweep - 0.85) / 0.02))
-    # out = in at 0.8521, a hair above the curve's own middle
-    assert noise.trip_point(sweep, out) == pytest.approx(0.8521, abs=1e-3)
+def test_trip_points_are_read_from_the_deck():
+    text = "trip refb 0.8521\ntrip upb 0.9012\n"
+    assert noise_bench.parse_trips(text, 1.8) == (0.8521, 0.9012)
     with pytest.raises(RunError):
-        noise.trip_point(sweep, sweep + 0.1)
+        noise_bench.parse_trips("trip refb 0.8521\n", 1.8)
+    with pytest.raises(RunError):
+        noise_bench.parse_trips(text + "trip upb 0.9\n", 1.8)
+    with pytest.raises(RunError):
+        noise_bench.parse_trips(text.replace("0.9012", "1.79"), 1.8)
 
 
 def test_capacitance_must_be_read_at_every_point():
     text = "cnode 0 1.5e-13\ncnode 1 1.7e-13\n"
-    assert noise.parse_capacitance(text, 2) == pytest.approx([1.5e-13, 1.7e-13])
+    assert noise_bench.parse_capacitance(text, 2) == pytest.approx([1.5e-13, 1.7e-13])
     with pytest.raises(RunError):
-        noise.parse_capacitance(text, 3)
+        noise_bench.parse_capacitance(text, 3)
     with pytest.raises(RunError):
-        noise.parse_capacitance(text.replace("1.7e-13", "-1"), 2)
+        noise_bench.parse_capacitance(text.replace("1.7e-13", "-1"), 2)
 
 
 def test_binned_keeps_the_mean_of_a_line_spectrum():
@@ -288,23 +292,23 @@ def test_binned_keeps_the_mean_of_a_line_spectrum():
 def test_table_round_trip_and_plot(tmp_path):
     f = np.logspace(4, 7.4, 30)
     sources = {"ring": 1e-10 * (1e6 / f) ** 2, "mash": 1e-11 * np.ones_like(f)}
-    noise.write_table(tmp_path / "phase_noise.csv", f, sources)
-    read_f, read_sources = noise.read_table(tmp_path / "phase_noise.csv")
+    noise_bench.write_table(tmp_path / "phase_noise.csv", f, sources)
+    read_f, read_sources = noise_bench.read_table(tmp_path / "phase_noise.csv")
     assert read_f == pytest.approx(f, rel=1e-5)
     assert read_sources["mash"] == pytest.approx(noise.dbc(sources["mash"]), abs=0.01)
-    out = noise.plot(tmp_path, tmp_path / "phase_noise.png")
+    out = plots.phase_noise_figure(tmp_path, "a test run", tmp_path / "phase_noise.png")
     assert out.stat().st_size > 1000
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
     with pytest.raises(RunError):
-        noise.read_table(tmp_path / "none.csv")
+        noise_bench.read_table(tmp_path / "none.csv")
     (tmp_path / "bad.csv").write_text("offset_hz,ring_dbc_hz\n1e4,-90\n1e5,oops\n")
     with pytest.raises(RunError):
-        noise.read_table(tmp_path / "bad.csv")
+        noise_bench.read_table(tmp_path / "bad.csv")
     (tmp_path / "short.csv").write_text("offset_hz,ring_dbc_hz\n1e4,-90\n1e5\n")
     with pytest.raises(RunError):
-        noise.read_table(tmp_path / "short.csv")
+        noise_bench.read_table(tmp_path / "short.csv")
 
 
 EXTRACTED_VCO = """* vco, extracted by Magic
@@ -323,16 +327,16 @@ Cw0 r1 vss 1e-15
 
 
 def test_extracted_ring_devices_are_found_by_their_nets():
-    stages, ring = noise.device_groups(EXTRACTED_VCO)
+    stages, ring = noise_bench.device_groups(EXTRACTED_VCO)
     assert stages == {"r1": ("xvco.x0.", "xvco.x1."), "r2": ("xvco.x2.", "xvco.x3.")}
     assert ring == ("xvco.x0.", "xvco.x1.", "xvco.x2.", "xvco.x3.", "xvco.x6.")
 
 
 def test_schematic_ring_devices_keep_their_instance_names():
     text = ".subckt vco vdd vss\nxs2 vreg vss r1 r2 b0 b1 b2 b3 vco_stage\n.ends\n"
-    assert noise.device_groups(text) == (noise.NODE_DEVICES, noise.RING_DEVICES)
+    assert noise_bench.device_groups(text) == (noise_bench.NODE_DEVICES, noise_bench.RING_DEVICES)
 
 
 def test_a_netlist_without_the_vco_is_refused():
     with pytest.raises(RunError):
-        noise.device_groups(".subckt pfd a b\n.ends\n")
+        noise_bench.device_groups(".subckt pfd a b\n.ends\n")
