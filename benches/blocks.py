@@ -71,8 +71,8 @@ BAND_STEPS = 50
 BAND_TRIES = 4
 
 # first guesses with nothing measured yet, and the spread of a guess from a neighbour
-FIRST_UPPER_HZ = 1.8e9
-FIRST_LOWER_HZ = 0.4e9
+FIRST_UPPER_HZ = 1.5e9
+FIRST_LOWER_HZ = 0.55e9
 VOLT_RATIO = 1.5
 VOLT_SPAN = 0.08
 BAND_RATIO = 1.3

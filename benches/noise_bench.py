@@ -33,8 +33,8 @@ NOISE_SWEEP = "dec 10 1k 100meg"
 PFD_SWEEP = "dec 10 1k 100g"
 HOLD_OHM = 1.0
 
-# charge kicks on the ring: 25 phases on r1 and on r2, each kick in its own slot of cycles
-KICKS = 25
+# charge kicks on the ring: 13 phases on r1 and on r2, each kick in its own slot of cycles
+KICKS = 13
 KICK_CHARGE_C = 3e-15
 KICK_HALF_WIDTH_S = 5e-12
 SLOT_CYCLES = 8
@@ -560,15 +560,15 @@ def pfd_noise_deck(corner, probes, code, trips):
 
 
 def pfd_edge_deck(corner, probes, code):
-    """The phase detector driven by aligned edges through 50 ohm, with the pump and filter as its load."""
-    edges = " ".join(f"{t + 2:g}n 0 {t + 2.5:g}n {{vdd}} {t + 12:g}n {{vdd}} {t + 12.5:g}n 0" for t in range(0, 60, 20))
+    """The phase detector driven by one aligned rising edge through 50 ohm, with the pump and filter as its load."""
+    edges = "2n 0 2.5n {vdd}"
     vmid = loop.BRACKET[1] * corner.vdd
     save = ["v(ref)", *(f"v({n})" for stages in PFD_STAGES.values() for n, _, _ in stages)]
     lines = [f"* phase detector edges at {corner.name}", corner.includes(), *pfd_lines(corner, probes, code),
              f"vrefsrc refsrc 0 pwl(0 0 {edges})", f"vdivsrc divsrc 0 pwl(0 0 {edges})",
              "rref refsrc ref 50", "rdiv divsrc div 50",
              f".ic v(vctrl)={vmid:.4f} v(xlpf.c1_top)={vmid:.4f}", ".options klu"]
-    lines += blocks.control("option method=trap", "tran 2p 50n 0 2p", "set filetype=binary",
+    lines += blocks.control("option method=trap", "tran 2p 10n 0 2p", "set filetype=binary",
                             f"write pfd_edges.raw {' '.join(save)}")
     return "\n".join(lines)
 
@@ -607,7 +607,7 @@ def pfd_jitter(corner, probes, code):
     vectors = measure.load_raw(raw, ["time", "v(ref)", *(f"v({n})" for n in names)])
     t = vectors["time"]
     edge = measure.crossings(t, vectors["v(ref)"], corner.vdd / 2)
-    edge = edge[edge > 40e-9][0]
+    edge = edge[0]
     paths = {}
     for path, stages in PFD_STAGES.items():
         variance = 0.0

@@ -220,9 +220,9 @@ def test_cycle_means_remove_the_ripple():
 # time-step guesses of the band deck
 
 def test_band_guess_first_case_is_wide():
-    assert blocks.band_guess([(0, 0.936, "a")], 0, 1.8) == ["let upper = 1.8e+09", "let lower = 4e+08"]
+    assert blocks.band_guess([(0, 0.936, "a")], 0, 1.8) == ["let upper = 1.5e+09", "let lower = 5.5e+08"]
     # band 8 has 2.248 times band 0's load
-    assert blocks.band_guess([(8, 1.08, "a")], 0, 1.8) == ["let upper = 8.007e+08", "let lower = 1.779e+08"]
+    assert blocks.band_guess([(8, 1.08, "a")], 0, 1.8) == ["let upper = 6.673e+08", "let lower = 2.447e+08"]
 
 
 def test_band_guess_next_band_is_slower():
