@@ -45,27 +45,26 @@ def operating_points(corner, targets):
 
 
 def regulators(corner, bias, points):
-    """The regulator's response at the bands of the lowest and highest N, and each band's input capacitance.
+    """The regulator's response at the band of the highest N, and each band's input capacitance.
 
-    The response hardly moves between bands (poles of 20 to 26 MHz over bands 1 to 6 at
+    The response hardly moves between bands (poles of 20 to 26 MHz over bands 1 to 9 at
     tt with no trend, a scatter that the step's time step alone moves by 7%, and 20 to
-    26 MHz moves the bandwidth by 1%), so we step it at the two ends of the range and
-    every band takes the nearer one's. Its input on vctrl is read at every band.
+    26 MHz moves the bandwidth by 1%), so we step it once, where the ring runs fastest,
+    and every band takes it. Its input on vctrl is read at every band.
     """
     in_use = sorted({point[0] for point in points.values()})
     medians = {}
     for band in in_use:
         inside = [(point[2], nfrac) for nfrac, point in points.items() if point[0] == band]
         medians[band] = float(np.median([v for v, _ in inside])), max(nfrac for _, nfrac in inside) * loop.F_REF
-    stepped = {}
-    for band in sorted({points[min(points)][0], points[max(points)][0]}):
-        vctrl, frequency = medians[band]
-        stepped[band] = blocks.regulator(corner, band, vctrl, bias, frequency)
-        print(f"regulator, band {band} at {vctrl:.3f} V: gain {stepped[band]['dc_gain']:.3f}, "
-              f"pole {stepped[band]['poles_hz'][0] / 1e6:.1f} MHz")
+    top = points[max(points)][0]
+    vctrl, frequency = medians[top]
+    response = blocks.regulator(corner, top, vctrl, bias, frequency)
+    print(f"regulator, band {top} at {vctrl:.3f} V: gain {response['dc_gain']:.3f}, "
+          f"pole {response['poles_hz'][0] / 1e6:.1f} MHz")
     responses, inputs = {}, {}
     for band in in_use:
-        responses[band] = stepped[min(stepped, key=lambda measured: (abs(measured - band), measured))]
+        responses[band] = response
         inputs[band] = loop.regulator_input(corner, band, medians[band][0])
     return responses, inputs
 
