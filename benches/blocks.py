@@ -332,8 +332,9 @@ def calibrate(corner, bias, volts, targets, rounds=12):
     """Band and code the logic picks at each N of targets, measuring only the counts it asks for.
 
     The sequencer runs on the counts measured so far; each count it asks for and the table
-    lacks is measured, and it runs again. Returns the frequencies measured (band, then
-    point) and the choice (band, code, cal_fail) at each N.
+    lacks is measured, and it runs again. Every chosen band then gets its three points.
+    Returns the frequencies measured (band, then point) and the choice (band, code,
+    cal_fail) at each N.
     """
     frequencies = {}
     for _ in range(rounds):
@@ -347,12 +348,22 @@ def calibrate(corner, bias, volts, targets, rounds=12):
                 point, band = missing
                 wanted.setdefault(point, set()).add(band)
         if not wanted:
-            return frequencies, choices
+            break
         for point, which in sorted(wanted.items()):
             found = bands(corner, bias, sorted(which), [point], volts, known=frequencies)
             for band, row in found.items():
                 frequencies.setdefault(band, {}).update(row)
-    raise RunError(f"the logic still asked for counts after {rounds} rounds of measurement")
+    else:
+        raise RunError(f"the logic still asked for counts after {rounds} rounds of measurement")
+
+    # the search never counts band 0 at VMID, but the tuning curve needs every chosen band's three points
+    for point in POINTS:
+        which = sorted({choice[0] for choice in choices.values() if point not in frequencies.get(choice[0], {})})
+        if which:
+            found = bands(corner, bias, which, [point], volts, known=frequencies)
+            for band, row in found.items():
+                frequencies[band].update(row)
+    return frequencies, choices
 
 
 # pump

@@ -270,3 +270,22 @@ def test_band_guess_scales_by_another_band():
     cases = [(0, 0.936, "a"), (0, 1.080, "b"), (1, 0.936, "c"), (1, 1.080, "d")]
     assert blocks.band_guess(cases, 3, 1.8) == ["let upper = $fcase2 * $fcase1 / $fcase0 * 1.05",
                                                 "let lower = $fcase2 * $fcase1 / $fcase0 / 1.1"]
+
+
+def test_calibrate_measures_only_what_the_logic_asks_for(monkeypatch):
+    # band 0 never counted at VMID: 15.8 lands in band 0 here, so its mid is measured last for the tuning curve
+    frequencies = {b: {"lo": 0.7 * 850e6 * 0.92 ** b, "mid": 850e6 * 0.92 ** b, "hi": 1.3 * 850e6 * 0.92 ** b}
+                   for b in range(16)}
+    asked = []
+
+    def measured(corner, bias, which, points, volts, known=None):
+        asked.append((tuple(which), tuple(points)))
+        return {band: {point: frequencies[band][point] for point in points} for band in which}
+
+    monkeypatch.setattr(blocks, "bands", measured)
+    found, choices = blocks.calibrate(None, None, None, [15.8])
+    band, code, failed = choices[15.8]
+    assert (band, failed) == (0, False)
+    assert set(found[0]) == {"lo", "mid", "hi"}
+    assert asked[-1] == ((0,), ("mid",))
+    assert sum(len(which) * len(points) for which, points in asked) < 12
