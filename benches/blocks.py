@@ -349,8 +349,12 @@ def calibrate(corner, bias, volts, targets, rounds=12):
                 wanted.setdefault(point, set()).add(band)
         if not wanted:
             break
+
+        # the trim always counts VHI right after VLO, so both go in one deck
+        if "lo" in wanted:
+            wanted["lo+hi"] = wanted.pop("lo") | wanted.pop("hi", set())
         for point, which in sorted(wanted.items()):
-            found = bands(corner, bias, sorted(which), [point], volts, known=frequencies)
+            found = bands(corner, bias, sorted(which), point.split("+"), volts, known=frequencies)
             for band, row in found.items():
                 frequencies.setdefault(band, {}).update(row)
     else:
