@@ -70,6 +70,12 @@ BAND_CYCLES = 14
 BAND_STEPS = 50
 BAND_TRIES = 4
 
+# a record whose last four periods differ from its first five by more than this has not
+# settled (VMID at ss_hot still slows by 15% over the first 45 ns), so it runs again with
+# a longer settle
+BAND_DRIFT = 0.01
+BAND_SETTLE_GROWTH = 3
+
 # first guesses with nothing measured yet, and the spread of a guess from a neighbour
 FIRST_UPPER_HZ = 1.5e9
 FIRST_LOWER_HZ = 0.55e9
@@ -134,7 +140,8 @@ def band_deck(corner, cases, bias, known=()):
     from the change from the stop sink to the ring. The step is a 50th of the period
     that the cases before predict, and the record holds about 14 cycles, of which the
     post reads the last 60%. A case that runs faster than its step allows, or too slowly
-    for its cycles, is run again with wider bounds. known holds (band, vctrl, Hz)
+    for its cycles, is run again with wider bounds, and one still drifting with a longer
+    settle. known holds (band, vctrl, Hz)
     measured before, which only guide the guesses.
     """
     lines = [
@@ -183,11 +190,13 @@ def band_deck(corner, cases, bias, known=()):
             "set lower = $&lower",
             "set tries = 0",
             "set found = 0",
+            "set settled = 0",
+            f"set settle = {settle:g}",
             f"while $tries lt {BAND_TRIES}",
             f"  let tmax = 1 / ({BAND_STEPS} * $upper)",
-            f"  let tstop = {settle:g} + {BAND_CYCLES} / $lower",
+            f"  let tstop = $settle + {BAND_CYCLES} / $lower",
             "  set tstop = $&tstop",
-            f"  tran $&tmax $tstop {settle:g} $&tmax",
+            "  tran $&tmax $tstop $settle $&tmax",
             "  let level = (vecmax(v(ck_div)) + vecmin(v(ck_div))) / 2",
             "  let span = -1",
             "  meas tran span trig v(ck_div) val=$&level rise=2 targ v(ck_div) val=$&level rise=7",
@@ -195,7 +204,7 @@ def band_deck(corner, cases, bias, known=()):
             "  if span gt 0",
             "    let found = 5 / span",
             "    set found = $&found",
-            f"    let cycles = $found * ($tstop - {settle:g})",
+            "    let cycles = $found * ($tstop - $settle)",
             "  else",
             "    set found = 0",
             "  end",
@@ -211,15 +220,27 @@ def band_deck(corner, cases, bias, known=()):
             "        let lower = $found / 1.05",
             "        set lower = $&lower",
             "      else",
-            "        break",
+            "        let late = -1",
+            "        meas tran late trig v(ck_div) val=$&level rise=7 targ v(ck_div) val=$&level rise=11",
+            "        let drift = 0",
+            "        if late gt 0",
+            "          let drift = abs(span * 4 / (late * 5) - 1)",
+            "        end",
+            f"        if drift gt {BAND_DRIFT}",
+            f"          let settle = $settle * {BAND_SETTLE_GROWTH}",
+            "          set settle = $&settle",
+            "        else",
+            "          set settled = 1",
+            "          break",
+            "        end",
             "      end",
             "    end",
             "  end",
             "  let tries = $tries + 1",
             "  set tries = $&tries",
             "end",
-            "if $found eq 0",
-            f"  echo error: band {band} at {volts:.4f} V, the ring does not run",
+            "if $settled eq 0",
+            f"  echo error: band {band} at {volts:.4f} V, the ring does not run or does not settle",
             "end",
             f"wrdata {label}.dat v(ck_div)",
             f"set fcase{index} = $found",
