@@ -133,7 +133,7 @@ def band_guess(cases, index, vdd):
     return [f"let upper = {FIRST_UPPER_HZ / scale:.4g}", f"let lower = {FIRST_LOWER_HZ / scale:.4g}"]
 
 
-def band_deck(corner, cases, bias, known=()):
+def band_deck(corner, cases, bias, known=(), settles=None):
     """The vco with its bias and clock buffer, one short transient a (band, vctrl) case.
 
     en rises after the operating point and each record starts once vreg has recovered
@@ -142,7 +142,8 @@ def band_deck(corner, cases, bias, known=()):
     post reads the last 60%. A case that runs faster than its step allows, or too slowly
     for its cycles, is run again with wider bounds, and one still drifting with a longer
     settle. known holds (band, vctrl, Hz)
-    measured before, which only guide the guesses.
+    measured before, which only guide the guesses. settles maps vctrl to the settle that
+    an earlier case there needed, and each case starts from the longest one met at its vctrl.
     """
     lines = [
         f"* band frequencies at {corner.name}",
@@ -174,9 +175,10 @@ def band_deck(corner, cases, bias, known=()):
         "destroy all",
         "alter vhold pwl = [ 0 1 0.5n 1 0.6n 0 ]",
     ]
-    settle = BAND_SETTLE_S
     guides = [(band, volts, None) for band, volts, _ in known] + list(cases)
     lines += [f"set fcase{index} = {frequency:.6g}" for index, (_, _, frequency) in enumerate(known)]
+    levels = sorted({round(volts, 5) for _, volts, _ in cases})
+    lines += [f"set settle{level} = {(settles or {}).get(volts, BAND_SETTLE_S):g}" for level, volts in enumerate(levels)]
     for index, (band, volts, label) in enumerate(guides):
         if label is None:
             continue
@@ -191,7 +193,7 @@ def band_deck(corner, cases, bias, known=()):
             "set tries = 0",
             "set found = 0",
             "set settled = 0",
-            f"set settle = {settle:g}",
+            f"set settle = $settle{levels.index(round(volts, 5))}",
             f"while $tries lt {BAND_TRIES}",
             f"  let tmax = 1 / ({BAND_STEPS} * $upper)",
             f"  let tstop = $settle + {BAND_CYCLES} / $lower",
@@ -244,10 +246,32 @@ def band_deck(corner, cases, bias, known=()):
             "end",
             f"wrdata {label}.dat v(ck_div)",
             f"set fcase{index} = $found",
+            f"set settle{levels.index(round(volts, 5))} = $settle",
+            f"set used{index} = $settle",
             "destroy all",
         ]
+
+    # ngspice's notes can land inside a line echoed right after an analysis, so these echo at the end
+    lines += [f'echo "settle {label} $used{index}"' for index, (_, _, label) in enumerate(guides) if label]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# the settle each vctrl needed so far in this process, by corner name and vctrl, so later decks start there
+SETTLES = {}
+
+
+def parse_settles(text, cases):
+    """Settle that each case ended on, in seconds, from the band deck's echo lines."""
+    found = {}
+    for label, value in re.findall(r"^settle (\S+) (\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[label] = float(value)
+        except ValueError:
+            raise RunError(f"{label}: settle {value} is not a number") from None
+    if sorted(found) != sorted(label for _, _, label in cases):
+        raise RunError(f"the band deck reported the settle of {len(found)} of {len(cases)} cases")
+    return found
 
 
 def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None, known=None):
@@ -266,7 +290,11 @@ def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None, known=Non
     for _, _, label in cases:
         (corner.folder / f"{label}.dat").unlink(missing_ok=True)
     guides = [(band, volts[point], frequency) for band, row in (known or {}).items() for point, frequency in row.items()]
-    loop.run_deck(corner, "bands", band_deck(corner, cases, bias, guides))
+    mine = {round(v, 5): settle for (name, v), settle in SETTLES.items() if name == corner.name}
+    loop.run_deck(corner, "bands", band_deck(corner, cases, bias, guides, mine))
+    for label, settle in parse_settles((corner.folder / "bands.log").read_text(errors="replace"), cases).items():
+        key = (corner.name, round(dict((c[2], c[1]) for c in cases)[label], 5))
+        SETTLES[key] = max(SETTLES.get(key, 0.0), settle)
     found = {}
     for band, _, label in cases:
         frequency = measure.frequency(*measure.load_real(corner.folder / f"{label}.dat"))
