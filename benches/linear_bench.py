@@ -47,10 +47,11 @@ def operating_points(corner, targets):
 def regulators(corner, bias, points):
     """The regulator's response at the band of the highest N, and each band's input capacitance.
 
-    The response hardly moves between bands (poles of 20 to 26 MHz over bands 1 to 9 at
-    tt with no trend, a scatter that the step's time step alone moves by 7%, and 20 to
-    26 MHz moves the bandwidth by 1%), so we step it once, where the ring runs fastest,
-    and every band takes it. Its input on vctrl is read at every band.
+    The response hardly moves between bands: the poles of bands 1 to 9 at tt lie at 20 to
+    26 MHz with no trend, which is the fit's own scatter (0.3 mV more vctrl moved band 0's
+    from 17 to 25 MHz at ss_hot), and 20 to 26 MHz moves the bandwidth by 1%. So we step
+    it once, where the ring runs fastest, and every band takes it. Its input on vctrl is
+    read at every band.
     """
     in_use = sorted({point[0] for point in points.values()})
     medians = {}
