@@ -65,10 +65,220 @@ def check_ladder(volts, vdd):
 
 # bands and counts
 
-def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None):
+BAND_SETTLE_S = 20e-9
+BAND_CYCLES = 14
+BAND_STEPS = 50
+BAND_TRIES = 4
+
+# a record whose last four periods differ from its first five by more than this has not
+# settled (VMID at ss_hot still slows by 15% over the first 45 ns), so it runs again with
+# a longer settle
+BAND_DRIFT = 0.01
+BAND_SETTLE_GROWTH = 3
+
+# first guesses with nothing measured yet, and the spread of a guess from a neighbour
+FIRST_UPPER_HZ = 1.5e9
+FIRST_LOWER_HZ = 0.55e9
+VOLT_RATIO = 1.5
+VOLT_SPAN = 0.08
+BAND_RATIO = 1.3
+# each band code's capacitance over the ring's own, so f goes as 1 / (1 + BAND_LOAD band)
+BAND_LOAD = 0.156
+
+
+def band_guess(cases, index, vdd):
+    """Control lines that set upper and lower, the bounds on case index's frequency in Hz,
+    from the cases measured before it (fcaseJ holds case J's frequency).
+
+    The nearest voltage of the same band comes first, scaled by another band's own ratio
+    between the two voltages where one has been measured, and then the same voltage of the
+    nearest band. Band codes add capacitance, so a higher band runs slower, about as
+    1 / (1 + BAND_LOAD band) at every corner.
+    """
+    band, volts, _ = cases[index]
+    earlier = list(enumerate(cases[:index]))
+
+    def found(match):
+        hits = [j for j, case in earlier if match(case)]
+        return hits[-1] if hits else None
+
+    same_band = [j for j, case in earlier if case[0] == band]
+    if same_band:
+        j = min(reversed(same_band), key=lambda k: abs(cases[k][1] - volts))
+        other = cases[j][1]
+        for _, (b, v, _) in reversed(earlier):
+            if b == band:
+                continue
+            here = found(lambda case: case[0] == b and abs(case[1] - volts) < 1e-6)
+            there = found(lambda case: case[0] == b and abs(case[1] - other) < 1e-6)
+            if here is not None and there is not None:
+                return [f"let upper = $fcase{j} * $fcase{here} / $fcase{there} * 1.05",
+                        f"let lower = $fcase{j} * $fcase{here} / $fcase{there} / 1.1"]
+        steps = max(1.0, abs(volts - other) / (VOLT_SPAN * vdd))
+        if volts > other:
+            return [f"let upper = $fcase{j} * {VOLT_RATIO ** steps:.4f}", f"let lower = $fcase{j}"]
+        return [f"let upper = $fcase{j}", f"let lower = $fcase{j} / {VOLT_RATIO ** steps:.4f}"]
+
+    same_volts = [j for j, case in earlier if abs(case[1] - volts) < 1e-6]
+    if same_volts:
+        j = min(reversed(same_volts), key=lambda k: abs(cases[k][0] - band))
+        apart = band - cases[j][0]
+        if apart == 1:
+            return [f"let upper = $fcase{j} * 1.02", f"let lower = $fcase{j} / {BAND_RATIO}"]
+        if apart == -1:
+            return [f"let upper = $fcase{j} * {BAND_RATIO}", f"let lower = $fcase{j} / 1.02"]
+        ratio = (1 + BAND_LOAD * cases[j][0]) / (1 + BAND_LOAD * band)
+        return [f"let upper = $fcase{j} * {ratio * 1.1:.4f}", f"let lower = $fcase{j} * {ratio / 1.15:.4f}"]
+    scale = 1 + BAND_LOAD * band
+    return [f"let upper = {FIRST_UPPER_HZ / scale:.4g}", f"let lower = {FIRST_LOWER_HZ / scale:.4g}"]
+
+
+def band_deck(corner, cases, bias, known=(), settles=None):
+    """The vco with its bias and clock buffer, one short transient a (band, vctrl) case.
+
+    en rises after the operating point and each record starts once vreg has recovered
+    from the change from the stop sink to the ring. The step is a 50th of the period
+    that the cases before predict, and the record holds about 14 cycles, of which the
+    post reads the last 60%. A case that runs faster than its step allows, or too slowly
+    for its cycles, is run again with wider bounds, and one still drifting with a longer
+    settle. known holds (band, vctrl, Hz)
+    measured before, which only guide the guesses. settles maps vctrl to the settle that
+    an earlier case there needed, and each case starts from the longest one met at its vctrl.
+    """
+    lines = [
+        f"* band frequencies at {corner.name}",
+        corner.includes(),
+        ".options klu method=trap",
+        "vdd vdd 0 {vdd}",
+        "vctl vctrl 0 dc 1.0",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        PUMP_LOAD,
+        *loop.vco_lines({"f0": "dc 0", "f1": "dc 0", **{f"b{i}": "dc 0" for i in range(4)},
+                         "en": "pwl(0 0 1n 0 1.2n {vdd})"}),
+        *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
+
+        # clkbuf's coupling capacitor starts with its running charge, trip + vreg / 2, because
+        # its receiver's own bias would take about 35 ns to get there. A switch holds the node
+        # through the operating point and lets go before en rises; it stands in for .ic, which
+        # would need a reset, and so a reload of the circuit, for each case.
+        "vcouple couple 0 dc 0",
+        "vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)",
+        "shold xclk.b couple hold 0 holdswitch",
+        ".model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+        ".control",
+        "set num_threads=1",
+        loop.SPEED_OPTIONS,
+        "alter vhold pwl = [ 0 0 1n 0 ]",
+        "op",
+        "let trip = v(xclk.b)",
+        "set trip = $&trip",
+        "destroy all",
+        "alter vhold pwl = [ 0 1 0.5n 1 0.6n 0 ]",
+    ]
+    guides = [(band, volts, None) for band, volts, _ in known] + list(cases)
+    lines += [f"set fcase{index} = {frequency:.6g}" for index, (_, _, frequency) in enumerate(known)]
+    levels = sorted({round(volts, 5) for _, volts, _ in cases})
+    lines += [f"set settle{level} = {(settles or {}).get(volts, BAND_SETTLE_S):g}" for level, volts in enumerate(levels)]
+    for index, (band, volts, label) in enumerate(guides):
+        if label is None:
+            continue
+        lines += [f"alter vsb{bit} dc = {level * corner.vdd:g}" for bit, level in enumerate(loop.bits(band, 4))]
+        lines += [
+            f"alter vctl dc = {volts:.5f}",
+            f"let start = $trip + {volts / 2:.5f}",
+            "alter vcouple dc = $&start",
+            *band_guess(guides, index, corner.vdd),
+            "set upper = $&upper",
+            "set lower = $&lower",
+            "set tries = 0",
+            "set found = 0",
+            "set settled = 0",
+            f"set settle = $settle{levels.index(round(volts, 5))}",
+            f"while $tries lt {BAND_TRIES}",
+            f"  let tmax = 1 / ({BAND_STEPS} * $upper)",
+            f"  let tstop = $settle + {BAND_CYCLES} / $lower",
+            "  set tstop = $&tstop",
+            "  tran $&tmax $tstop $settle $&tmax",
+            "  let level = (vecmax(v(ck_div)) + vecmin(v(ck_div))) / 2",
+            "  let span = -1",
+            "  meas tran span trig v(ck_div) val=$&level rise=2 targ v(ck_div) val=$&level rise=7",
+            "  let cycles = 0",
+            "  if span gt 0",
+            "    let found = 5 / span",
+            "    set found = $&found",
+            "    let cycles = $found * ($tstop - $settle)",
+            "  else",
+            "    set found = 0",
+            "  end",
+            "  if $found eq 0",
+            "    let lower = $lower / 1.6",
+            "    set lower = $&lower",
+            "  else",
+            "    if $found gt $upper",
+            "      let upper = $found * 1.1",
+            "      set upper = $&upper",
+            "    else",
+            f"      if cycles lt {BAND_CYCLES - 2}",
+            "        let lower = $found / 1.05",
+            "        set lower = $&lower",
+            "      else",
+            "        let late = -1",
+            "        meas tran late trig v(ck_div) val=$&level rise=7 targ v(ck_div) val=$&level rise=11",
+            "        let drift = 0",
+            "        if late gt 0",
+            "          let drift = abs(span * 4 / (late * 5) - 1)",
+            "        end",
+            f"        if drift gt {BAND_DRIFT}",
+            f"          let settle = $settle * {BAND_SETTLE_GROWTH}",
+            "          set settle = $&settle",
+            "        else",
+            "          set settled = 1",
+            "          break",
+            "        end",
+            "      end",
+            "    end",
+            "  end",
+            "  let tries = $tries + 1",
+            "  set tries = $&tries",
+            "end",
+            "if $settled eq 0",
+            f"  echo error: band {band} at {volts:.4f} V, the ring does not run or does not settle",
+            "end",
+            f"wrdata {label}.dat v(ck_div)",
+            f"set fcase{index} = $found",
+            f"set settle{levels.index(round(volts, 5))} = $settle",
+            f"set used{index} = $settle",
+            "destroy all",
+        ]
+
+    # ngspice's notes can land inside a line echoed right after an analysis, so these echo at the end
+    lines += [f'echo "settle {label} $used{index}"' for index, (_, _, label) in enumerate(guides) if label]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# the settle each vctrl needed so far in this process, by corner name and vctrl, so later decks start there
+SETTLES = {}
+
+
+def parse_settles(text, cases):
+    """Settle that each case ended on, in seconds, from the band deck's echo lines."""
+    found = {}
+    for label, value in re.findall(r"^settle (\S+) (\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[label] = float(value)
+        except ValueError:
+            raise RunError(f"{label}: settle {value} is not a number") from None
+    if sorted(found) != sorted(label for _, _, label in cases):
+        raise RunError(f"the band deck reported the settle of {len(found)} of {len(cases)} cases")
+    return found
+
+
+def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None, known=None):
     """clk_out frequency of each band asked for at VLO, VMID and VHI, in Hz.
 
     volts maps lo, mid and hi to vctrl; by default they are the ladder's own values.
+    known, a result of an earlier call at the same volts, only guides the time steps.
     """
     which = list(which)
     points = list(points)
@@ -79,7 +289,12 @@ def bands(corner, bias, which=range(BANDS), points=POINTS, volts=None):
     cases = [(band, volts[point], f"band_{band}_{point}") for band in which for point in points]
     for _, _, label in cases:
         (corner.folder / f"{label}.dat").unlink(missing_ok=True)
-    loop.run_deck(corner, "bands", loop.tune_deck(corner, cases, bias))
+    guides = [(band, volts[point], frequency) for band, row in (known or {}).items() for point, frequency in row.items()]
+    mine = {round(v, 5): settle for (name, v), settle in SETTLES.items() if name == corner.name}
+    loop.run_deck(corner, "bands", band_deck(corner, cases, bias, guides, mine))
+    for label, settle in parse_settles((corner.folder / "bands.log").read_text(errors="replace"), cases).items():
+        key = (corner.name, round(dict((c[2], c[1]) for c in cases)[label], 5))
+        SETTLES[key] = max(SETTLES.get(key, 0.0), settle)
     found = {}
     for band, _, label in cases:
         frequency = measure.frequency(*measure.load_real(corner.folder / f"{label}.dat"))
@@ -138,6 +353,70 @@ def choose(counts_table, nfrac, program=CALIBRATION_RUN):
     result = subprocess.run(["vvp", "-n", str(program), *calibration_arguments(counts_table, nfrac)],
                             capture_output=True, text=True)
     return parse_choice(result.returncode, result.stdout + result.stderr)
+
+
+def parse_missing(text):
+    """(point, band) of the count that the calibration run asked for and did not have, or None."""
+    found = re.findall(r"asked for \+(lo|mid|hi)(\d+), which is missing", text)
+    if len(found) != 1:
+        return None
+    point, band = found[0]
+    return point, int(band)
+
+
+def ask(counts_table, nfrac, program=CALIBRATION_RUN):
+    """The logic's choice as choose gives it, or the (point, band) count that it asked for first and the table lacks."""
+    if not Path(program).is_file():
+        raise RunError(f"{program} is missing: run make rtl")
+    result = subprocess.run(["vvp", "-n", str(program), *calibration_arguments(counts_table, nfrac)],
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    missing = parse_missing(text)
+    if result.returncode == 2 and missing is not None:
+        return None, missing
+    return parse_choice(result.returncode, text), None
+
+
+def calibrate(corner, bias, volts, targets, rounds=12):
+    """Band and code the logic picks at each N of targets, measuring only the counts it asks for.
+
+    The sequencer runs on the counts measured so far; each count it asks for and the table
+    lacks is measured, and it runs again. Every chosen band then gets its three points.
+    Returns the frequencies measured (band, then point) and the choice (band, code,
+    cal_fail) at each N.
+    """
+    frequencies = {}
+    for _ in range(rounds):
+        table = counts(frequencies)
+        choices, wanted = {}, {}
+        for nfrac in targets:
+            choice, missing = ask(table, nfrac)
+            if missing is None:
+                choices[nfrac] = choice
+            else:
+                point, band = missing
+                wanted.setdefault(point, set()).add(band)
+        if not wanted:
+            break
+
+        # the trim always counts VHI right after VLO, so both go in one deck
+        if "lo" in wanted:
+            wanted["lo+hi"] = wanted.pop("lo") | wanted.pop("hi", set())
+        for point, which in sorted(wanted.items()):
+            found = bands(corner, bias, sorted(which), point.split("+"), volts, known=frequencies)
+            for band, row in found.items():
+                frequencies.setdefault(band, {}).update(row)
+    else:
+        raise RunError(f"the logic still asked for counts after {rounds} rounds of measurement")
+
+    # the search never counts band 0 at VMID, but the tuning curve needs every chosen band's three points
+    for point in POINTS:
+        which = sorted({choice[0] for choice in choices.values() if point not in frequencies.get(choice[0], {})})
+        if which:
+            found = bands(corner, bias, which, [point], volts, known=frequencies)
+            for band, row in found.items():
+                frequencies[band].update(row)
+    return frequencies, choices
 
 
 # pump
@@ -366,8 +645,12 @@ REGULATOR_RAMP = 0.1e-9
 REGULATOR_STOP = 90e-9
 
 
-def regulator_deck(corner, band, vctrl, bias, step, raw):
-    """The vco with its bias and clkbuf, the ring running, and a step on vctrl."""
+def regulator_deck(corner, band, vctrl, bias, step, raw, frequency=None):
+    """The vco with its bias and clkbuf, the ring running, and a step on vctrl.
+
+    Given the ring's frequency, the deck runs on KLU with a 50th of its period as the
+    step; without it, on a 20 ps step.
+    """
     at = REGULATOR_STEP_AT * 1e9
     ramp = REGULATOR_RAMP * 1e9
     lines = [
@@ -383,10 +666,13 @@ def regulator_deck(corner, band, vctrl, bias, step, raw):
 
     # en rises after the operating point, so the ring leaves its trip point at once
     sources["en"] = "pwl(0 0 1n 0 1.2n {vdd})"
+    tmax = f"{min(20.0, 1e12 / (BAND_STEPS * frequency)):.3f}p" if frequency else "20p"
+    if frequency:
+        lines.append(".options klu")
     lines += [
         *loop.vco_lines(sources),
         *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
-        *control(loop.SPEED_OPTIONS, f"tran 20p {REGULATOR_STOP * 1e9:g}n 0 20p", "set filetype=binary",
+        *control(loop.SPEED_OPTIONS, f"tran {tmax} {REGULATOR_STOP * 1e9:g}n 0 {tmax}", "set filetype=binary",
                  f"write {raw} v(vreg) v(ck_div)"),
     ]
     return "\n".join(lines)
@@ -437,18 +723,20 @@ def fit_step(t, v, step_at, step_v, before=15e-9, tail=0.25):
     return {"dc_gain": float(gain), "poles_hz": [float(1 / (2 * np.pi * tau))], "zeros_hz": []}
 
 
-def regulator(corner, band, vctrl, bias=None):
+def regulator(corner, band, vctrl, bias=None, frequency=None):
     """Closed-loop response from vctrl to vreg with the ring running in a band: DC gain and poles.
 
     The same transient runs with the step and without it, and the response is their
-    difference, because vreg still creeps by a few mV after the ring's start.
+    difference, because vreg still creeps by a few mV after the ring's start. frequency,
+    the ring's own near vctrl in Hz, sets a step a 50th of its period.
     """
     bias = bias if bias is not None else loop.settled_bias(corner, 16)
     runs = {}
     for run, step in (("step", REGULATOR_STEP_V), ("base", 0.0)):
         raw = corner.folder / f"regulator_{run}.raw"
         raw.unlink(missing_ok=True)
-        loop.run_deck(corner, f"regulator_b{band}_{run}", regulator_deck(corner, band, vctrl, bias, step, raw.name))
+        loop.run_deck(corner, f"regulator_b{band}_{run}", regulator_deck(corner, band, vctrl, bias, step, raw.name,
+                                                                             frequency))
         vectors = measure.load_raw(raw, ["time", "v(vreg)", "v(ck_div)"])
         edges = measure.crossings(vectors["time"], vectors["v(ck_div)"], corner.vdd / 2)
         edges = edges[edges > REGULATOR_STEP_AT - 20e-9]

@@ -215,3 +215,77 @@ def test_cycle_means_remove_the_ripple():
     v = 1.0 + 0.1 * np.sin(2 * np.pi * t / 1.25e-9) + 1e6 * t
     middles, means = blocks.cycle_means(t, v, np.arange(0, 20e-9, 1.25e-9))
     assert np.allclose(means, 1.0 + 1e6 * middles, atol=1e-5)
+
+
+# time-step guesses of the band deck
+
+def test_band_guess_first_case_is_wide():
+    assert blocks.band_guess([(0, 0.936, "a")], 0, 1.8) == ["let upper = 1.5e+09", "let lower = 5.5e+08"]
+    # band 8 has 2.248 times band 0's load
+    assert blocks.band_guess([(8, 1.08, "a")], 0, 1.8) == ["let upper = 6.673e+08", "let lower = 2.447e+08"]
+
+
+def test_band_guess_next_band_is_slower():
+    cases = [(3, 0.936, "a"), (4, 0.936, "b"), (2, 0.936, "c")]
+    assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.02", "let lower = $fcase0 / 1.3"]
+    assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 1.3", "let lower = $fcase0 / 1.02"]
+
+
+def test_band_guess_far_band_on_the_load_model():
+    # band 8 to band 4: (1 + 8 x 0.156) / (1 + 4 x 0.156) = 1.3842, so 1.5227 and 1.2037
+    cases = [(8, 1.08, "a"), (4, 1.08, "b"), (12, 1.08, "c")]
+    assert blocks.band_guess(cases, 1, 1.8) == ["let upper = $fcase0 * 1.5227", "let lower = $fcase0 * 1.2037"]
+    # band 12 starts from band 8, the nearer, and is slower: 2.248 / 2.872 = 0.7827
+    assert blocks.band_guess(cases, 2, 1.8) == ["let upper = $fcase0 * 0.8610", "let lower = $fcase0 * 0.6806"]
+
+
+def test_missing_count_is_read_from_the_run():
+    assert blocks.parse_missing("error: the logic asked for +lo5, which is missing\n") == ("lo", 5)
+    assert blocks.parse_missing("band = 5\ncode = 16\ncal_fail = 0\n") is None
+
+
+def test_ask_names_each_count_the_search_needs():
+    frequencies = {b: {"lo": 0.7 * 1300e6 * 0.92 ** b, "mid": 1300e6 * 0.92 ** b, "hi": 1.3 * 1300e6 * 0.92 ** b}
+                   for b in range(16)}
+    known, asked = {}, []
+    while True:
+        choice, missing = blocks.ask(blocks.counts(known), 15.8)
+        if missing is None:
+            break
+        asked.append(missing)
+        known.setdefault(missing[1], {})[missing[0]] = frequencies[missing[1]][missing[0]]
+    assert choice == (6, 16, False)
+    assert asked == [("mid", 8), ("mid", 4), ("mid", 6), ("mid", 5), ("lo", 6), ("hi", 6)]
+
+
+def test_band_guess_follows_the_voltage():
+    # one bracket step up in the same band, then down, with no other band to scale from
+    up = blocks.band_guess([(5, 0.936, "a"), (5, 1.080, "b")], 1, 1.8)
+    assert up == ["let upper = $fcase0 * 1.5000", "let lower = $fcase0"]
+    down = blocks.band_guess([(5, 1.080, "a"), (5, 0.936, "b")], 1, 1.8)
+    assert down == ["let upper = $fcase0", "let lower = $fcase0 / 1.5000"]
+
+
+def test_band_guess_scales_by_another_band():
+    cases = [(0, 0.936, "a"), (0, 1.080, "b"), (1, 0.936, "c"), (1, 1.080, "d")]
+    assert blocks.band_guess(cases, 3, 1.8) == ["let upper = $fcase2 * $fcase1 / $fcase0 * 1.05",
+                                                "let lower = $fcase2 * $fcase1 / $fcase0 / 1.1"]
+
+
+def test_calibrate_measures_only_what_the_logic_asks_for(monkeypatch):
+    # band 0 never counted at VMID: 15.8 lands in band 0 here, so its mid is measured last for the tuning curve
+    frequencies = {b: {"lo": 0.7 * 850e6 * 0.92 ** b, "mid": 850e6 * 0.92 ** b, "hi": 1.3 * 850e6 * 0.92 ** b}
+                   for b in range(16)}
+    asked = []
+
+    def measured(corner, bias, which, points, volts, known=None):
+        asked.append((tuple(which), tuple(points)))
+        return {band: {point: frequencies[band][point] for point in points} for band in which}
+
+    monkeypatch.setattr(blocks, "bands", measured)
+    found, choices = blocks.calibrate(None, None, None, [15.8])
+    band, code, failed = choices[15.8]
+    assert (band, failed) == (0, False)
+    assert set(found[0]) == {"lo", "mid", "hi"}
+    assert asked[-1] == ((0,), ("mid",))
+    assert sum(len(which) * len(points) for which, points in asked) < 12
