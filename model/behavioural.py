@@ -1,50 +1,24 @@
-"""Behavioural model bench: cold start, spread profile and monitor on the model loop at one corner."""
+"""The behavioural model loop: the logic in d_cosim, the phase detector and pump, the lpf cell,
+the regulator's response and the phase-domain ring, and the plans of its runs."""
 
 import math
-import re
-import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from benches import loop, measure
 
 F_REF = 50e6
 PERIOD_REF = 1 / F_REF
 FRONT = ROOT / "model" / "behavioural.spice"
 RING_OSDI = ROOT / "build" / "model" / "ring_model.osdi"
 
-# profile: 0.5% down over 800 divisions and back over 800, averaged over 32 cycles
+# profile: 0.5% down over 800 divisions and back over 800
 SPREAD = 0.005
 PROFILE_CYCLES = 1600
-AVERAGE_CYCLES = 32
 PRESCALE = 8
-PUMP_CODES = range(10, 46)
 
 
-class ModelError(loop.RunError):
+class ModelError(Exception):
     pass
-
-
-# ngspice output
-
-def measures(text, names):
-    """Values of the named .meas results in an ngspice log; a missing or failed one fails."""
-    found = {}
-    for name in names:
-        hits = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
-        if len(hits) != 1:
-            raise ModelError(f"measure {name} is missing or repeated in the log")
-        try:
-            found[name] = float(hits[0])
-        except ValueError:
-            raise ModelError(f"measure {name} did not run ({hits[0]})") from None
-        if not np.isfinite(found[name]):
-            raise ModelError(f"measure {name} is not a number")
-    return found
 
 
 # phase detector and pump on their own
@@ -111,17 +85,6 @@ def front_lines(i_up, i_down, reset_s, delay_s, vdd, coded):
     lines.append(f"xfront vdd 0 ref_in div cp_en c0 c1 c2 c3 c4 c5 vctrl furrow_front_coded up_zero={up_zero:g}"
                  f" up_step={up_step:g} down_zero={down_zero:g} down_step={down_step:g} {timing}")
     return lines
-
-
-def front_figures(text):
-    """Charge into vctrl per case (coulombs), the delay from ref_in to up and the reset pulse."""
-    names = [f"q_{name}" for name, _ in FRONT_LEADS] + ["ref_edge", "up_rise", "up_fall", "dn_rise"]
-    found = measures(text, names)
-    figures = {name: found[f"q_{name}"] for name, _ in FRONT_LEADS}
-    figures["delay_s"] = found["up_rise"] - found["ref_edge"]
-    figures["reset_s"] = found["up_fall"] - found["dn_rise"]
-    return figures
-
 
 # register writes and the plans
 
@@ -295,17 +258,6 @@ OUTPUT_STEP = 1e-9
 LONGEST_STEP = 2.5e-9
 
 
-def pump_line(currents):
-    """Each side's current as a line in the code, (up_zero, up_step, down_zero, down_step), by least squares."""
-    codes = sorted(currents)
-    if len(codes) < 2:
-        raise ModelError("the pump needs at least two codes to fit its line")
-    up_step, up_zero = np.polyfit(codes, [currents[code][0] for code in codes], 1)
-    down_step, down_zero = np.polyfit(codes, [currents[code][1] for code in codes], 1)
-    if up_step <= 0 or down_step <= 0:
-        raise ModelError("the pump's current does not rise with its code")
-    return float(up_zero), float(up_step), float(down_zero), float(down_step)
-
 
 def regulator_lines(response, source, output, start):
     """The regulator's fitted response from source to output at unit DC gain, as first-order sections on 1 pF.
@@ -344,9 +296,10 @@ def ring_parameters(ladder, frequencies):
             f" vdd={{vdd}} longest={LONGEST_STEP:g} mon_exact=0\n+ {points}")
 
 
-def model_deck(corner, plan, figures, regulator, logic):
+def model_deck(corner, plan, figures, regulator, logic, vctrl_load):
     """The model loop for one plan: the logic in d_cosim, the behavioural front, the lpf
-    cell, the force mux and regulator response, and the ring model."""
+    cell with the regulator's input device (vctrl_load), the force mux and regulator
+    response, and the ring model."""
     ladder = figures["ladder"]
     up_zero, up_step, down_zero, down_step = figures["pump_line"]
     stop = edge_time(plan.stop_cycle)
@@ -385,7 +338,7 @@ def model_deck(corner, plan, figures, regulator, logic):
         f" up_zero={up_zero:.6g} up_step={up_step:.6g} down_zero={down_zero:.6g} down_step={down_step:.6g}"
         f" reset_s={figures['pfd']['reset_s']:.6g} delay_s={figures['pfd']['delay_s']:.6g}",
         "xlpf vdd 0 vctrl vmid preset lpf",
-        loop.REGULATOR_LOAD,
+        vctrl_load,
 
         "",
         "* force mux and regulator",
@@ -414,258 +367,3 @@ def model_deck(corner, plan, figures, regulator, logic):
         "",
     ]
     return "\n".join(lines)
-
-
-# figures from the traces
-
-def rising(t, v, vdd):
-    return measure.crossings(t, v, vdd / 2)
-
-
-def falling(t, v, vdd):
-    return measure.crossings(t, v, vdd / 2, rising=False)
-
-
-def lock_times(t, lock, releases, ends, vdd):
-    """Time from each reset release to the first rise of the lock flag before its slot ends.
-
-    The flag must still be high at the slot's end, so a lock that drops again is
-    not counted.
-    """
-    t = np.asarray(t, float)
-    lock = np.asarray(lock, float)
-    if len(t) != len(lock) or len(t) < 2:
-        raise ModelError("the lock trace is garbled")
-    if len(releases) != len(ends) or not releases:
-        raise ModelError("no cold start to time")
-    rises = rising(t, lock, vdd)
-    times = []
-    for release, end in zip(releases, ends):
-        if end > t[-1]:
-            raise ModelError(f"the run stopped at {t[-1] * 1e6:.2f} us, before the slot ending at {end * 1e6:.2f} us")
-        inside = rises[(rises > release) & (rises < end)]
-        if len(inside) == 0:
-            raise ModelError(f"no lock between {release * 1e6:.2f} and {end * 1e6:.2f} us")
-        if np.interp(end, t, lock) < vdd / 2:
-            raise ModelError(f"lock rose at {inside[0] * 1e6:.2f} us but was low at {end * 1e6:.2f} us")
-        times.append(float(inside[0] - release))
-    return times
-
-
-def ideal_ratio(t, top, nfrac, spread=SPREAD, period=PROFILE_CYCLES * PERIOD_REF):
-    """The specification's triangle: N.frac at each top, down by spread over half a period and back."""
-    position = np.mod((np.asarray(t, float) - top) / period, 1.0)
-    return nfrac * (1 - spread * (1 - np.abs(1 - 2 * position)))
-
-
-def profile_error_pct(edges, phase, top, nfrac, average=AVERAGE_CYCLES, steps=64):
-    """Largest deviation of the frequency averaged over `average` reference cycles from the
-    ideal triangle averaged over the same span, as a share of the carrier.
-
-    edges are reference edge times across the judged span and phase the oscillator's
-    phase (cycles) at them, and each span starts at one edge. The ideal's mean is taken
-    over `steps` points a span, which is exact to a few ppm of the depth at the corners.
-    """
-    edges = np.asarray(edges, float)
-    phase = np.asarray(phase, float)
-    if len(edges) != len(phase) or len(edges) <= average or not np.all(np.diff(edges) > 0):
-        raise ModelError("too few or disordered reference edges to average the profile")
-    if not (np.all(np.isfinite(phase)) and np.all(np.diff(phase) > 0)):
-        raise ModelError("the oscillator's phase does not advance at every reference edge")
-    first, last = edges[:-average], edges[average:]
-    measured = (phase[average:] - phase[:-average]) / (last - first)
-    fraction = (np.arange(steps) + 0.5) / steps
-    spans = first[:, None] + (last - first)[:, None] * fraction[None, :]
-    ideal = ideal_ratio(spans, top, nfrac).mean(axis=1) * F_REF
-    return float(100 * np.max(np.abs(measured - ideal)) / (nfrac * F_REF))
-
-
-def monitor_error_pct(count, cycles, phase_start, phase_end, start, end):
-    """The monitor's mean frequency (count of VCO/8 edges over its window of reference
-    cycles) against the oscillator's mean over the window's times, in percent."""
-    if not (cycles > 0 and end > start and count > 0):
-        raise ModelError(f"no monitor window to judge (count {count}, {cycles} cycles, {start} to {end} s)")
-    monitored = count * PRESCALE * F_REF / cycles
-    loop_mean = (phase_end - phase_start) / (end - start)
-    if not loop_mean > 0:
-        raise ModelError("the oscillator did not run through the monitor's window")
-    return float(100 * abs(monitored - loop_mean) / loop_mean)
-
-
-def monitor_flags(results):
-    """1 when every window passed exactly where its spread matched its bounds, and both
-    mismatches (spread off on bounds for spread on, and the converse) were run."""
-    cases = {(result["spread"], result["bounds_for_spread"]) for result in results}
-    if not {(False, True), (True, False)} <= cases:
-        raise ModelError("the flag needs a window with spread off on bounds for spread on, and the converse")
-    return int(all(bool(result["pass"]) == (result["spread"] == result["bounds_for_spread"]) for result in results))
-
-
-# the bench
-
-def measure_blocks(corner, targets):
-    """Everything the model takes from the blocks at this corner, each from its own deck."""
-    from benches import blocks
-    from model import linear
-    figures = {"ladder": blocks.ladder(corner)}
-    volts = {name[1:]: value for name, value in figures["ladder"].items()}
-    bias = loop.settled_bias(corner, 16)
-    figures["bands"] = blocks.bands(corner, bias, volts=volts)
-    table = blocks.counts(figures["bands"])
-    for band in range(blocks.BANDS):
-        f, c = figures["bands"][band], table[band]
-        print(f"band {band}: {f['lo'] / 1e6:.1f} {f['mid'] / 1e6:.1f} {f['hi'] / 1e6:.1f} MHz, "
-              f"counts {c['lo']} {c['mid']} {c['hi']}")
-    figures["pump_line"] = pump_line(blocks.pump(corner, PUMP_CODES))
-    print("pump: up {:.3f} + {:.4f} code uA, down {:.3f} + {:.4f} code uA".format(
-        *(value * 1e6 for value in figures["pump_line"])))
-    figures["pfd"] = blocks.pfd(corner)
-    print(f"pfd: reset {figures['pfd']['reset_s'] * 1e9:.3f} ns, delay {figures['pfd']['delay_s'] * 1e9:.3f} ns")
-    figures["regulators"] = {}
-    for nfrac in targets:
-        band, code, failed = blocks.choose(table, nfrac)
-        if failed:
-            raise ModelError(f"the logic's calibration fails at N = {nfrac} on the measured counts")
-        vctrl, _ = linear.operating_point(figures["ladder"], figures["bands"][band], nfrac)
-        response = blocks.regulator(corner, band, vctrl, bias)
-        figures["regulators"][nfrac] = response
-        print(f"N {nfrac:g}: band {band}, code {code}, vctrl {vctrl:.3f} V, regulator pole "
-              f"{response['poles_hz'][0] / 1e6:.1f} MHz")
-    return figures
-
-
-def load_run(corner, plan):
-    vectors = measure.load_raw(corner.folder / f"{plan.name}.raw", ["time", *SAVED])
-    stop = edge_time(plan.stop_cycle)
-    if vectors["time"][-1] < stop - 5 * OUTPUT_STEP:
-        raise ModelError(f"{plan.name} stopped at {vectors['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
-    return vectors
-
-
-def window_results(plan, vectors, vdd):
-    """Each monitor window of the plan: its times from the counter's request, count, pass and figures."""
-    t = vectors["time"]
-    starts = rising(t, vectors["v(request)"], vdd)
-    stops = falling(t, vectors["v(request)"], vdd)
-    dones = rising(t, vectors["v(mon_done)"], vdd)
-    results = []
-    for window in plan.windows:
-        begin, end = write_time(window["start"]), edge_time(window["end"])
-        opened = starts[(starts > begin) & (starts < end)]
-        if len(opened) != 1:
-            raise ModelError(f"{plan.name}: {len(opened)} monitor windows opened after the start at {begin * 1e6:.2f} us")
-        closed = stops[stops > opened[0]]
-        finished = dones[(dones > opened[0]) & (dones < end)]
-        if len(closed) == 0 or len(finished) != 1 or closed[0] > finished[0]:
-            raise ModelError(f"{plan.name}: the monitor window opened at {opened[0] * 1e6:.2f} us never finished")
-        start, stop, done = opened[0], closed[0], finished[0]
-        cycles = round((stop - start) / PERIOD_REF)
-        if cycles != window["periods"] * PROFILE_CYCLES:
-            raise ModelError(f"{plan.name}: the window lasted {cycles} reference cycles, "
-                             f"not {window['periods']} periods")
-        read = done + 5e-9
-        count = float(np.interp(read, t, vectors["v(count)"]))
-        if abs(count - round(count)) > 0.01:
-            raise ModelError(f"{plan.name}: the count {count} read at {read * 1e6:.3f} us is not a whole number")
-        inside = (t >= start) & (t <= stop)
-        active = vectors["v(spread_active)"][inside] > vdd / 2
-        if not np.all(active == window["spread"]):
-            raise ModelError(f"{plan.name}: spread was not {'on' if window['spread'] else 'off'} "
-                             "through the whole window")
-        phase = np.interp([start, stop], t, vectors["v(phase)"])
-        results.append({**window, "start_s": float(start), "stop_s": float(stop), "count": int(round(count)),
-                        "pass": int(np.interp(read, t, vectors["v(mon_pass)"]) > vdd / 2),
-                        "error_pct": monitor_error_pct(round(count), cycles, phase[0], phase[1], start, stop)})
-    return results
-
-
-def profile_figures(result, vectors, vdd):
-    """profile_err_pct from the top where spread turned on to the end of the window after it,
-    the triangle aligned to that top: over the first period and over the periods after it.
-
-    Turned on at a whole N.frac, the modulator's first accumulator wraps from 0 to
-    nearly 1 at the first step down, so the divider's phase steps by a VCO cycle
-    once. The loop's answer to that step belongs to turning spread on, not to the
-    profile, so the first period is printed apart.
-    """
-    if result["changed"] is None:
-        raise ModelError("the spread window has no change of spread before it to start the profile from")
-    t = vectors["time"]
-    turned = rising(t, vectors["v(spread_active)"], vdd)
-    turned = turned[(turned > write_time(result["changed"])) & (turned < result["start_s"])]
-    if len(turned) != 1:
-        raise ModelError(f"spread turned on {len(turned)} times before the window")
-    tops = np.concatenate([rising(t, vectors["v(top)"], vdd), falling(t, vectors["v(top)"], vdd)])
-    top = tops[np.argmin(np.abs(tops - turned[0]))]
-    if abs(top - turned[0]) > 2 * PERIOD_REF:
-        raise ModelError("spread did not turn on at a top of the triangle")
-    first = int(math.ceil((top - REFERENCE_FIRST) / PERIOD_REF))
-    last = int(math.floor((result["stop_s"] - REFERENCE_FIRST) / PERIOD_REF))
-    if last - first < 2 * PROFILE_CYCLES:
-        raise ModelError("less than a period of spread after the first")
-    figures = []
-    for begin, end in ((first, first + PROFILE_CYCLES), (first + PROFILE_CYCLES, last)):
-        edges = edge_time(np.arange(begin, end + 1))
-        figures.append(profile_error_pct(edges, np.interp(edges, t, vectors["v(phase)"]), top, result["nfrac"]))
-    return figures
-
-
-def judge(plan, vectors, vdd):
-    """Lock times, monitor windows and spread profiles of one run, each printed as it is read."""
-    t = vectors["time"]
-    if np.any(vectors["v(cal_fail)"] > vdd / 2) or np.any(vectors["v(wr_err)"] > vdd / 2):
-        raise ModelError(f"{plan.name}: cal_fail or wr_err rose")
-    releases = [release_time(start["release"]) for start in plan.starts]
-    ends = [edge_time(start["end"] - RESET_CYCLES - 1) for start in plan.starts]
-    locks = lock_times(t, vectors["v(lock)"], releases, ends, vdd)
-    for start, lock in zip(plan.starts, locks):
-        print(f"{plan.name}: cold start at N = {start['nfrac']:g} locks {lock * 1e6:.3f} us after reset")
-    monitors, profiles = [], []
-    for result in window_results(plan, vectors, vdd):
-        state = "on" if result["spread"] else "off"
-        bounds = "on" if result["bounds_for_spread"] else "off"
-        print(f"{plan.name}: window of {result['periods']} periods at N = {result['nfrac']:g}, spread {state}, "
-              f"bounds for spread {bounds} ({result['low']} to {result['high']}): count {result['count']}, "
-              f"pass {result['pass']}, monitor error {result['error_pct']:.4f} %")
-        monitors.append(result)
-        if result["spread"]:
-            start, steady = profile_figures(result, vectors, vdd)
-            print(f"{plan.name}: profile error at N = {result['nfrac']:g}, {steady:.4f} % after the first period "
-                  f"of spread, {start:.4f} % over the first")
-            profiles.append(steady)
-    return locks, monitors, profiles
-
-
-def model_bench(corner):
-    """Measure the blocks, run both plans and print lock_us, profile_err_pct, monitor_err_pct
-    and monitor_flags. A run that fails is reported and the other still runs, but the
-    bench then fails and prints only the figures whose cases all ran."""
-    if not RING_OSDI.is_file():
-        raise ModelError(f"{RING_OSDI} is missing: run make osdi")
-    runs = plans()
-    figures = measure_blocks(corner, [MAIN_NFRAC[plan.name] for plan in runs])
-    logic = loop.link_logic(corner, LOGIC)
-    locks, monitors, profiles, failed = [], [], [], []
-    for plan in runs:
-        regulator = figures["regulators"][MAIN_NFRAC[plan.name]]
-        try:
-            cpu = loop.run_deck(corner, plan.name, model_deck(corner, plan, figures, regulator, logic))
-            print(f"{plan.name}_cpu_s = {cpu:.0f}")
-            found = judge(plan, load_run(corner, plan), corner.vdd)
-        except (loop.RunError, measure.MeasureError) as problem:
-            print(f"{plan.name} failed: {problem}")
-            failed.append(plan.name)
-            continue
-        locks += found[0]
-        monitors += found[1]
-        profiles += found[2]
-    if failed:
-        raise ModelError(f"{', '.join(failed)} failed, so the bench's figures are incomplete")
-
-    accuracy = [result["error_pct"] for result in monitors if result["periods"] == DEFAULT_WINDOW]
-    if not profiles or {r["spread"] for r in monitors if r["periods"] == DEFAULT_WINDOW} != {True, False}:
-        raise ModelError("the plans lack a spread window or a default window with spread on or off")
-    print(f"lock_us = {max(locks) * 1e6:.3f}")
-    print(f"profile_err_pct = {max(profiles):.4f}")
-    print(f"monitor_err_pct = {max(accuracy):.4f}")
-    print(f"monitor_flags = {monitor_flags(monitors)}")

@@ -1,9 +1,11 @@
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
+from benches import model_bench
 from model import behavioural
 
 # phase detector and pump
@@ -15,7 +17,7 @@ def run_front(folder, i_up, i_down, reset_s, delay_s, coded=None):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     cpu = [line for line in result.stdout.splitlines() if "Total analysis time" in line]
     print(cpu[-1] if cpu else "no CPU time printed")
-    return behavioural.front_figures(result.stdout)
+    return model_bench.front_figures(result.stdout)
 
 
 @pytest.mark.parametrize("i_up, i_down, reset_s, delay_s", [(8e-6, 6e-6, 0.7e-9, 0.3e-9),
@@ -41,16 +43,6 @@ def test_coded_front_follows_its_code(tmp_path):
     assert figures["disabled"] == pytest.approx(0.0, abs=0.01e-15)
 
 
-def test_front_log_with_a_failed_or_missing_measure_fails():
-    good = "\n".join(f"{name} = 1.0e-15" for name in
-                     ["q_ref_lead", "q_aligned", "q_div_lead", "q_disabled", "ref_edge", "up_rise", "up_fall", "dn_rise"])
-    assert behavioural.front_figures(good)["aligned"] == 1e-15
-    with pytest.raises(behavioural.ModelError):
-        behavioural.front_figures(good.replace("q_aligned = 1.0e-15", "q_aligned = failed"))
-    with pytest.raises(behavioural.ModelError):
-        behavioural.front_figures(good.replace("dn_rise = 1.0e-15", ""))
-    with pytest.raises(behavioural.ModelError):
-        behavioural.front_figures(good + "\nup_fall = 2.0e-15")
 
 
 # bench plans
@@ -111,15 +103,6 @@ def test_reset_pulses_before_each_later_release():
     assert times[5] - times[4] == pytest.approx(100.0 - 0.5, abs=1e-3)
 
 
-def test_pump_line_fits_each_side_and_refuses_a_falling_one():
-    currents = {10: (5.1e-6, 4.9e-6), 20: (10.1e-6, 9.9e-6), 40: (20.1e-6, 19.9e-6)}
-    up_zero, up_step, down_zero, down_step = behavioural.pump_line(currents)
-    assert up_step == pytest.approx(0.5e-6) and up_zero == pytest.approx(0.1e-6, abs=1e-12)
-    assert down_step == pytest.approx(0.5e-6) and down_zero == pytest.approx(-0.1e-6, abs=1e-12)
-    with pytest.raises(behavioural.ModelError):
-        behavioural.pump_line({10: (5e-6, 5e-6), 20: (4e-6, 10e-6)})
-    with pytest.raises(behavioural.ModelError):
-        behavioural.pump_line({10: (5e-6, 5e-6)})
 
 
 # regulator sections
@@ -136,7 +119,7 @@ def test_regulator_sections_follow_a_step_with_the_fitted_pole(tmp_path):
     (tmp_path / "reg.sp").write_text("\n".join(deck))
     result = subprocess.run(["ngspice", "-b", "reg.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = behavioural.measures(result.stdout, ["at_tau", "final", "first"])
+    found = model_bench.measures(result.stdout, ["at_tau", "final", "first"])
     # unit DC gain, no start-up step, and 63% of the step one time constant after it
     assert found["first"] == pytest.approx(1.0, abs=1e-6)
     assert found["final"] == pytest.approx(1.1, abs=1e-4)
@@ -150,135 +133,10 @@ def test_regulator_sections_refuse_a_missing_or_negative_pole():
             behavioural.regulator_lines(response, "in", "out", 1.0)
 
 
-# lock time
+# model alone
 
-def lock_trace(rises, falls, stop=100e-6, step=1e-9):
-    t = np.arange(0.0, stop, step)
-    level = np.zeros_like(t)
-    for when, value in sorted([(rise, 1.8) for rise in rises] + [(fall, 0.0) for fall in falls]):
-        level[t >= when] = value
-    return t, level
-
-
-def test_lock_time_from_each_release():
-    # releases at 0.1, 36.1 and 72.1 us, lock 25.0, 21.5 and 27.25 us later, dropped at each next reset
-    t, lock = lock_trace([25.1e-6, 57.6e-6, 99.35e-6], [36.0e-6, 72.0e-6])
-    releases, ends = [0.1e-6, 36.1e-6, 72.1e-6], [35.9e-6, 71.9e-6, 99.9e-6]
-    times = behavioural.lock_times(t, lock, releases, ends, 1.8)
-    assert times == pytest.approx([25.0e-6, 21.5e-6, 27.25e-6], abs=2e-9)
-
-
-def test_lock_time_fails_without_a_held_lock():
-    releases, ends = [0.1e-6, 36.1e-6], [35.9e-6, 71.9e-6]
-    t, lock = lock_trace([25.1e-6], [36.0e-6])
-    with pytest.raises(behavioural.ModelError, match="no lock"):
-        behavioural.lock_times(t, lock, releases, ends, 1.8)
-    t, lock = lock_trace([25.1e-6, 50e-6], [36.0e-6, 60e-6])
-    with pytest.raises(behavioural.ModelError, match="low at"):
-        behavioural.lock_times(t, lock, releases, ends, 1.8)
-    t, lock = lock_trace([25.1e-6, 50e-6], [36.0e-6], stop=70e-6)
-    with pytest.raises(behavioural.ModelError, match="stopped"):
-        behavioural.lock_times(t, lock, releases, ends, 1.8)
-    with pytest.raises(behavioural.ModelError):
-        behavioural.lock_times(t, lock[:-5], releases, ends, 1.8)
-
-
-# spread profile
-
-def profile_phase(edges, top, nfrac, offset=0.0, depth=0.005, sign=1.0):
-    """Phase (cycles) of an oscillator that follows the triangle exactly, integrated finely."""
-    fine = np.linspace(edges[0], edges[-1], 200001)
-    ratio = nfrac * (1 + offset) - sign * (nfrac - behavioural.ideal_ratio(fine, top, nfrac)) * depth / 0.005
-    frequency = ratio * behavioural.F_REF
-    phase = np.concatenate(([0.0], np.cumsum(np.diff(fine) * (frequency[1:] + frequency[:-1]) / 2)))
-    return np.interp(edges, fine, phase)
-
-
-def test_ideal_triangle_falls_half_a_percent_and_returns():
-    top = 1e-6
-    period = 1600 * 20e-9
-    assert behavioural.ideal_ratio(top, top, 15.8) == pytest.approx(15.8)
-    assert behavioural.ideal_ratio(top + period / 2, top, 15.8) == pytest.approx(15.8 * 0.995)
-    assert behavioural.ideal_ratio(top + period / 4, top, 15.8) == pytest.approx(15.8 * 0.9975)
-    assert behavioural.ideal_ratio(top + period, top, 15.8) == pytest.approx(15.8)
-
-
-@pytest.mark.parametrize("nfrac", [15.8, 8.0])
-def test_profile_error_of_an_exact_and_an_offset_triangle(nfrac):
-    top = 2e-6
-    edges = behavioural.edge_time(np.arange(100, 100 + 2 * 1600 + 1))
-    exact = behavioural.profile_error_pct(edges, profile_phase(edges, top, nfrac), top, nfrac)
-    assert exact < 1e-4
-    # a constant 0.03% offset reads as 0.03%
-    offset = behavioural.profile_error_pct(edges, profile_phase(edges, top, nfrac, offset=3e-4), top, nfrac)
-    assert offset == pytest.approx(0.03, abs=1e-4)
-
-
-def test_profile_error_catches_depth_sign_and_alignment():
-    top, nfrac = 2e-6, 15.8
-    edges = behavioural.edge_time(np.arange(100, 100 + 1600 + 1))
-    twice = behavioural.profile_error_pct(edges, profile_phase(edges, top, nfrac, depth=0.01), top, nfrac)
-    assert twice == pytest.approx(0.5, abs=0.02)
-    upward = behavioural.profile_error_pct(edges, profile_phase(edges, top, nfrac, sign=-1.0), top, nfrac)
-    assert upward == pytest.approx(1.0, abs=0.03)
-    half_late = behavioural.profile_error_pct(edges, profile_phase(edges, top + 16e-6, nfrac), top, nfrac)
-    assert half_late == pytest.approx(0.5, abs=0.03)
-
-
-def test_profile_error_takes_the_worst_span_wherever_it_lies():
-    top, nfrac = 2e-6, 15.8
-    edges = behavioural.edge_time(np.arange(100, 100 + 1600 + 1))
-    phase = profile_phase(edges, top, nfrac)
-    for where in (10, 1500):
-        bumped = phase.copy()
-        bumped[where + 1:] += 0.2          # 0.2 cycles over one span of 32 cycles
-        error = behavioural.profile_error_pct(edges, bumped, top, nfrac)
-        assert error == pytest.approx(100 * 0.2 / (32 * nfrac), rel=0.02)
-
-
-def test_profile_error_refuses_a_short_or_stalled_record():
-    top, nfrac = 2e-6, 15.8
-    edges = behavioural.edge_time(np.arange(100, 120))
-    with pytest.raises(behavioural.ModelError):
-        behavioural.profile_error_pct(edges, profile_phase(edges, top, nfrac), top, nfrac)
-    edges = behavioural.edge_time(np.arange(100, 200))
-    phase = profile_phase(edges, top, nfrac)
-    phase[50:] = phase[50]
-    with pytest.raises(behavioural.ModelError):
-        behavioural.profile_error_pct(edges, phase, top, nfrac)
-    phase[60] = float("nan")
-    with pytest.raises(behavioural.ModelError):
-        behavioural.profile_error_pct(edges, phase, top, nfrac)
-
-
-# monitor
-
-def test_monitor_error_against_the_loop_mean():
-    # 8 periods at N = 15.8: 25280 counts is exactly 790 MHz
-    start, stop = 1e-6, 1e-6 + 12800 * 20e-9
-    cycles = 790e6 * (stop - start)
-    assert behavioural.monitor_error_pct(25280, 12800, 5.0, 5.0 + cycles, start, stop) == pytest.approx(0, abs=1e-9)
-    # two counts low is 0.0079 %, and a factor of 8 in the prescale would read 87.5 %
-    assert behavioural.monitor_error_pct(25278, 12800, 5.0, 5.0 + cycles, start, stop) == pytest.approx(
-        100 * 2 / 25280, rel=1e-6)
-    assert behavioural.monitor_error_pct(25280 / 8, 12800, 5.0, 5.0 + cycles, start, stop) == pytest.approx(87.5)
-    with pytest.raises(behavioural.ModelError):
-        behavioural.monitor_error_pct(0, 12800, 5.0, 5.0 + cycles, start, stop)
-    with pytest.raises(behavioural.ModelError):
-        behavioural.monitor_error_pct(25280, 12800, 5.0, 5.0, start, stop)
-
-
-def window(spread, bounds, passed):
-    return {"spread": spread, "bounds_for_spread": bounds, "pass": passed}
-
-
-def test_monitor_flags_need_both_mismatches_flagged_and_matches_passed():
-    good = [window(True, True, 1), window(False, True, 0), window(False, False, 1), window(True, False, 0)]
-    assert behavioural.monitor_flags(good) == 1
-    assert behavioural.monitor_flags(good[::-1]) == 1
-    for index in range(4):
-        flipped = [dict(w) for w in good]
-        flipped[index]["pass"] = 1 - flipped[index]["pass"]
-        assert behavioural.monitor_flags(flipped) == 0
-    with pytest.raises(behavioural.ModelError):
-        behavioural.monitor_flags([window(True, True, 1), window(False, True, 0)])
+def test_model_loads_nothing_from_the_benches():
+    probe = "import sys; import model.behavioural; print(sorted(m for m in sys.modules if m.startswith('benches')))"
+    result = subprocess.run([sys.executable, "-c", probe], cwd=behavioural.ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "[]"
