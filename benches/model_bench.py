@@ -152,17 +152,71 @@ def monitor_flags(results):
 
 # the bench
 
-def measure_blocks(corner, targets):
-    """Everything the model takes from the blocks at this corner, each from its own deck."""
+def searched_band(mids, nfrac):
+    """The band that the logic's search picks at N = nfrac from the VMID counts alone.
+
+    Every bracket count is given as zero, so the bracket check fails and the run ends
+    in cal_fail on the band the search chose.
+    """
+    table = {band: {"lo": 0, "mid": count, "hi": 0} for band, count in mids.items()}
+    band, _, failed = blocks.choose(table, nfrac)
+    if not failed:
+        raise ModelError(f"the calibration at N = {nfrac:g} passed its bracket check on zero counts")
+    return band
+
+
+def bracketed_bands(mids, targets):
+    """Bands whose VLO and VHI points the model's runs read: each target's searched band,
+    also with every VMID count one lower and one higher, because the model's own count of
+    a band can differ from the floor of its measured frequency by one."""
+    found = set()
+    for nfrac in targets:
+        for shift in (-1, 0, 1):
+            found.add(searched_band({band: max(count + shift, 0) for band, count in mids.items()}, nfrac))
+    return sorted(found)
+
+
+def complete_bands(frequencies, bracketed):
+    """All 16 bands for the ring model. A band measured at VMID alone takes the VLO and VHI
+    ratios of the nearest bracketed band; the runs only read it at VMID, which
+    check_bands confirms after each run."""
+    if not bracketed:
+        raise ModelError("no band was measured at VLO and VHI")
+    rows = {}
+    for band in range(blocks.BANDS):
+        if band not in frequencies or "mid" not in frequencies[band]:
+            raise ModelError(f"band {band} was not measured at VMID")
+        row = frequencies[band]
+        if band in bracketed:
+            rows[band] = dict(row)
+            continue
+        nearest = frequencies[min(bracketed, key=lambda b: (abs(b - band), b))]
+        rows[band] = {point: row["mid"] * nearest[point] / nearest["mid"] for point in blocks.POINTS}
+    return rows
+
+
+def measure_blocks(corner, plan_list):
+    """Everything the model takes from the blocks at this corner, each from its own deck.
+
+    Every band is measured at VMID, which the search reads, and only the bands that
+    the searches can end on at VLO and VHI too.
+    """
     figures = {"ladder": blocks.ladder(corner)}
     volts = {name[1:]: value for name, value in figures["ladder"].items()}
     bias = loop.settled_bias(corner, 16)
-    figures["bands"] = blocks.bands(corner, bias, volts=volts)
-    table = blocks.counts(figures["bands"])
+    measured = blocks.bands(corner, bias, points=["mid"], volts=volts)
+    mids = {band: blocks.monitor_count(row["mid"], blocks.WINDOWS["mid"]) for band, row in measured.items()}
+    targets = sorted({start["nfrac"] for plan in plan_list for start in plan.starts})
+    figures["bracketed"] = bracketed_bands(mids, targets)
+    ends = blocks.bands(corner, bias, which=figures["bracketed"], points=["lo", "hi"], volts=volts)
+    for band, row in ends.items():
+        measured[band].update(row)
+    figures["bands"] = complete_bands(measured, figures["bracketed"])
+    table = blocks.counts(measured)
     for band in range(blocks.BANDS):
-        f, c = figures["bands"][band], table[band]
-        print(f"band {band}: {f['lo'] / 1e6:.1f} {f['mid'] / 1e6:.1f} {f['hi'] / 1e6:.1f} MHz, "
-              f"counts {c['lo']} {c['mid']} {c['hi']}")
+        f, c = measured[band], table[band]
+        print(f"band {band}: " + ", ".join(f"{point} {f[point] / 1e6:.1f} MHz count {c[point]}"
+                                           for point in blocks.POINTS if point in f))
     figures["pump_line"] = pump_line(blocks.pump(corner, PUMP_CODES))
     print("pump: up {:.3f} + {:.4f} code uA, down {:.3f} + {:.4f} code uA".format(
         *(value * 1e6 for value in figures["pump_line"])))
@@ -172,13 +226,28 @@ def measure_blocks(corner, targets):
     for nfrac in targets:
         band, code, failed = blocks.choose(table, nfrac)
         if failed:
-            raise ModelError(f"the logic's calibration fails at N = {nfrac} on the measured counts")
-        vctrl, _ = linear.operating_point(figures["ladder"], figures["bands"][band], nfrac)
-        response = blocks.regulator(corner, band, vctrl, bias)
-        figures["regulators"][nfrac] = response
-        print(f"N {nfrac:g}: band {band}, code {code}, vctrl {vctrl:.3f} V, regulator pole "
-              f"{response['poles_hz'][0] / 1e6:.1f} MHz")
+            raise ModelError(f"the logic's calibration fails at N = {nfrac:g} on the measured counts")
+        line = f"N {nfrac:g}: band {band}, code {code}"
+        if nfrac in MAIN_NFRAC.values():
+            vctrl, _ = linear.operating_point(figures["ladder"], measured[band], nfrac)
+            response = blocks.regulator(corner, band, vctrl, bias)
+            figures["regulators"][nfrac] = response
+            line += f", vctrl {vctrl:.3f} V, regulator pole {response['poles_hz'][0] / 1e6:.1f} MHz"
+        print(line)
     return figures
+
+
+def check_bands(plan, vectors, bracketed):
+    """The band held through each cold start's lock must be one measured at VLO and VHI."""
+    t = vectors["time"]
+    for start in plan.starts:
+        held = np.round(vectors["v(band)"][(t > edge_time(start["end"] - 2 * RESET_CYCLES))
+                                           & (t < edge_time(start["end"] - RESET_CYCLES - 1))])
+        if len(held) == 0 or np.any(held != held[0]):
+            raise ModelError(f"{plan.name}: the band moved at the end of the cold start at N = {start['nfrac']:g}")
+        if int(held[0]) not in bracketed:
+            raise ModelError(f"{plan.name}: the logic settled on band {int(held[0])} at N = {start['nfrac']:g}, "
+                             f"which was not measured at VLO and VHI ({bracketed})")
 
 
 def load_run(corner, plan):
@@ -290,7 +359,7 @@ def model_bench(corner):
     if not RING_OSDI.is_file():
         raise ModelError(f"{RING_OSDI} is missing: run make osdi")
     runs = plans()
-    figures = measure_blocks(corner, [MAIN_NFRAC[plan.name] for plan in runs])
+    figures = measure_blocks(corner, runs)
     logic = loop.link_logic(corner, LOGIC)
     locks, monitors, profiles, failed = [], [], [], []
     for plan in runs:
@@ -299,7 +368,9 @@ def model_bench(corner):
             cpu = loop.run_deck(corner, plan.name, model_deck(corner, plan, figures, regulator, logic,
                                                                    loop.REGULATOR_LOAD))
             print(f"{plan.name}_cpu_s = {cpu:.0f}")
-            found = judge(plan, load_run(corner, plan), corner.vdd)
+            vectors = load_run(corner, plan)
+            check_bands(plan, vectors, figures["bracketed"])
+            found = judge(plan, vectors, corner.vdd)
         except (ModelError, loop.RunError, measure.MeasureError) as problem:
             print(f"{plan.name} failed: {problem}")
             failed.append(plan.name)

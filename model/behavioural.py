@@ -253,7 +253,7 @@ CONTROL_OUTPUTS = ["lock", "cal_fail", "wr_err", "mon_done", "mon_pass", "c5", "
                    "x1", "x0", "spread_active", "top", "request"]
 COUNT_BITS = 20
 SAVED = ["v(phase)", "v(vctrl)", "v(rst_a)", "v(lock)", "v(cal_fail)", "v(wr_err)", "v(mon_done)", "v(mon_pass)",
-         "v(spread_active)", "v(top)", "v(request)", "v(count)"]
+         "v(spread_active)", "v(top)", "v(request)", "v(count)", "v(band)"]
 OUTPUT_STEP = 1e-9
 LONGEST_STEP = 2.5e-9
 
@@ -331,6 +331,7 @@ def model_deck(corner, plan, figures, regulator, logic, vctrl_load):
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f"
         " t_rise=100p t_fall=100p)",
         f"bcount count 0 v={count_sum}",
+        "bband band 0 v=" + " + ".join(f"{1 << bit} * (v(b{bit}) > {{vdd / 2}})" for bit in range(4)),
 
         "",
         "* phase detector, pump and filter",

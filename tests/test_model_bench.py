@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import model_bench
+from benches import blocks, model_bench
 from model import behavioural
 
 
@@ -164,3 +164,63 @@ def test_monitor_flags_need_both_mismatches_flagged_and_matches_passed():
         assert model_bench.monitor_flags(flipped) == 0
     with pytest.raises(behavioural.ModelError):
         model_bench.monitor_flags([window(True, True, 1), window(False, True, 0)])
+
+
+# bands read by the runs
+
+def band_rows(top=900e6, step=35e6):
+    return {band: {"lo": 0.9 * (top - step * band), "mid": top - step * band, "hi": 1.1 * (top - step * band)}
+            for band in range(16)}
+
+
+def mid_counts(rows):
+    return {band: blocks.monitor_count(row["mid"], blocks.WINDOWS["mid"]) for band, row in rows.items()}
+
+
+def test_searched_band_is_the_calibrations_own():
+    rows = band_rows()
+    # 800 MHz: band 2 (830 MHz) is the slowest fast enough, and band 3 (795 MHz) lies nearer
+    assert model_bench.searched_band(mid_counts(rows), 16.0) == 3
+    for nfrac in (7.96, 8.0, 12.3, 15.8):
+        band, _, failed = blocks.choose(blocks.counts(rows), nfrac)
+        assert not failed
+        assert model_bench.searched_band(mid_counts(rows), nfrac) == band
+
+
+def test_bracketed_bands_take_the_neighbour_of_a_near_tie():
+    rows = band_rows()
+    assert model_bench.bracketed_bands(mid_counts(rows), [16.0]) == [3]
+    # band 2 exactly at 8 N: one count more makes band 3 fast enough too
+    counts = mid_counts(rows)
+    counts[2] = 128
+    assert model_bench.searched_band(counts, 16.0) == 2
+    assert model_bench.bracketed_bands(counts, [16.0]) == [2, 3]
+
+
+def test_complete_bands_scale_the_nearest_bracketed_band():
+    rows = band_rows()
+    measured = {band: {"mid": row["mid"]} for band, row in rows.items()}
+    measured[3] = dict(rows[3])
+    measured[12] = {"lo": 0.8 * rows[12]["mid"], "mid": rows[12]["mid"], "hi": 1.3 * rows[12]["mid"]}
+    full = model_bench.complete_bands(measured, [3, 12])
+    assert full[3] == rows[3]
+    assert full[5]["lo"] == pytest.approx(0.9 * rows[5]["mid"])
+    assert full[10]["hi"] == pytest.approx(1.3 * rows[10]["mid"])
+    assert full[10]["mid"] == rows[10]["mid"]
+    with pytest.raises(behavioural.ModelError):
+        model_bench.complete_bands({band: row for band, row in measured.items() if band != 7}, [3, 12])
+    with pytest.raises(behavioural.ModelError):
+        model_bench.complete_bands(measured, [])
+
+
+def test_check_bands_refuses_an_unmeasured_band():
+    plan = behavioural.Plan("run")
+    plan.cold_start(5, 16.0)
+    t = np.linspace(0, behavioural.edge_time(plan.stop_cycle), 20000)
+    vectors = {"time": t, "v(band)": np.full_like(t, 3.0)}
+    model_bench.check_bands(plan, vectors, [3, 4])
+    with pytest.raises(behavioural.ModelError):
+        model_bench.check_bands(plan, vectors, [4])
+    vectors["v(band)"][t > behavioural.edge_time(plan.stop_cycle - 7)] = 4.0
+    with pytest.raises(behavioural.ModelError):
+        model_bench.check_bands(plan, vectors, [3, 4])
