@@ -208,7 +208,8 @@ def measure_blocks(corner, plan_list):
     mids = {band: blocks.monitor_count(row["mid"], blocks.WINDOWS["mid"]) for band, row in measured.items()}
     targets = sorted({start["nfrac"] for plan in plan_list for start in plan.starts})
     figures["bracketed"] = bracketed_bands(mids, targets)
-    ends = blocks.bands(corner, bias, which=figures["bracketed"], points=["lo", "hi"], volts=volts)
+    ends = blocks.bands(corner, bias, which=figures["bracketed"], points=["lo", "hi"], volts=volts,
+                        known={band: dict(row) for band, row in measured.items()})
     for band, row in ends.items():
         measured[band].update(row)
     figures["bands"] = complete_bands(measured, figures["bracketed"])

@@ -316,7 +316,9 @@ def model_deck(corner, plan, figures, regulator, logic, vctrl_load):
 
         "",
         "* reference and reset",
-        "vref ref_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)",
+        # Only the rising edge is read, so the reference falls over the rest of the
+        # cycle: two corners a cycle, each costing a few short time steps, instead of four.
+        "vref ref_src 0 pwl(0 0 10n 0 10.5n {vdd} 30n 0) r=10n",
         "rref ref_src ref_in 50",
         f"vrst rst_a 0 pwl({plan.reset_pwl()})",
 

@@ -86,9 +86,6 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
     // starting phase of 0 sits in its low half.
     parameter real mon_offset = 2;
 
-    // register load time; the flag moves at half that rate
-    parameter real tau = 25e-12 from (0:inf);
-
     // longest step between edges
     parameter real longest = 2.5e-9 from (0:inf);
 
@@ -104,7 +101,7 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
 
     integer index;
     real flo, fmid, fhi, lower, upper, clamped, slope_low, slope_high, curvature, slope, f, running;
-    real offset, here, word, loading, idle, busy, level, rise, fall, left, step;
+    real offset, here, word, loading, idle, level, rise, fall, left, step;
     real e, s, m, e2, s2, m2, done, flag_to, past, since, target;
     real here_mon, nearest, distance, next_mon, left_mon, step_mon;
 
@@ -176,24 +173,27 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
         past = here - e - span * floor((here - e) / span + 0.5);
         since = here - s - span * floor((here - s) / span + 0.5);
 
-        // divider registers, as in model/oscillator.va but counted modulo span
+        // Divider registers, counted modulo span. Each is algebraic: it takes its load
+        // value while loading and otherwise the whole number nearest its last value, so
+        // Newton walks the handshake through inside one time point. Registers with a
+        // load time constant cost about 60 time points at every divider edge.
         done = e == e2 && s == s2 && m == m2;
         if (past >= width / 2)
             flag_to = 1;
         else if (done)
             flag_to = 0;
         else
-            flag_to = V(flag) > 0.25;
-        I(flag) <+ 2 * tau * ddt(V(flag)) + V(flag) - flag_to;
+            flag_to = V(flag) > 0.5;
+        I(flag) <+ V(flag) - flag_to;
 
-        loading = V(flag) > 0.25;
+        loading = V(flag) > 0.5;
         idle = !loading && past < -width / 2;
-        I(finish) <+ tau * ddt(V(finish)) + loading * (V(finish) - e2);
-        I(start) <+ tau * ddt(V(start)) + loading * (V(start) - s2);
-        I(ratio) <+ tau * ddt(V(ratio)) + loading * (V(ratio) - m2);
-        I(next_finish) <+ tau * ddt(V(next_finish)) + idle * (V(next_finish) - target);
-        I(next_start) <+ tau * ddt(V(next_start)) + idle * (V(next_start) - e);
-        I(next_ratio) <+ tau * ddt(V(next_ratio)) + idle * (V(next_ratio) - word);
+        I(finish) <+ V(finish) - (loading ? e2 : floor(V(finish) + 0.5));
+        I(start) <+ V(start) - (loading ? s2 : floor(V(start) + 0.5));
+        I(ratio) <+ V(ratio) - (loading ? m2 : floor(V(ratio) + 0.5));
+        I(next_finish) <+ V(next_finish) - (idle ? target : floor(V(next_finish) + 0.5));
+        I(next_start) <+ V(next_start) - (idle ? e : floor(V(next_start) + 0.5));
+        I(next_ratio) <+ V(next_ratio) - (idle ? word : floor(V(next_ratio) + 0.5));
 
         // divider output
         rise = past / width + 0.5;
@@ -213,14 +213,9 @@ module furrow_ring(vtune, b0, b1, b2, b3, ring_en, p0, p1, p2, p3, x0, x1, out, 
         level = level < 0 ? 0 : (level > 1 ? 1 : level);
         I(mon) <+ (V(mon) - vdd * level) / rout;
 
-        // Time step: short while a register moves and across either output's
-        // ramps, otherwise up to the start of the next ramp of either output.
-        busy = V(flag) > 0.05 && V(flag) < 0.95 || loading
-            || idle && (abs(V(next_finish) - target) > 0.01 || abs(V(next_start) - e) > 0.01
-                        || abs(V(next_ratio) - word) > 0.01);
-        if (busy)
-            $bound_step(tau);
-        else if (!running)
+        // Time step: across either output's ramps, otherwise up to the start of the
+        // next ramp of either output.
+        if (!running)
             $bound_step(longest);
         else begin
             left = (-width - past) / f;
