@@ -203,3 +203,11 @@ def test_reference_integral_of_a_constant_band():
     a, _, _ = quadratic(0)
     assert a == pytest.approx(BANDS[0][1])
     assert phase_at([1e-9])[0] == pytest.approx(1e-9 * np.polyval(quadratic(3)[::-1], 1.0 - VMID), rel=1e-3)
+
+
+def test_divider_edges_cost_few_time_points(run):
+    # With registers that settled over a load time constant this deck took 94 time
+    # points a divider edge; loaded inside one time point it takes 67, most for clk_mon.
+    edges = measure.crossings(run["time"], run["v(div)"], 0.9)
+    assert len(run["time"]) / len(edges) < 80
+
