@@ -11,7 +11,7 @@ LOGIC_RTL := $(RTL) rtl/reset_sync.sv rtl/furrow_registers.sv rtl/calibration_se
 	rtl/pump_trim.sv rtl/frequency_counter.sv rtl/lock_detect.sv rtl/division_counter.sv \
 	rtl/register_crossing.sv rtl/triangle_profile.sv rtl/frequency_monitor.sv rtl/furrow_logic.sv
 
-.PHONY: all gds tuning-schematic rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
+.PHONY: all gds vco-netlist tuning-schematic rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
 	vco reg loop power pfd cp bias lpf clkbuf divider prescaler
 
 all: rtl
@@ -70,9 +70,18 @@ $(BUILD)/model:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 gds: | $(BUILD)/gds
-	rm -f $(BUILD)/gds/vco.gds
+	rm -f $(BUILD)/gds/vco.gds $(BUILD)/extracted/vco.spice $(BUILD)/extracted/vco_merged.spice
 	$(MAGIC) layout/vco.tcl < /dev/null > $(BUILD)/gds/vco.log 2>&1 || { tail -20 $(BUILD)/gds/vco.log; exit 1; }
 	@grep -q "^vco.gds written" $(BUILD)/gds/vco.log || { tail -20 $(BUILD)/gds/vco.log; echo "make gds: no GDS written"; exit 1; }
+	$(MAKE) --no-print-directory vco-netlist
+
+# Magic's netlist of the drawn vco with its parallel fingers merged, which the benches simulate.
+# An empty vco_netlist makes signoff extract give Magic's own netlist. Where the layout does not
+# match the schematic no netlist is written and the GDS stays, so that signoff's LVS says why.
+vco-netlist:
+	@if signoff extract signoff/vco.toml vco -D vco_netlist= > $(BUILD)/gds/extract.log 2>&1; \
+	then $(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/vco.spice $(BUILD)/extracted/vco_merged.spice; \
+	else cat $(BUILD)/gds/extract.log; echo "make gds: no vco netlist written"; fi
 
 $(BUILD)/gds:
 	mkdir -p $@
