@@ -1,6 +1,11 @@
 vco bench: tuning of the 16 bands across the calibration bracket
 
-.param point=0 bit0=0 bit1=0 bit2=0 bit3=0
+* Bands and control levels are switched with alter on the sources, not with
+* alterparam, because every reset reloads the kit's models (about 0.9 s). The
+* runs go point by point, so the coupling capacitor's start below needs one
+* reset a point.
+.options klu
+.param couple=0
 vdd vdd 0 {vdd}
 
 * own supply for the vco so its current can be read
@@ -10,15 +15,18 @@ vdd_vco vdd_vco 0 {vdd}
 xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias
 xcp_diode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-vctrl vctrl 0 {(0.52 + 0.04 * point) * vdd}
+vctrl vctrl 0 dc {0.52 * vdd}
+
+* mismatch flag, read in the first op
+vmismatch mismatch 0 {MC_MM_SWITCH}
 
 * digital inputs, each through a buf_2
 ven_source en_source 0 pwl(0 0 1n 0 1.2n {vdd})
 vf_source f_source 0 0
-vb0_source b0_source 0 {bit0 * vdd}
-vb1_source b1_source 0 {bit1 * vdd}
-vb2_source b2_source 0 {bit2 * vdd}
-vb3_source b3_source 0 {bit3 * vdd}
+vb0_source b0_source 0 dc 0
+vb1_source b1_source 0 dc 0
+vb2_source b2_source 0 dc 0
+vb3_source b3_source 0 dc 0
 xben en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbf f_source 0 0 vdd vdd f sky130_fd_sc_hd__buf_2
 xbb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
@@ -38,7 +46,6 @@ cck_mon ck_mon 0 10f
 * holds out at vreg and the running tap averages vreg / 2, so b starts half a
 * swing above the receiver's trip point. Its receiver is biased through about
 * 35 ns, which would otherwise hold ck_div still for most of a run.
-.param couple=0
 .ic v(xclk.b)={couple}
 cvlo vlo 0 50f
 cvhi vhi 0 50f
@@ -62,52 +69,91 @@ let trip = v(xclk.b)
 set trip = $&trip
 let supply = v(vdd)
 set supply = $&supply
+let mismatch = v(mismatch)
+set mismatch = $&mismatch
 
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code = $band
-  let bit = code % 2
-  alterparam bit0 = $&bit
-  let bit = floor(code / 2) % 2
-  alterparam bit1 = $&bit
-  let bit = floor(code / 4) % 2
-  alterparam bit2 = $&bit
-  let bit = floor(code / 8)
-  alterparam bit3 = $&bit
+* A mismatch sample measures only the band pairs that decide overlap_min_pct,
+* at VLO and VHI, since no figure reads VMID. vco_post.py states the rule and
+* checks this list against the nominal overlaps at tt.
+set sample_bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+echo bands $sample_bands > sample_bands.txt
+echo "mismatch $mismatch" > mode.txt
+if $mismatch eq 1
+  set bands = ( $sample_bands )
+  set points = ( 0 4 )
+else
+  set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+  set points = ( 0 2 4 )
+end
 
-  foreach point 0 2 4
+* found frequencies, one list a point in the order of the bands
+set found0 = ( )
+set found2 = ( )
+set found4 = ( )
+foreach point $points
+  let start = $trip + (0.52 + 0.04 * $point) * $supply / 2
+  alterparam couple = $&start
+  reset
+  let level = (0.52 + 0.04 * $point) * $supply
+  alter vctrl dc = $&level
+
+  set index = 0
+  foreach band $bands
+    let bit = ($band % 2) * $supply
+    alter vb0_source dc = $&bit
+    let bit = (floor($band / 2) % 2) * $supply
+    alter vb1_source dc = $&bit
+    let bit = (floor($band / 4) % 2) * $supply
+    alter vb2_source dc = $&bit
+    let bit = floor($band / 8) * $supply
+    alter vb3_source dc = $&bit
+    let next = $index + 1
+    set next = $&next
+
     * predicted frequency from the point before and the band before
-    if $band eq 0
+    if $index eq 0
       if $point eq 0
         let upper = 1.6e9
         let lower = 0.45e9
-      else
-        let upper = $found * 1.5
-        let lower = $found
+      end
+      if $point eq 2
+        let upper = $found0[$next] * 1.5
+        let lower = $found0[$next]
+      end
+      if $point eq 4
+        if $mismatch eq 1
+          let upper = $found0[$next] * 2.2
+          let lower = $found0[$next]
+        else
+          let upper = $found2[$next] * 1.5
+          let lower = $found2[$next]
+        end
       end
     else
       if $point eq 0
-        let upper = $before0 * 1.02
-        let lower = $before0 / 1.3
+        let upper = $found0[$index] * 1.02
+        let lower = $found0[$index] / 1.3
       end
       if $point eq 2
-        let upper = $found * $before2 / $before0 * 1.05
-        let lower = $found * $before2 / $before0 / 1.1
+        let upper = $found0[$next] * $found2[$index] / $found0[$index] * 1.05
+        let lower = $found0[$next] * $found2[$index] / $found0[$index] / 1.1
       end
       if $point eq 4
-        let upper = $found * $before4 / $before2 * 1.05
-        let lower = $found * $before4 / $before2 / 1.1
+        if $mismatch eq 1
+          let upper = $found0[$next] * $found4[$index] / $found0[$index] * 1.05
+          let lower = $found0[$next] * $found4[$index] / $found0[$index] / 1.1
+        else
+          let upper = $found2[$next] * $found4[$index] / $found2[$index] * 1.05
+          let lower = $found2[$next] * $found4[$index] / $found2[$index] / 1.1
+        end
       end
     end
     set upper = $&upper
     set lower = $&lower
 
-    alterparam point = $point
-    let start = $trip + (0.52 + 0.04 * $point) * $supply / 2
-    alterparam couple = $&start
     set tries = 0
     set found = 0
     while $tries lt 4
-      reset
       let tmax = 1 / (50 * $upper)
       let tstop = $settle + $cycles / $lower
       tran $&tmax $&tstop $settle $&tmax
@@ -138,7 +184,16 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let found_mhz = $found / 1e6
     echo band $band point $point $&found_mhz MHz
     wrdata tune_b{$band}_k{$point}.dat v(ck_div)
-    set now{$point} = $found
+    if $point eq 0
+      set found0 = ( $found0 $found )
+    end
+    if $point eq 2
+      set found2 = ( $found2 $found )
+    end
+    if $point eq 4
+      set found4 = ( $found4 $found )
+    end
+    set index = $next
 
     if $point eq 2
       let charge = integ(i(vdd_vco))
@@ -154,9 +209,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
   end
-  set before0 = $now0
-  set before2 = $now2
-  set before4 = $now4
 end
 
 shell sh $ROOT/benches/cpu_time.sh
