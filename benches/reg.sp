@@ -19,20 +19,16 @@ vctrl vctrl 0 dc {0.52 * vdd}
 * mismatch flag, read in the first op
 vmismatch mismatch 0 {MC_MM_SWITCH}
 
-* digital inputs, each through a buf_2
-* en is high for the ring at its DC point; the transients start it low, as the logic starts it
+* Digital inputs. The band and force lines hold still in every run, so they
+* come straight from sources. en keeps its buf_2: it is high for the ring at
+* its DC point, and the transients start it low, as the logic starts it.
 ven_source en_source 0 pwl(0 {vdd} 1n {vdd} 1.2n {vdd})
-vf_source f_source 0 0
-vb0_source b0_source 0 dc 0
-vb1_source b1_source 0 dc 0
-vb2_source b2_source 0 dc 0
-vb3_source b3_source 0 dc 0
+vf_source f 0 0
+vb0_source b0 0 dc 0
+vb1_source b1 0 dc 0
+vb2_source b2 0 dc 0
+vb3_source b3 0 dc 0
 xben en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbf f_source 0 0 vdd vdd f sky130_fd_sc_hd__buf_2
-xbb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xbb1 b1_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbb2 b2_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbb3 b3_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
 * meter on the vco's own supply
 vmeter vdd vdd_vco 0
@@ -158,21 +154,28 @@ foreach code $running_cases
   alter @cload[capacitance] = 0
 
   foreach run 0 1
-    * predicted frequency from the run, end or band before
+    * Predicted frequency from the run, end or band before. The upper bound
+    * sets the step, and the lower one only the record's length, which ends
+    * just after the seventh edge at that bound. The second run at VLO is
+    * 30 mV faster than the first.
     if $run eq 1
       let upper = $found * 1.1
-      let lower = $found / 1.1
+      if $point eq 0
+        let lower = $found / 1.02
+      else
+        let lower = $found / 1.1
+      end
     else
       if $point eq 4
         let upper = $found_lo * 2.2
-        let lower = $found_lo * 1.4
+        let lower = $found_lo * 1.55
       else
         if $band eq 0
           let upper = 1.6e9
           let lower = 0.45e9
         else
           let upper = $found_lo * 1.02
-          let lower = $found_lo / 1.35
+          let lower = $found_lo / 1.25
         end
       end
     end
@@ -193,7 +196,7 @@ foreach code $running_cases
     set found = 0
     while $tries lt 4
       let tmax = 1 / (50 * $upper)
-      let tstop = $settle + ($cycles + 2) / $lower
+      let tstop = $settle + 2 * tmax + ($cycles + 1.2) / $lower
       * Edges are counted from two steps in, because the first saved point can
       * land after an edge in the first step, and a find at that edge fails.
       let edge_from = $settle + 2 * tmax

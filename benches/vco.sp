@@ -2,13 +2,13 @@ vco bench: tuning of the 16 bands across the calibration bracket
 
 * Bands and control levels are switched with alter on the sources, not with
 * alterparam, because every reset reloads the kit's models (about 0.9 s). The
-* runs go point by point, so the coupling capacitor's start below needs one
-* reset a point.
+* runs go by end of the bracket, so the coupling capacitor's start below needs
+* one reset an end.
 .options klu
 .param couple=0
 vdd vdd 0 {vdd}
 
-* own supply for the vco so its current can be read
+* own supply for the vco
 vdd_vco vdd_vco 0 {vdd}
 
 * bias and the pump's reference diode
@@ -20,19 +20,15 @@ vctrl vctrl 0 dc {0.52 * vdd}
 * mismatch flag, read in the first op
 vmismatch mismatch 0 {MC_MM_SWITCH}
 
-* digital inputs, each through a buf_2
+* Digital inputs. The band and force lines hold still in every run, so they
+* come straight from sources; en starts the ring and keeps its buf_2.
 ven_source en_source 0 pwl(0 0 1n 0 1.2n {vdd})
-vf_source f_source 0 0
-vb0_source b0_source 0 dc 0
-vb1_source b1_source 0 dc 0
-vb2_source b2_source 0 dc 0
-vb3_source b3_source 0 dc 0
+vf_source f 0 0
+vb0_source b0 0 dc 0
+vb1_source b1 0 dc 0
+vb2_source b2 0 dc 0
+vb3_source b3 0 dc 0
 xben en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbf f_source 0 0 vdd vdd f sky130_fd_sc_hd__buf_2
-xbb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xbb1 b1_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbb2 b2_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbb3 b3_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
 xdut vdd_vco 0 vctrl vlo vmid vhi f f en b0 b1 b2 b3 ib_reg vreg vreg out vco
 
@@ -72,25 +68,22 @@ set supply = $&supply
 let mismatch = v(mismatch)
 set mismatch = $&mismatch
 
-* A mismatch sample measures only the band pairs that decide overlap_min_pct,
-* at VLO and VHI, since no figure reads VMID. vco_post.py states the rule and
-* checks this list against the nominal overlaps at tt.
+* Every figure reads the bands at VLO and VHI only. A mismatch sample measures
+* only the bands of the pairs that decide overlap_min_pct; vco_post.py states
+* the rule and checks this list against the nominal overlaps at tt.
 set sample_bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 echo bands $sample_bands > sample_bands.txt
 echo "mismatch $mismatch" > mode.txt
 if $mismatch eq 1
   set bands = ( $sample_bands )
-  set points = ( 0 4 )
 else
   set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-  set points = ( 0 2 4 )
 end
 
 * found frequencies, one list a point in the order of the bands
 set found0 = ( )
-set found2 = ( )
 set found4 = ( )
-foreach point $points
+foreach point 0 4
   let start = $trip + (0.52 + 0.04 * $point) * $supply / 2
   alterparam couple = $&start
   reset
@@ -115,37 +108,17 @@ foreach point $points
       if $point eq 0
         let upper = 1.6e9
         let lower = 0.45e9
-      end
-      if $point eq 2
-        let upper = $found0[$next] * 1.5
+      else
+        let upper = $found0[$next] * 2.2
         let lower = $found0[$next]
-      end
-      if $point eq 4
-        if $mismatch eq 1
-          let upper = $found0[$next] * 2.2
-          let lower = $found0[$next]
-        else
-          let upper = $found2[$next] * 1.5
-          let lower = $found2[$next]
-        end
       end
     else
       if $point eq 0
         let upper = $found0[$index] * 1.02
         let lower = $found0[$index] / 1.3
-      end
-      if $point eq 2
-        let upper = $found0[$next] * $found2[$index] / $found0[$index] * 1.05
-        let lower = $found0[$next] * $found2[$index] / $found0[$index] / 1.1
-      end
-      if $point eq 4
-        if $mismatch eq 1
-          let upper = $found0[$next] * $found4[$index] / $found0[$index] * 1.05
-          let lower = $found0[$next] * $found4[$index] / $found0[$index] / 1.1
-        else
-          let upper = $found2[$next] * $found4[$index] / $found2[$index] * 1.05
-          let lower = $found2[$next] * $found4[$index] / $found2[$index] / 1.1
-        end
+      else
+        let upper = $found0[$next] * $found4[$index] / $found0[$index] * 1.05
+        let lower = $found0[$next] * $found4[$index] / $found0[$index] / 1.1
       end
     end
     set upper = $&upper
@@ -186,28 +159,10 @@ foreach point $points
     wrdata tune_b{$band}_k{$point}.dat v(ck_div)
     if $point eq 0
       set found0 = ( $found0 $found )
-    end
-    if $point eq 2
-      set found2 = ( $found2 $found )
-    end
-    if $point eq 4
+    else
       set found4 = ( $found4 $found )
     end
     set index = $next
-
-    if $point eq 2
-      let charge = integ(i(vdd_vco))
-      let last = length(charge) - 1
-      let supply_ma = -charge[last] / (time[last] - time[0]) * 1e3
-      if $band eq 0
-        let vco_ma_b0 = supply_ma
-        print vco_ma_b0
-      end
-      if $band eq 15
-        let vco_ma_b15 = supply_ma
-        print vco_ma_b15
-      end
-    end
   end
 end
 

@@ -10,8 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure
 
 BANDS = 16
-POINTS = (0, 2, 4)
-ENDS = (0, 4)
+POINTS = (0, 4)
 CENTRE_HZ = 599e6
 OVERLAP_LIMIT_PCT = 10.0
 
@@ -78,13 +77,12 @@ def main():
     mismatch = read_mode(folder / "mode.txt")
     sample_bands = read_sample_bands(folder / "sample_bands.txt")
     run = sample_bands if mismatch else list(range(BANDS))
-    points = ENDS if mismatch else POINTS
 
     table = []
     bands = {}
     for band in run:
         found = []
-        for point in points:
+        for point in POINTS:
             t, v = measure.load_real(folder / f"tune_b{band}_k{point}.dat")
             found.append(measure.frequency(t, v))
             table.append((band, point, fraction(point) * vdd, found[-1]))
@@ -98,7 +96,7 @@ def main():
 
     # a sample judges overlap_min_pct alone, over the pairs it measured
     if mismatch:
-        print(f"mismatch sample on bands {' '.join(str(band) for band in run)} at VLO and VHI")
+        print(f"mismatch sample on bands {' '.join(str(band) for band in run)}")
         print(f"overlap_min_pct = {min(overlaps.values()):.2f}")
         return
 

@@ -57,7 +57,7 @@ def close(value):
 
 
 def test_vco_post_fails_on_a_missing_point(vco_run):
-    (vco_run / "tune_b7_k2.dat").unlink()
+    (vco_run / "tune_b7_k4.dat").unlink()
     with pytest.raises(measure.MeasureError):
         vco_post.main()
 
@@ -84,11 +84,12 @@ def test_vco_post_checks_the_sample_list_at_tt_only(vco_run, monkeypatch, capsys
     assert "overlap_min_pct" in figures(capsys.readouterr().out)
 
 
-def test_vco_post_sample_reads_only_its_bands_at_the_ends(vco_run, capsys):
+def test_vco_post_sample_reads_only_its_bands(vco_run, capsys):
     (vco_run / "mode.txt").write_text("mismatch 1\n")
     (vco_run / "sample_bands.txt").write_text("bands 0 1 2\n")
-    for band in range(16):
-        (vco_run / f"tune_b{band}_k2.dat").unlink()
+    for band in range(3, 16):
+        for point in vco_post.POINTS:
+            (vco_run / f"tune_b{band}_k{point}.dat").unlink()
     vco_post.main()
     found = figures(capsys.readouterr().out)
     assert set(found) == {"overlap_min_pct"}
