@@ -103,14 +103,17 @@ foreach point 0 4
     let next = $index + 1
     set next = $&next
 
-    * predicted frequency from the point before and the band before
+    * Predicted frequency from the point before and the band before. Band 0
+    * at VHI keeps the step and record it had when VMID, about 1.42 times VLO,
+    * was measured first: the record is 14 VMID periods long, and the window
+    * read at its end moves with vreg's slow creep.
     if $index eq 0
       if $point eq 0
         let upper = 1.6e9
         let lower = 0.45e9
       else
-        let upper = $found0[$next] * 2.2
-        let lower = $found0[$next]
+        let upper = $found0[$next] * 1.42 * 1.5
+        let lower = $found0[$next] * 1.42
       end
     else
       if $point eq 0
