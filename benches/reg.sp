@@ -3,7 +3,9 @@ reg bench: regulator loop gain by Middlebrook injection, supply rejection and fo
 * Cases are switched with alter on the sources and the load elements, not with
 * alterparam, because every reset reloads the kit's models (about 0.9 s). Only
 * the follower window's power-law load takes parameters.
-.options klu
+* Each op goes straight to gmin stepping: a plain Newton start never converges
+* on this deck, and its 100 failed iterations cost about 7% of the run.
+.options klu noopiter
 .param load_a=0 load_n=1 load_i=0
 vdd vdd 0 dc {vdd} ac 0
 

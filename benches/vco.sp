@@ -4,7 +4,9 @@ vco bench: tuning of the 16 bands across the calibration bracket
 * alterparam, because every reset reloads the kit's models (about 0.9 s). The
 * runs go by end of the bracket, so the coupling capacitor's start below needs
 * one reset an end.
-.options klu
+* Each op goes straight to gmin stepping: a plain Newton start never converges
+* on this deck, and its 100 failed iterations cost about 7% of the run.
+.options klu noopiter
 .param couple=0
 vdd vdd 0 {vdd}
 
