@@ -1,30 +1,36 @@
 vco bench: tuning of the 16 bands across the calibration bracket
 
-.param point=0 bit0=0 bit1=0 bit2=0 bit3=0
+* Bands and control levels are switched with alter on the sources, not with
+* alterparam, because every reset reloads the kit's models (about 0.9 s). The
+* runs go by end of the bracket, so the coupling capacitor's start below needs
+* one reset an end.
+* Each op goes straight to gmin stepping: a plain Newton start never converges
+* on this deck, and its 100 failed iterations cost about 7% of the run.
+.options klu noopiter
+.param couple=0
 vdd vdd 0 {vdd}
 
-* own supply for the vco so its current can be read
+* own supply for the vco
 vdd_vco vdd_vco 0 {vdd}
 
 * bias and the pump's reference diode
 xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias
 xcp_diode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-vctrl vctrl 0 {(0.52 + 0.04 * point) * vdd}
+vctrl vctrl 0 dc {0.52 * vdd}
 
-* digital inputs, each through a buf_2
+* mismatch flag, read in the first op
+vmismatch mismatch 0 {MC_MM_SWITCH}
+
+* Digital inputs. The band and force lines hold still in every run, so they
+* come straight from sources; en starts the ring and keeps its buf_2.
 ven_source en_source 0 pwl(0 0 1n 0 1.2n {vdd})
-vf_source f_source 0 0
-vb0_source b0_source 0 {bit0 * vdd}
-vb1_source b1_source 0 {bit1 * vdd}
-vb2_source b2_source 0 {bit2 * vdd}
-vb3_source b3_source 0 {bit3 * vdd}
+vf_source f 0 0
+vb0_source b0 0 dc 0
+vb1_source b1 0 dc 0
+vb2_source b2 0 dc 0
+vb3_source b3 0 dc 0
 xben en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbf f_source 0 0 vdd vdd f sky130_fd_sc_hd__buf_2
-xbb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xbb1 b1_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbb2 b2_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbb3 b3_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
 xdut vdd_vco 0 vctrl vlo vmid vhi f f en b0 b1 b2 b3 ib_reg vreg vreg out vco
 
@@ -38,7 +44,6 @@ cck_mon ck_mon 0 10f
 * holds out at vreg and the running tap averages vreg / 2, so b starts half a
 * swing above the receiver's trip point. Its receiver is biased through about
 * 35 ns, which would otherwise hold ck_div still for most of a run.
-.param couple=0
 .ic v(xclk.b)={couple}
 cvlo vlo 0 50f
 cvhi vhi 0 50f
@@ -62,52 +67,71 @@ let trip = v(xclk.b)
 set trip = $&trip
 let supply = v(vdd)
 set supply = $&supply
+let mismatch = v(mismatch)
+set mismatch = $&mismatch
 
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code = $band
-  let bit = code % 2
-  alterparam bit0 = $&bit
-  let bit = floor(code / 2) % 2
-  alterparam bit1 = $&bit
-  let bit = floor(code / 4) % 2
-  alterparam bit2 = $&bit
-  let bit = floor(code / 8)
-  alterparam bit3 = $&bit
+* Every figure reads the bands at VLO and VHI only. A mismatch sample measures
+* only the bands of the pairs that decide overlap_min_pct; vco_post.py states
+* the rule and checks this list against the nominal overlaps at tt.
+set sample_bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+echo bands $sample_bands > sample_bands.txt
+echo "mismatch $mismatch" > mode.txt
+if $mismatch eq 1
+  set bands = ( $sample_bands )
+else
+  set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+end
 
-  foreach point 0 2 4
-    * predicted frequency from the point before and the band before
-    if $band eq 0
+* found frequencies, one list a point in the order of the bands
+set found0 = ( )
+set found4 = ( )
+foreach point 0 4
+  let start = $trip + (0.52 + 0.04 * $point) * $supply / 2
+  alterparam couple = $&start
+  reset
+  let level = (0.52 + 0.04 * $point) * $supply
+  alter vctrl dc = $&level
+
+  set index = 0
+  foreach band $bands
+    let bit = ($band % 2) * $supply
+    alter vb0_source dc = $&bit
+    let bit = (floor($band / 2) % 2) * $supply
+    alter vb1_source dc = $&bit
+    let bit = (floor($band / 4) % 2) * $supply
+    alter vb2_source dc = $&bit
+    let bit = floor($band / 8) * $supply
+    alter vb3_source dc = $&bit
+    let next = $index + 1
+    set next = $&next
+
+    * Predicted frequency from the point before and the band before. Band 0
+    * at VHI keeps the step and record it had when VMID, about 1.42 times VLO,
+    * was measured first: the record is 14 VMID periods long, and the window
+    * read at its end moves with vreg's slow creep.
+    if $index eq 0
       if $point eq 0
         let upper = 1.6e9
         let lower = 0.45e9
       else
-        let upper = $found * 1.5
-        let lower = $found
+        let upper = $found0[$next] * 1.42 * 1.5
+        let lower = $found0[$next] * 1.42
       end
     else
       if $point eq 0
-        let upper = $before0 * 1.02
-        let lower = $before0 / 1.3
-      end
-      if $point eq 2
-        let upper = $found * $before2 / $before0 * 1.05
-        let lower = $found * $before2 / $before0 / 1.1
-      end
-      if $point eq 4
-        let upper = $found * $before4 / $before2 * 1.05
-        let lower = $found * $before4 / $before2 / 1.1
+        let upper = $found0[$index] * 1.02
+        let lower = $found0[$index] / 1.3
+      else
+        let upper = $found0[$next] * $found4[$index] / $found0[$index] * 1.05
+        let lower = $found0[$next] * $found4[$index] / $found0[$index] / 1.1
       end
     end
     set upper = $&upper
     set lower = $&lower
 
-    alterparam point = $point
-    let start = $trip + (0.52 + 0.04 * $point) * $supply / 2
-    alterparam couple = $&start
     set tries = 0
     set found = 0
     while $tries lt 4
-      reset
       let tmax = 1 / (50 * $upper)
       let tstop = $settle + $cycles / $lower
       tran $&tmax $&tstop $settle $&tmax
@@ -138,25 +162,13 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let found_mhz = $found / 1e6
     echo band $band point $point $&found_mhz MHz
     wrdata tune_b{$band}_k{$point}.dat v(ck_div)
-    set now{$point} = $found
-
-    if $point eq 2
-      let charge = integ(i(vdd_vco))
-      let last = length(charge) - 1
-      let supply_ma = -charge[last] / (time[last] - time[0]) * 1e3
-      if $band eq 0
-        let vco_ma_b0 = supply_ma
-        print vco_ma_b0
-      end
-      if $band eq 15
-        let vco_ma_b15 = supply_ma
-        print vco_ma_b15
-      end
+    if $point eq 0
+      set found0 = ( $found0 $found )
+    else
+      set found4 = ( $found4 $found )
     end
+    set index = $next
   end
-  set before0 = $now0
-  set before2 = $now2
-  set before4 = $now4
 end
 
 shell sh $ROOT/benches/cpu_time.sh
