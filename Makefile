@@ -11,7 +11,7 @@ LOGIC_RTL := $(RTL) rtl/reset_sync.sv rtl/furrow_registers.sv rtl/calibration_se
 	rtl/pump_trim.sv rtl/frequency_counter.sv rtl/lock_detect.sv rtl/division_counter.sv \
 	rtl/register_crossing.sv rtl/triangle_profile.sv rtl/frequency_monitor.sv rtl/furrow_logic.sv
 
-.PHONY: all gds tuning-schematic rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full plots clean cosim_check \
+.PHONY: all gds tuning-schematic rtl osdi rtl-synth unit logic signoff test lock loop-time loop-full loop-start plots clean cosim_check \
 	vco reg loop power pfd cp bias lpf clkbuf divider prescaler
 
 all: rtl
@@ -122,6 +122,14 @@ loop-time: rtl
 	@if grep -q '^full_cpu_s = ' $(BUILD)/signoff/loop_time/spec/loop-full/$(CORNER)/progress.log 2>/dev/null; \
 	then echo "make loop-time: done, $$(grep '^full_cpu_s' $(BUILD)/signoff/loop_time/spec/loop-full/$(CORNER)/progress.log)"; \
 	else echo "make loop-time: the run failed"; exit 1; fi
+
+# the loop bench's start in lock at N.frac 15.8 and 7.96, six cycles each on the whole transistor deck
+loop-start: rtl osdi gds
+	@echo "make loop-start: the start in lock at 15.8 and 7.96 at $(CORNER), about 10 minutes of one core"
+	$(call follow,benches/loop_full.toml,loop-start,$(CORNER),$(BUILD)/signoff/loop_start)
+	@if grep -qx 'start_ok = 1' $(BUILD)/signoff/loop_start/spec/loop-start/$(CORNER)/progress.log 2>/dev/null; \
+	then echo "make loop-start: IN LOCK at 15.8 and 7.96 at $(CORNER)"; \
+	else echo "make loop-start: the start failed at $(CORNER)"; exit 1; fi
 
 # the whole transistor loop through settle, step and 8 us more: about five hours a corner, recorded by hand
 loop-full: rtl

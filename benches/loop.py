@@ -1,6 +1,6 @@
 """Closed loop at one corner: lock by the two-run form, supply power in lock, and the behavioural model.
 
-Usage: loop.py lock | power | full | model. Run by signoff as a command bench.
+Usage: loop.py lock | power | full | model | start. Run by signoff as a command bench.
 """
 
 import math
@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -32,7 +33,10 @@ STEP_S = 2e-9
 AFTER_STEP_S = 8e-6
 
 # transistor run: pump-off start, two cycles with the pump on, step, then the record
-START_S = 50e-9
+START_LEAD_S = 10e-9
+START_SPAN = 2.75
+START_DIVISIONS = 3
+RELEASE_LEAD_S = 1.0e-9
 WARM_CYCLES = 2
 CYCLES = 10
 LEAST_ERROR_S = 0.2e-9
@@ -43,6 +47,10 @@ RATIO_READ_S = 4e-9
 # half the pump current scored only 16.5 to 18% at tt and ss_hot, because the loop
 # barely moves in the first three cycles after the step.
 RECORD_CYCLES = 16
+
+# The record ends this long after the reference edge of its last cycle, because that
+# cycle's divider edge can lie 2 ns late and its ratio is read 4 ns after it.
+RECORD_TAIL_S = 10e-9
 
 # nominal filter; the corner's values are measured
 C1_F = 240e-12
@@ -337,6 +345,172 @@ def tune_deck(corner, cases, bias):
     return "\n".join(lines)
 
 
+# Tuning points as the vco bench takes them: the ring starts from the stop sink with the
+# buffer's coupling capacitor at its running charge, 20 ns pass before the record, and the
+# record holds 14 cycles at a step of a 50th of the shortest period expected.
+POINT_SETTLE_S = 20e-9
+POINT_CYCLES = 14
+POINT_RANGE = (0.45e9, 1.8e9)
+
+
+def point_deck(corner, cases, bias):
+    """The vco with its bias and clock buffer, one short transient a (band, vctrl, label, lower, upper) case.
+
+    lower and upper bound the frequency expected in Hz. A case that runs faster than
+    upper or too slowly for seven edges is repeated with wider bounds, up to four times.
+    """
+    levels = {"f0": "dc 0", "f1": "dc 0", "en": "pwl(0 0 1n 0 1.2n {vdd})"}
+    levels.update({f"b{i}": f"dc {{bit{i} * vdd}}" for i in range(4)})
+    lines = [
+        f"* tuning points at {corner.name}",
+        corner.includes(),
+        ".options klu",
+        ".param volts=1.0 bit0=0 bit1=0 bit2=0 bit3=0 couple=0",
+        "vdd vdd 0 {vdd}",
+        "vctl vctrl 0 dc {volts}",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *vco_lines(levels),
+        *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
+        ".ic v(xclk.b)={couple}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        "op",
+        "let trip = v(xclk.b)",
+        "set trip = $&trip",
+    ]
+    for band, volts, label, lower, upper in cases:
+        lines += [f"alterparam bit{i} = {level}" for i, level in enumerate(bits(band, 4))]
+        lines += [
+            f"alterparam volts = {volts:.5f}",
+            f"let start = $trip + {volts / 2:.5f}",
+            "alterparam couple = $&start",
+            f"set upper = {upper:.6g}",
+            f"set lower = {lower:.6g}",
+            "set tries = 0",
+            "set found = 0",
+            "while $tries lt 4",
+            "  reset",
+            "  let tmax = 1 / (50 * $upper)",
+            f"  let tstop = {POINT_SETTLE_S:g} + {POINT_CYCLES} / $lower",
+            f"  tran $&tmax $&tstop {POINT_SETTLE_S:g} $&tmax",
+            "  let level = (vecmax(v(ck_div)) + vecmin(v(ck_div))) / 2",
+            "  let span = -1",
+            "  meas tran span trig v(ck_div) val=$&level rise=2 targ v(ck_div) val=$&level rise=7",
+            "  if span gt 0",
+            "    let found = 5 / span",
+            "    set found = $&found",
+            "    if $found le $upper",
+            "      break",
+            "    end",
+            "    let upper = $found * 1.1",
+            "    set upper = $&upper",
+            "  else",
+            "    set found = 0",
+            "    let lower = $lower / 1.6",
+            "    set lower = $&lower",
+            "  end",
+            "  let tries = $tries + 1",
+            "  set tries = $&tries",
+            "end",
+            f"wrdata {label}.dat v(ck_div)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def point_bounds(known, band):
+    """Frequency bounds for a band from the bands measured so far at the same vctrl.
+
+    The period grows about linearly with the band's capacitance, so two bands give a
+    line in 1/f; with one band we allow a wide span about it, with none the whole range.
+    """
+    if not known:
+        return POINT_RANGE
+    ordered = sorted(known.items())
+    if len(ordered) == 1:
+        (measured, frequency), = ordered
+        guess = frequency * (1 + 0.08 * (measured - band))
+        return max(POINT_RANGE[0] / 2, guess / 1.6), min(POINT_RANGE[1] * 1.5, guess * 1.4)
+    bands_in = np.array([b for b, _ in ordered], float)
+    periods = 1 / np.array([f for _, f in ordered])
+    slope, intercept = np.polyfit(bands_in, periods, 1)
+    guess = 1 / max(intercept + slope * band, 1 / (POINT_RANGE[1] * 1.5))
+    return guess / 1.3, guess * 1.2
+
+
+def measure_points(corner, cases, bias, name):
+    """Frequency of each (band, vctrl, label, lower, upper) case on the transistor vco, in Hz."""
+    for _, _, label, _, _ in cases:
+        (corner.folder / f"{label}.dat").unlink(missing_ok=True)
+    run_deck(corner, name, point_deck(corner, cases, bias))
+    return [measure.frequency(*measure.load_real(corner.folder / f"{label}.dat")) for _, _, label, _, _ in cases]
+
+
+def calibration_choice(nfrac, mids, lows, highs, program=None):
+    """The logic's band search and trim on the counts measured so far.
+
+    Returns ("band", band, code) once it has chosen, or ("mid" | "lo" | "hi", band, None)
+    for the count it asks for next.
+    """
+    program = program or ROOT / "build" / "rtl" / "calibration_run.vvp"
+    if not Path(program).is_file():
+        raise RunError(f"{program} is missing: run make rtl")
+    arguments = [f"+nfrac_code={nfrac_code(nfrac)}"]
+    for point, table in (("mid", mids), ("lo", lows), ("hi", highs)):
+        arguments += [f"+{point}{band}={count}" for band, count in sorted(table.items())]
+    result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
+    return parse_calibration(result.returncode, result.stdout + result.stderr)
+
+
+def parse_calibration(returncode, text):
+    asked = re.findall(r"the logic asked for \+(mid|lo|hi)(\d+), which is missing", text)
+    if returncode == 2 and len(asked) == 1:
+        return asked[0][0], int(asked[0][1]), None
+    fields = {name: re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE) for name in ("band", "code", "cal_fail")}
+    if returncode != 0 or any(len(found) != 1 for found in fields.values()):
+        raise RunError(f"the calibration run failed (exit {returncode}): {text.strip()[-200:]}")
+    if int(fields["cal_fail"][0]):
+        raise RunError("the logic's calibration ended in cal_fail on the measured counts")
+    return "band", int(fields["band"][0]), int(fields["code"][0])
+
+
+def calibrate(corner, nfrac, bias):
+    """Band and code from the logic's own search and trim, measuring only the counts it asks for.
+
+    Returns the band, the code and the chosen band's frequencies at VLO, VMID and VHI.
+    """
+    volts = dict(zip(("lo", "mid", "hi"), (fraction * corner.vdd for fraction in BRACKET)))
+    windows = {"lo": COUNT_CYCLES, "mid": COUNT_CYCLES // 2, "hi": COUNT_CYCLES}
+    frequencies = {"lo": {}, "mid": {}, "hi": {}}
+    counts = {"lo": {}, "mid": {}, "hi": {}}
+    for _ in range(3 * BANDS):
+        point, band, code = calibration_choice(nfrac, counts["mid"], counts["lo"], counts["hi"])
+        if point == "band":
+            break
+        if point == "mid":
+            cases = [(band, volts["mid"], f"mid_b{band}", *point_bounds(frequencies["mid"], band))]
+        elif band in frequencies["mid"]:
+            middle = frequencies["mid"][band]
+            cases = [(band, volts["lo"], f"lo_b{band}", middle / 1.8, middle),
+                     (band, volts["hi"], f"hi_b{band}", middle, middle * 1.8)]
+        else:
+            cases = [(band, volts[p], f"{p}_b{band}", *POINT_RANGE) for p in ("lo", "hi")]
+        asked = [case[2].split("_")[0] for case in cases]
+        found = measure_points(corner, cases, bias, f"tune_{point}_b{band}")
+        for p, frequency in zip(asked, found):
+            frequencies[p][band] = frequency
+            counts[p][band] = math.floor(frequency / PRESCALE * windows[p] / F_REF)
+            print(f"band {band} at {p.upper()}: {frequency / 1e6:.1f} MHz, count {counts[p][band]}")
+    else:
+        raise RunError("the logic's calibration asked for more counts than there are points")
+    if band not in frequencies["lo"] or band not in frequencies["hi"]:
+        raise RunError(f"the logic chose band {band} without its VLO and VHI counts")
+    return band, code, [frequencies[p][band] for p in ("lo", "mid", "hi")]
+
+
 def bias_deck(corner, code):
     """Operating point of the bias and the pump on their own, with the filter preset."""
     lines = [
@@ -473,25 +647,18 @@ def charging_capacitance(t, volts, current, after):
 
 
 def tune(corner, nfrac):
-    """Band search, bracket counts and trim, measured on the transistors at this corner."""
+    """Band and code from the logic's search and trim, and the preset, measured on the transistors at this corner."""
     target = nfrac * F_REF
     volts = [fraction * corner.vdd for fraction in BRACKET]
     bias = settled_bias(corner, 16)
-    run_deck(corner, "tune_mid", tune_deck(corner, [(band, volts[1], f"mid_b{band}") for band in range(BANDS)], bias))
-    mids = [measure.frequency(*measure.load_real(corner.folder / f"mid_b{band}.dat")) for band in range(BANDS)]
-    band = choose_band(mids, target)
-
-    run_deck(corner, "tune_ends", tune_deck(corner, [(band, volts[0], "end_lo"), (band, volts[2], "end_hi")], bias))
-    f_low = measure.frequency(*measure.load_real(corner.folder / "end_lo.dat"))
-    f_high = measure.frequency(*measure.load_real(corner.folder / "end_hi.dat"))
-    frequencies = [f_low, mids[band], f_high]
+    band, code, frequencies = calibrate(corner, nfrac, bias)
+    f_low, f_mid, f_high = frequencies
     preset = vctrl_for(volts, frequencies, target)
-    count_low, count_high = monitor_count(f_low), monitor_count(f_high)
-    code = trim_code(nfrac, count_low, count_high)
     fit = quadratic(volts, frequencies)
-    print(f"band {band}: {f_low / 1e6:.1f}, {mids[band] / 1e6:.1f}, {f_high / 1e6:.1f} MHz at VLO, VMID, VHI")
-    print(f"count_lo = {count_low}")
-    print(f"count_hi = {count_high}")
+    print(f"band {band}: {f_low / 1e6:.1f}, {f_mid / 1e6:.1f}, {f_high / 1e6:.1f} MHz at VLO, VMID, VHI")
+    print(f"band = {band}")
+    print(f"count_lo = {monitor_count(f_low)}")
+    print(f"count_hi = {monitor_count(f_high)}")
     print(f"pump_code = {code}")
     print(f"preset_v = {preset:.4f}")
     print(f"tuning_gain_mhz_per_v = {gain_at(fit, volts[1], preset) / 1e6:.0f}")
@@ -520,12 +687,14 @@ def logic_lines(corner, nfrac, vvp, inputs, outputs, release_ns=40.0, advance=0)
 
 
 def transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge=10e-9, pump_at=0.0,
-                    step_at=None, raw="run.raw"):
+                    step_at=None, raw="run.raw", release=40e-9):
     """The whole IP on transistors with the MASH and divider control in d_cosim.
 
     The pump is enabled at pump_at (never if None), so the phase detector's
     state at the operating point cannot kick vctrl before the divider runs.
+    The logic leaves reset at release plus 0.25 ns (never if None).
     """
+    release_ns = (stop + 10e-9 if release is None else release) * 1e9
     sources = control_sources(corner, band, code)
     enable = "vcp_en cp_en 0 dc 0" if pump_at is None else (
         f"vcp_en cp_en 0 pwl(0 0 {pump_at * 1e9:.1f}n 0 {pump_at * 1e9 + 0.5:.1f}n {corner.vdd})")
@@ -535,10 +704,11 @@ def transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_e
     lines = [
         f"* whole loop on transistors at {corner.name}, N = {nfrac}",
         corner.includes("cells/divider.spice", "cells/furrow.spice"),
+        ".options klu",
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 pwl({reference})",
         "rref ref_src ref_in 50",
-        *logic_lines(corner, nfrac, "loop_logic.vvp", "div_out", list(WORD)),
+        *logic_lines(corner, nfrac, "loop_logic.vvp", "div_out", list(WORD), release_ns=round(release_ns, 3)),
         *sources,
         f"xf vdd 0 ref_in clk_out div_out mon_out {order} furrow",
         "cout clk_out 0 1p",
@@ -566,6 +736,7 @@ def settling_deck(corner, nfrac, code, fit, vmid, preset, divider_delay, stop, f
     lines = [
         f"* settling run at {corner.name}, N = {nfrac}: phase-domain oscillator and divider",
         corner.includes("model/stand_ins.spice"),
+        ".options klu",
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 pwl({reference_pwl(corner.vdd, stop, SETTLE_S, STEP_S, first_edge)})",
         "rref ref_src ref_in 50",
@@ -619,38 +790,108 @@ def settled_frequency(vco_edges, window=10e-9):
     return means[2]
 
 
-def start_run(corner, nfrac, band, preset, code, bias, fit, vmid):
-    """The first 50 ns with the pump off: the VCO's frequency at the preset and the divider's phase.
+def start_stop(nfrac, extra=0):
+    """Length of the pump-off start: the ring's first nanoseconds and about three divisions at the reset word."""
+    return START_LEAD_S + (START_SPAN + extra) * agreement.RESET_RATIO / (nfrac * F_REF)
+
+
+def release_point(div_edges, vco_edges):
+    """Release of reset three divider edges before the start's last, and the start's divisions.
+
+    The logic must leave reset before the third last edge, so that edge is the
+    first it counts and the last one begins the first division at the commanded
+    ratio. The edge before it may be one of the divider's glitches while the ring
+    starts, so the release keeps clear of both. Every whole division from the
+    first counted edge on must hold the reset word's 16 VCO cycles.
+    """
+    div = np.asarray(div_edges, float)
+    if len(div) < START_DIVISIONS + 1:
+        raise RunError(f"the start holds {len(div)} divider edges, {START_DIVISIONS + 1} needed")
+    first = div[-START_DIVISIONS]
+    gap = first - div[-START_DIVISIONS - 1]
+    if gap < 2 * RELEASE_LEAD_S:
+        raise RunError(f"the divider's edges before the release lie only {gap * 1e9:.2f} ns apart")
+    divisions = [int(count) for count in measure.moduli(div[-START_DIVISIONS:], vco_edges)]
+    if divisions != [agreement.RESET_RATIO] * (START_DIVISIONS - 1):
+        raise RunError(f"the start's divisions counted {divisions} VCO edges, not the reset word's "
+                       f"{agreement.RESET_RATIO}")
+    return first - RELEASE_LEAD_S, divisions
+
+
+def start_run(corner, nfrac, band, preset, code, bias, fit, vmid, held=None):
+    """The pump-off start with the logic held in reset: the VCO's frequency at the preset and the divider's phase.
 
     The preset is corrected to the target by the tuning fit's gain, and the
-    divider's last edge of the start is moved to where the corrected VCO puts it.
-    The reference starts on that edge and the pump two nanoseconds later, so the
-    phase detector has been reset by both inputs when the pump comes on.
-    Returns the corrected preset, the first reference edge and the pump's start.
+    divider's edges are moved to where the corrected VCO puts them. The logic
+    is released just before the third last edge, so the division that the last
+    edge begins is the first at the commanded ratio (the two after reset run at
+    the reset word). The reference starts on that edge and the pump two
+    nanoseconds later, so the phase detector has been reset by both inputs when
+    the pump comes on.
+    Returns the corrected preset, the first reference edge, the pump's start and the release.
+    With held set to a length, the start runs that long and the logic stays in
+    reset throughout (release None), which holds the ratio at 16.
     """
     save = ["v(div_out)", "v(clk_out)"]
-    run_deck(corner, "transistors_start", transistor_deck(corner, nfrac, band, preset, code, bias, START_S, save,
-                                                         pump_at=None, raw="start.raw"))
-    vectors = measure.load_raw(corner.folder / "start.raw", ["time", *save])
-    vco = edges(vectors, "v(clk_out)", corner.vdd)
-    div = edges(vectors, "v(div_out)", corner.vdd)
+
+    # A ring that starts late leaves the third edge out, so the start runs once more a division longer.
+    for extra in (0, 1):
+        stop = held or start_stop(nfrac, extra)
+        run_deck(corner, "transistors_start", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save,
+                                                             pump_at=None, raw="start.raw", release=None))
+        vectors = measure.load_raw(corner.folder / "start.raw", ["time", *save])
+        vco = edges(vectors, "v(clk_out)", corner.vdd)
+        div = edges(vectors, "v(div_out)", corner.vdd)
+        if len(vco) < 10 or len(div) < 2:
+            raise RunError("the oscillator or the divider did not run in the pump-off start")
+        if held:
+            release, divisions = None, [int(count) for count in measure.moduli(div[-2:], vco)]
+            if divisions != [agreement.RESET_RATIO]:
+                raise RunError(f"the start's last division counted {divisions[0]} VCO edges, not 16")
+            break
+        try:
+            release, divisions = release_point(div, vco)
+            break
+        except RunError as reason:
+            if extra:
+                raise
+            print(f"start of {stop * 1e9:.1f} ns too short ({reason}), once more a division longer")
     vco = vco[vco > 10e-9]
-    if len(vco) < 10 or len(div) < 2:
-        raise RunError("the oscillator or the divider did not run in the pump-off start")
     found = (len(vco) - 1) / (vco[-1] - vco[0])
     settled = settled_frequency(vco)
-    division = np.count_nonzero((vco > div[-2]) & (vco <= div[-1]))
-    if division != 16:
-        raise RunError(f"the start's last division counted {division} VCO edges, not the 16 of the reset word")
     target = nfrac * F_REF
     shift = target - settled
     corrected = preset + shift / gain_at(fit, vmid, preset)
 
     # the ring starts near t = 0, so its edges stretch by found / (found + shift) once corrected
-    last = div[-1] * found / (found + shift)
+    stretch = found / (found + shift)
+    last = div[-1] * stretch
+    print(f"start divider edges (ns): {' '.join(f'{edge * 1e9:.2f}' for edge in div)}")
+    print(f"start divisions before its last edge: {divisions}")
+    if release is None:
+        print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
+              f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, logic held in reset, "
+              f"divider edge expected at {last * 1e9:.2f} ns")
+        return corrected, last - 0.25e-9, last + 2e-9, None
+    release *= stretch
     print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
-          f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, divider edge expected at {last * 1e9:.2f} ns")
-    return corrected, last - 0.25e-9, last + 2e-9
+          f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, release at {release * 1e9:.2f} ns, "
+          f"divider edge expected at {last * 1e9:.2f} ns")
+    return corrected, last - 0.25e-9, last + 2e-9, release - 0.25e-9
+
+
+def sequence_errors(div_edges, vco_edges, release, nfrac):
+    """Divisions from the release of reset whose VCO-edge count differs from the sequence the logic commands.
+
+    The first edge after the release is the logic's first, the two divisions after
+    reset run at the reset word and the MASH's ratios follow.
+    """
+    div = np.asarray(div_edges, float)
+    counted = [int(count) for count in measure.moduli(div[div > release], vco_edges)]
+    if len(counted) < START_DIVISIONS:
+        raise RunError(f"only {len(counted)} divisions after the release of reset")
+    expected = [int(length) for length in agreement.division_lengths(nfrac, len(counted))]
+    return sum(1 for want, got in zip(expected, counted) if want != got), counted, expected
 
 
 def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitance):
@@ -662,13 +903,13 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     The reference source's edge reaches the phase detector a quarter of a nanosecond
     after it starts, at the middle of its 0.5 ns ramp.
     """
-    preset, first_edge, pump_at = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
+    preset, first_edge, pump_at, release = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
     step_at = first_edge + WARM_CYCLES * PERIOD_REF - 1e-9
-    stop = step_at + (max(CYCLES, RECORD_CYCLES) + 0.6) * PERIOD_REF
+    stop = step_at + STEP_S + (max(CYCLES, RECORD_CYCLES) - 1) * PERIOD_REF + RECORD_TAIL_S
     save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.div)", "v(xf.xlpf.c1_top)", "v(xf.vctrl)"]
     save += [f"v(xf.{name}_buf)" for name in WORD]
     run_deck(corner, "transistors", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge,
-                                                    pump_at, step_at))
+                                                    pump_at, step_at, release=release))
     vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
     t = vectors["time"]
     ref = edges(vectors, "v(ref_in)", corner.vdd)
@@ -700,6 +941,14 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     (corner.folder / "step_state.txt").write_text("".join(f"{key} = {value}\n" for key, value in state.items()))
     print("state at the step: " + ", ".join(f"{key} {value}" for key, value in state.items()))
 
+    # every division from the release against the sequence from reset
+    wrong_sequence, sequence, expected = sequence_errors(div, vco, release, nfrac)
+    first_counted = div[div > release][0]
+    if abs(first_counted - (first_edge + 0.25e-9 - 2 * agreement.RESET_RATIO / (nfrac * F_REF))) > 2e-9:
+        raise RunError(f"the logic's first edge at {first_counted * 1e9:.2f} ns is not two divisions before the record")
+    print(f"transistor run divisions from the release: counted {sequence}")
+    print(f"transistor run divisions from the release: commanded {expected}")
+
     # count: each division against the ratio the logic set
     div = div[div > pump_at - PERIOD_REF / 2]
     if len(div) < CYCLES:
@@ -729,6 +978,7 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     print(f"transistor run divisions: counted {measured}")
     print(f"transistor run phase errors (ns): {' '.join(f'{e * 1e9:.3f}' for e in errors)}")
     print(f"transistor run charges (fC): {' '.join(f'{q * 1e15:.2f}' for q in steps)}")
+    print(f"transistors_sequence_errors = {wrong_sequence}")
     print(f"transistors_count_errors = {wrong_counts}")
     print(f"transistors_divisions = {divisions}")
     print(f"transistors_ratio_values = {distinct}")
@@ -738,15 +988,16 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     print(f"pump_icp_ua = {icp * 1e6:.3f}")
     print(sides)
     print(f"slope_ratio = {slope / icp:.3f}")
-    print(f"ring_gain_mhz_per_v = {gain / 1e6:.0f}")
+    print(f"ring_gain_cycles_mhz_per_v = {gain / 1e6:.0f}")
     print(f"divider_delay_ps = {np.median(delays) * 1e12:.0f}")
 
     cycles = {"t": t, "vectors": vectors, "charge": charge, "ref": ref, "div_out": edges(vectors, "v(div_out)", corner.vdd),
               "inner": inner, "vco": vco, "step_edge": step_edge, "first_edge": first_edge, "step_at": step_at,
               "span": span, "capacitance": capacitance, "code": code, "band": band, "bias": bias,
-              "divider_delay": float(np.median(delays))}
+              "divider_delay": float(np.median(delays)), "release": release}
     start = model_start(corner, nfrac, cycles, commanded_ratio)
-    return wrong_counts == 0 and distinct >= 2 and wrong_signs == 0, float(np.median(delays)), start
+    passed = wrong_sequence == 0 and wrong_counts == 0 and distinct >= 2 and wrong_signs == 0
+    return passed, float(np.median(delays)), start
 
 
 def settling_run(corner, nfrac, code, fit, vmid, preset, divider_delay):
@@ -785,14 +1036,14 @@ MODEL_SAVE = ["v(ref_in)", "v(div)", "v(phase)", "v(vctrl)", "v(xlpf.c1_top)", "
               "v(xfront.dn_level)"]
 
 
-def mash_advance(div_out, start, stop, nfrac, commanded_ratio):
+def mash_advance(div_out, start, stop, nfrac, commanded_ratio, release=RESET_RELEASE_S):
     """Divider edges from the release of reset to the model's start, as the logic counted them.
 
     The first edge after the release may come too soon to clock the logic (0.7 ns
     at ff_cold), so we leave it out and number the second one by the ratios read
     after it and every later edge.
     """
-    after = div_out[div_out > RESET_RELEASE_S][1:]
+    after = div_out[div_out > release][1:]
     readable = after[after + RATIO_READ_S < stop]
     words = [commanded_ratio(edge) for edge in readable]
     try:
@@ -824,7 +1075,7 @@ def model_start(corner, nfrac, cycles, commanded_ratio):
         raise RunError("the divider's last edge before the model's start lies far from its reference edge")
 
     # MASH state
-    advance = mash_advance(div_out, start, t[-1], nfrac, commanded_ratio)
+    advance = mash_advance(div_out, start, t[-1], nfrac, commanded_ratio, cycles["release"])
 
     # the ratios set at the last three edges are the lengths of the division under way and the two after it
     read = [commanded_ratio(edge) for edge in div_out[div_out <= start][-3:]]
@@ -873,6 +1124,7 @@ def model_start(corner, nfrac, cycles, commanded_ratio):
         out.write(text)
     print("model start: " + ", ".join(f"{key} {value:.6g}" if isinstance(value, float) else f"{key} {value}"
                                       for key, value in state.items()))
+    state.update({"span": span, "span_counts": measure.moduli(span, vco), "t": t, "vctrl_trace": vectors["v(xf.vctrl)"]})
     state.update({"bias": cycles["bias"], "capacitance": cycles["capacitance"], "trajectory": track,
                   "judged": judged, "ref": ref, "charges": cycle_charges(t, cycles["charge"],
                                                                          measure.pair_reference(judged, ref))})
@@ -914,6 +1166,7 @@ def model_deck(corner, nfrac, state, front, response, name):
     lines = [
         f"* behavioural loop from the transistor state at the step, {corner.name}, {name}",
         corner.includes("model/behavioural.spice"),
+        ".options klu",
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 pwl({reference})",
         "rref ref_src ref_in 50",
@@ -998,6 +1251,142 @@ def charge_split(corner, state, vectors, front):
     print(f"charge_gap_spread_fc = {np.ptp(gap) * 1e15:.2f}")
 
 
+# the ring's step response: a step on vctrl less the same run without it
+
+RING_STEP_V = 0.01
+RING_STEP_AT = 30e-9
+RING_STEP_RAMP = 0.1e-9
+RING_STEP_STOP = 80e-9
+
+
+def ring_step_deck(corner, band, vctrl, bias, step, frequency, raw):
+    """The vco with its bias and clock buffer, started as the tuning points are, and a step on vctrl."""
+    at = RING_STEP_AT * 1e9
+    ramp = RING_STEP_RAMP * 1e9
+    levels = {"f0": "dc 0", "f1": "dc 0", "en": "pwl(0 0 1n 0 1.2n {vdd})"}
+    levels.update({f"b{i}": f"dc {level * corner.vdd}" for i, level in enumerate(bits(band, 4))})
+    tmax = 1 / (50 * 1.2 * frequency)
+    return "\n".join([
+        f"* ring step at {corner.name}, band {band}, vctrl {vctrl:.4f} V",
+        corner.includes(),
+        ".options klu",
+        ".param couple=0",
+        "vdd vdd 0 {vdd}",
+        f"vctl vctrl 0 pwl(0 {vctrl:.5f} {at:g}n {vctrl:.5f} {at + ramp:g}n {vctrl + step:.5f})",
+        "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
+        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *vco_lines(levels),
+        *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
+        ".ic v(xclk.b)={couple}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        "op",
+        f"let start = v(xclk.b) + {vctrl / 2:.5f}",
+        "alterparam couple = $&start",
+        "reset",
+        f"tran {tmax:.4g} {RING_STEP_STOP * 1e9:g}n 0 {tmax:.4g}",
+        "set filetype=binary",
+        f"write {raw} v(ck_div) v(vreg)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def cycle_frequencies(edges):
+    """Frequency of each cycle between consecutive edges, placed at the cycle's middle."""
+    edges = np.asarray(edges, float)
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+
+
+def two_pole_step(t, poles):
+    """Unit step response of two real poles (in rad/s) at unit DC gain, zero for t < 0."""
+    t = np.maximum(np.asarray(t, float), 0.0)
+    a, b = poles
+    if abs(a - b) < 1e-6 * max(a, b):
+        return 1 - (1 + a * t) * np.exp(-a * t)
+    return 1 - (b * np.exp(-a * t) - a * np.exp(-b * t)) / (b - a)
+
+
+def fit_ring_step(cycle_starts, cycle_stops, change, step_at, step_v):
+    """Gain and two real poles of the ring's frequency after a step on vctrl.
+
+    change is each cycle's frequency less the same cycle of the run without the
+    step. A cycle reads the mean frequency over it, so the model is averaged
+    over each cycle as well. Returns the gain in Hz per volt and the poles in Hz.
+    """
+    starts = np.asarray(cycle_starts, float)
+    stops = np.asarray(cycle_stops, float)
+    change = np.asarray(change, float)
+    if not (len(starts) == len(stops) == len(change)) or len(change) < 10:
+        raise RunError("too few ring cycles after the step to fit its response")
+    if not (np.all(np.isfinite(change)) and np.all(stops > starts)):
+        raise RunError("the ring's step response is garbled")
+    late = change[-max(3, len(change) // 4):].mean()
+    if not late / step_v > 1e8:
+        raise RunError(f"the ring moved {late / 1e6:.3f} MHz for a {step_v * 1e3:.1f} mV step on vctrl")
+    grid = np.linspace(0, 1, 41)
+    times = starts[:, None] + (stops - starts)[:, None] * grid[None, :]
+
+    def model(parameters):
+        gain, low, high = parameters[0], np.exp(parameters[1]), np.exp(parameters[2])
+        return gain * step_v * np.trapezoid(two_pole_step(times - step_at, (low, high)), grid, axis=1)
+
+    # start from the step's area as one time constant, split into two
+    rest = 1 - change / late
+    tau = max(np.sum(rest * (stops - starts)), 1e-10)
+    start = [late / step_v, np.log(2 / tau), np.log(8 / tau)]
+    found = optimize.least_squares(lambda x: (model(x) - change) / late, start, xtol=1e-12, ftol=1e-12)
+    if not found.success:
+        raise RunError("the ring's step response does not fit two poles")
+    gain, low, high = found.x[0], np.exp(found.x[1]), np.exp(found.x[2])
+    worst = float(np.max(np.abs(model(found.x) - change)) / late)
+    return float(gain), sorted([float(low / (2 * np.pi)), float(high / (2 * np.pi))]), worst
+
+
+def ring_step(corner, band, vctrl, bias, frequency):
+    """The ring's gain against vctrl and the response from vctrl to its frequency, from a step less no step.
+
+    The difference leaves out the ring's slow creep after its start, which a fit
+    of frequency against vctrl over the loop's own cycles would take for gain.
+    """
+    runs = {}
+    for run, step in (("step", RING_STEP_V), ("base", 0.0)):
+        raw = corner.folder / f"ring_{run}.raw"
+        raw.unlink(missing_ok=True)
+        run_deck(corner, f"ring_{run}", ring_step_deck(corner, band, vctrl, bias, step, frequency, raw.name))
+        vectors = measure.load_raw(raw, ["time", "v(ck_div)"])
+        runs[run] = measure.crossings(vectors["time"], vectors["v(ck_div)"], corner.vdd / 2)
+    step_edges = runs["step"]
+    step_edges = step_edges[step_edges > RING_STEP_AT - 10e-9]
+    if len(step_edges) < 30:
+        raise RunError(f"the ring ran only {len(step_edges)} cycles around its step")
+    middles, step_frequency = cycle_frequencies(step_edges)
+    base_middles, base_frequency = cycle_frequencies(runs["base"])
+    change = step_frequency - np.interp(middles, base_middles, base_frequency)
+    at = RING_STEP_AT + RING_STEP_RAMP / 2
+    after = step_edges[1:] > at
+    gain, poles, worst = fit_ring_step(step_edges[:-1][after], step_edges[1:][after], change[after], at, RING_STEP_V)
+    print(f"ring step: {len(change[after])} cycles, fit within {100 * worst:.1f}% of the step")
+    return gain, {"dc_gain": 1.0, "poles_hz": poles, "zeros_hz": []}
+
+
+def fixed_gain_frequency(division_edges, counts, vctrl_times, vctrl, gain, at_volts):
+    """The ring's frequency at a vctrl, from each division's mean frequency and mean vctrl with the gain held."""
+    edges = np.asarray(division_edges, float)
+    counts = np.asarray(counts, float)
+    if len(counts) != len(edges) - 1 or len(counts) < 4:
+        raise RunError("too few divisions to place the ring's frequency")
+    frequencies = counts / np.diff(edges)
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (vctrl_times > start) & (vctrl_times < stop)
+        t = np.concatenate(([start], vctrl_times[inside], [stop]))
+        means.append(np.trapezoid(np.interp(t, vctrl_times, vctrl), t) / (stop - start))
+    return float(np.mean(frequencies - gain * (np.asarray(means) - at_volts)))
+
+
 def compare_model(corner, nfrac, state):
     """step_err_pct of the model, and of models with half and twice the pump current, against the transistors."""
     from benches import blocks
@@ -1005,11 +1394,20 @@ def compare_model(corner, nfrac, state):
     code = state["code"]
     i_up, i_down = blocks.pump(corner, [code])[code]
     front = {"i_up": i_up, "i_down": i_down, **blocks.pfd(corner)}
-    response = blocks.regulator(corner, state["band"], state["vctrl_v"], state["bias"])
+    gain, response = ring_step(corner, state["band"], state["vctrl_v"], state["bias"], nfrac * F_REF)
+    cycles_gain = state["ring_gain_hz_per_v"]
+    state["ring_gain_hz_per_v"] = gain
+    state["ring_hz"] = fixed_gain_frequency(state["span"], state["span_counts"], state["t"], state["vctrl_trace"],
+                                            gain, state["vctrl_v"])
+    tuning = gain_at(state["tuning_fit"], state["tuning_vmid"], state["vctrl_v"])
     print(f"model front: i_up {i_up * 1e6:.3f} uA, i_down {i_down * 1e6:.3f} uA, "
           f"reset {front['reset_s'] * 1e9:.3f} ns, delay {front['delay_s'] * 1e9:.3f} ns")
-    print(f"model regulator: dc gain {response['dc_gain']:.4f}, poles {response['poles_hz']} Hz, "
-          f"zeros {response['zeros_hz']} Hz")
+    print(f"model regulator and ring: poles {', '.join(f'{pole / 1e6:.1f}' for pole in response['poles_hz'])} MHz, "
+          f"ring at the state {state['ring_hz'] / 1e6:.2f} MHz")
+    print(f"ring_gain_mhz_per_v = {gain / 1e6:.0f}")
+    print(f"ring gain from the step, the tuning fit and the loop's cycles: {gain / 1e6:.0f}, {tuning / 1e6:.0f}, "
+          f"{cycles_gain / 1e6:.0f} MHz/V")
+    print(f"ring_gain_to_tuning = {gain / tuning:.3f}")
 
     track = state["trajectory"]
     results = {}
@@ -1019,6 +1417,10 @@ def compare_model(corner, nfrac, state):
     print(f"transistor trajectory (ns): {' '.join(f'{e * 1e9:.3f}' for e in track)}")
     for name, (model_track, _) in results.items():
         print(f"{name} trajectory (ns): {' '.join(f'{e * 1e9:.3f}' for e in model_track)}")
+    model_edges = edges(results["model"][1], "v(div)", corner.vdd)[:RECORD_CYCLES] + state["start_s"]
+    offsets = model_edges - state["judged"][:RECORD_CYCLES]
+    print(f"model edges less the transistors' (ps): {' '.join(f'{e * 1e12:.0f}' for e in offsets)}")
+    print(f"model_edge_err_max_ps = {np.max(np.abs(offsets)) * 1e12:.0f}")
     charge_split(corner, state, results["model"][1], front)
     print(f"step_err_half_icp_pct = {agreement.step_error_pct(track, results['model_half_icp'][0]):.1f}")
     print(f"step_err_twice_icp_pct = {agreement.step_error_pct(track, results['model_twice_icp'][0]):.1f}")
@@ -1055,6 +1457,7 @@ def lock(corner):
     capacitance = (c1, c2 + regulator_input(corner, band, preset))
     transistors_ok, divider_delay, start = transistor_run(corner, LOCK_NFRAC, band, preset, code, bias, fit, vmid,
                                                          capacitance)
+    start.update({"tuning_fit": fit, "tuning_vmid": vmid})
     settled = settling_run(corner, LOCK_NFRAC, code, fit, vmid, preset, divider_delay)
     print(f"locked = {int(transistors_ok and settled)}")
     compare_model(corner, LOCK_NFRAC, start)
@@ -1062,11 +1465,11 @@ def lock(corner):
 
 def power(corner):
     band, preset, code, fit, vmid, bias = tune(corner, POWER_NFRAC)
-    preset, first_edge, pump_at = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid)
+    preset, first_edge, pump_at, release = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid)
     stop = pump_at + POWER_CYCLES * PERIOD_REF
     save = ["v(clk_out)", "i(vdd)"]
     run_deck(corner, "power", transistor_deck(corner, POWER_NFRAC, band, preset, code, bias, stop, save,
-                                              first_edge, pump_at))
+                                              first_edge, pump_at, release=release))
     vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
     watts = supply_power(vectors["time"], vectors["i(vdd)"], corner.vdd, pump_at)
     vco = edges(vectors, "v(clk_out)", corner.vdd)
@@ -1112,6 +1515,64 @@ def full(corner):
     print(f"full_locked = {measure.locked(figures)}")
 
 
+START_CHECK_NFRACS = (15.8, 7.96)
+START_CHECK_CYCLES = 6
+START_CHECK_PHASE_S = 0.5e-9
+
+
+def start_check(corner):
+    """The start in lock at 15.8 and 7.96: tuning, the pump-off start and six cycles with the pump on.
+
+    Every division from the release of reset must hold the count the logic
+    commands, and the phase error with the MASH's known phase removed must stay
+    under half a nanosecond, which a slipped cycle or a late first division breaks.
+    """
+    passed = True
+    for nfrac in START_CHECK_NFRACS:
+        label = f"{nfrac:g}".replace(".", "p")
+        band, preset, code, fit, vmid, bias = tune(corner, nfrac)
+        preset, first_edge, pump_at, release = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
+        stop = pump_at + (START_CHECK_CYCLES + 0.5) * PERIOD_REF
+        save = ["v(ref_in)", "v(div_out)", "v(clk_out)"] + [f"v(xf.{name}_buf)" for name in WORD]
+        run_deck(corner, f"start_{label}", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save,
+                                                          first_edge, pump_at, release=release,
+                                                          raw=f"start_{label}.raw"))
+        vectors = measure.load_raw(corner.folder / f"start_{label}.raw", ["time", *save])
+        t = vectors["time"]
+        ref = edges(vectors, "v(ref_in)", corner.vdd)
+        div = edges(vectors, "v(div_out)", corner.vdd)
+        vco = edges(vectors, "v(clk_out)", corner.vdd)
+        wrong_sequence, counted, expected = sequence_errors(div, vco, release, nfrac)
+
+        def commanded_ratio(edge):
+            return ratio_of([int(np.interp(edge + RATIO_READ_S, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
+                             for name in WORD])
+
+        record = div[div > pump_at - PERIOD_REF / 2]
+        wrong_counts, _ = count_errors([commanded_ratio(edge) for edge in record[:-1]],
+                                       [int(count) for count in measure.moduli(record, vco)], 2)
+        first = int(np.count_nonzero(div[div > release] < record[0])) + 1
+        try:
+            track = agreement.trajectory(record, ref, nfrac, first, PERIOD_REF / agreement.exact_nfrac(nfrac))
+        except agreement.AgreementError as reason:
+            raise RunError(f"start at {nfrac}: {reason}") from None
+        # the reference starts on the record's first edge, so only the change from there counts
+        track = track - track[0]
+        worst = float(np.max(np.abs(track)))
+        ok = wrong_sequence == 0 and wrong_counts == 0 and worst < START_CHECK_PHASE_S
+        passed = passed and ok
+        print(f"start at {nfrac}: band {band}, code {code}, release {release * 1e9:.2f} ns, pump on at "
+              f"{pump_at * 1e9:.2f} ns")
+        print(f"start at {nfrac}: divisions counted {counted}")
+        print(f"start at {nfrac}: divisions commanded {expected}")
+        print(f"start at {nfrac}: phase error less the MASH's (ns) {' '.join(f'{e * 1e9:.3f}' for e in track)}")
+        print(f"start_{label}_sequence_errors = {wrong_sequence}")
+        print(f"start_{label}_count_errors = {wrong_counts}")
+        print(f"start_{label}_phase_max_ps = {worst * 1e12:.0f}")
+        print(f"start_{label}_ok = {int(ok)}")
+    print(f"start_ok = {int(passed)}")
+
+
 def model(corner):
     """The behavioural model bench: cold start, spread and monitor runs at this corner."""
     from model import behavioural
@@ -1119,9 +1580,9 @@ def model(corner):
 
 
 def main():
-    modes = {"lock": lock, "power": power, "full": full, "model": model}
+    modes = {"lock": lock, "power": power, "full": full, "model": model, "start": start_check}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        sys.exit("usage: loop.py lock|power|full|model")
+        sys.exit("usage: loop.py lock|power|full|model|start")
     try:
         corner = Corner()
         sys.stdout = Progress(sys.stdout, corner.folder / "progress.log")

@@ -248,3 +248,151 @@ def test_mash_advance_refuses_ratios_off_the_sequence():
         ratios[float(edge)] = 16
     with pytest.raises(loop.RunError):
         loop.mash_advance(edges, edges[10], edges[-1], 15.8, lambda edge: ratios[float(edge)])
+
+
+# start in lock
+
+def start_edges(period_vco, glitches=(2.8e-9, 6.2e-9), first=14.5e-9, divisions=3, ratio=16):
+    """VCO edges from 1 ns and divider edges: glitches while the ring starts, then whole divisions."""
+    vco = 1e-9 + period_vco * np.arange(400)
+    index = int(np.searchsorted(vco, first))
+    div = list(glitches) + [vco[index + ratio * k] + 60e-12 for k in range(divisions)]
+    return np.array(div), vco
+
+
+def test_release_point_falls_before_the_third_last_edge():
+    div, vco = start_edges(1.2658e-9)
+    release, divisions = loop.release_point(div, vco)
+    assert divisions == [16, 16]
+    assert release == pytest.approx(div[-3] - loop.RELEASE_LEAD_S)
+    assert div[-4] < release < div[-3]
+
+
+def test_release_point_refuses_a_short_start_a_glitch_and_a_wrong_count():
+    div, vco = start_edges(1.2658e-9, divisions=2)
+    with pytest.raises(loop.RunError):
+        loop.release_point(div[1:], vco)
+    # the third last edge only 1.5 ns after the one before
+    div, vco = start_edges(1.2658e-9, glitches=(2.8e-9, 13.0e-9))
+    with pytest.raises(loop.RunError):
+        loop.release_point(div, vco)
+    div, vco = start_edges(1.2658e-9, ratio=15)
+    with pytest.raises(loop.RunError):
+        loop.release_point(div, vco)
+
+
+def test_start_stop_holds_three_reset_divisions():
+    # 10 ns and 2.75 divisions of 16 VCO cycles: 65.7 ns at 15.8, 120.6 ns at 7.96
+    assert loop.start_stop(15.8) == pytest.approx(10e-9 + 2.75 * 16 / 790e6)
+    assert loop.start_stop(7.96) == pytest.approx(120.55e-9, abs=0.01e-9)
+    assert loop.start_stop(7.96, 1) - loop.start_stop(7.96) == pytest.approx(16 / 398e6)
+
+
+def sequence_run(nfrac, period_vco, release, lengths):
+    vco = 0.5e-9 + period_vco * np.arange(1000)
+    index = int(np.searchsorted(vco, release)) + 3
+    div = [vco[index]]
+    for length in lengths:
+        index += int(length)
+        div.append(vco[index])
+    return np.array([1e-9] + div) + 50e-12, vco
+
+
+@pytest.mark.parametrize("nfrac", [15.8, 7.96])
+def test_sequence_errors_follow_the_logic_from_reset(nfrac):
+    period = 1 / (nfrac * 50e6)
+    release = 5e-9
+    lengths = agreement.division_lengths(nfrac, 12)
+    div, vco = sequence_run(nfrac, period, release, lengths)
+    wrong, counted, expected = loop.sequence_errors(div, vco, release, nfrac)
+    assert wrong == 0 and counted == list(lengths) and expected[:2] == [16, 16]
+
+    # the command one division early: the reset word held once instead of twice
+    early = np.concatenate(([16], lengths[2:], [int(nfrac)]))
+    div, vco = sequence_run(nfrac, period, release, early)
+    assert loop.sequence_errors(div, vco, release, nfrac)[0] > 0
+    with pytest.raises(loop.RunError):
+        loop.sequence_errors(div[:3], vco, release, nfrac)
+
+
+# tuning through the logic's own search
+
+def test_parse_calibration_asks_for_a_count_or_gives_the_choice():
+    assert loop.parse_calibration(2, "error: the logic asked for +mid8, which is missing\n") == ("mid", 8, None)
+    assert loop.parse_calibration(2, "error: the logic asked for +hi12, which is missing\n") == ("hi", 12, None)
+    assert loop.parse_calibration(0, "band = 1\ncode = 15\ncal_fail = 0\n") == ("band", 1, 15)
+    for code, text in ((0, "band = 1\ncode = 15\ncal_fail = 1\n"), (0, "band = 1\ncode = 15\n"),
+                       (3, "error: a count at lo over 64 cycles\n"), (1, "band = 1\ncode = 15\ncal_fail = 0\n")):
+        with pytest.raises(loop.RunError):
+            loop.parse_calibration(code, text)
+
+
+def test_calibration_measures_only_what_the_search_reads():
+    # a made-up ring: 1/f linear in the band, 821 MHz at VMID in band 1
+    def frequency(band, point):
+        return {"lo": 0.69, "mid": 1.0, "hi": 1.31}[point] / (1 / 1000e6 + band * 0.22e-9)
+
+    asked = []
+    mids, lows, highs = {}, {}, {}
+    for _ in range(20):
+        point, band, code = loop.calibration_choice(15.8, mids, lows, highs)
+        if point == "band":
+            break
+        asked.append((point, band))
+        table, window = {"mid": (mids, 64), "lo": (lows, 128), "hi": (highs, 128)}[point]
+        table[band] = int(frequency(band, point) / 8 * window / 50e6)
+    assert asked[0] == ("mid", 8) and len(asked) <= 7
+    assert band == 1 and 0 < code < 64
+    assert {point for point, _ in asked} == {"mid", "lo", "hi"}
+
+
+def test_point_bounds_hold_the_band_asked_for():
+    period = lambda band: 1 / 1000e6 + band * 0.22e-9
+    assert loop.point_bounds({}, 8) == loop.POINT_RANGE
+    for known, band in (({8: 1 / period(8)}, 4), ({8: 1 / period(8), 4: 1 / period(4)}, 2),
+                        ({4: 1 / period(4), 2: 1 / period(2)}, 3)):
+        lower, upper = loop.point_bounds(known, band)
+        assert lower < 1 / period(band) < upper
+
+
+# the ring's step response
+
+def test_two_pole_step_rises_from_zero_to_one():
+    t = np.array([-1e-9, 0.0, 5e-9, 1e-6])
+    response = loop.two_pole_step(t, (2 * np.pi * 30e6, 2 * np.pi * 300e6))
+    assert response[0] == 0 and response[1] == pytest.approx(0, abs=1e-12) and response[-1] == pytest.approx(1)
+    assert loop.two_pole_step([1e-9], (1e8, 1e8))[0] == pytest.approx(1 - 1.1 * np.exp(-0.1))
+
+
+@pytest.mark.parametrize("gain, poles", [(1.7e9, (25e6, 150e6)), (1.4e9, (40e6, 90e6))])
+def test_fit_ring_step_finds_the_gain_and_both_poles(gain, poles):
+    edges = 30e-9 + np.arange(60) * 1.27e-9
+    starts, stops = edges[:-1], edges[1:]
+    grid = np.linspace(0, 1, 201)
+    times = starts[:, None] + (stops - starts)[:, None] * grid
+    response = np.trapezoid(loop.two_pole_step(times - 30e-9, [2 * np.pi * p for p in poles]), grid, axis=1)
+    found_gain, found_poles, worst = loop.fit_ring_step(starts, stops, gain * 0.01 * response, 30e-9, 0.01)
+    assert found_gain == pytest.approx(gain, rel=2e-3)
+    assert found_poles == pytest.approx(sorted(poles), rel=0.05)
+    assert worst < 0.01
+
+
+def test_fit_ring_step_refuses_no_move_a_wrong_sign_and_garbled_cycles():
+    edges = 30e-9 + np.arange(40) * 1.27e-9
+    for change in (np.zeros(39), -np.full(39, 17e6), np.full(39, np.nan)):
+        with pytest.raises(loop.RunError):
+            loop.fit_ring_step(edges[:-1], edges[1:], change, 30e-9, 0.01)
+    with pytest.raises(loop.RunError):
+        loop.fit_ring_step(edges[:5], edges[1:6], np.full(5, 17e6), 30e-9, 0.01)
+
+
+def test_fixed_gain_frequency_places_the_ring_at_a_vctrl():
+    # a ring at 790 MHz + 1.7 GHz/V (v - 1.06), vctrl ramping 1.06 to 1.07 V
+    t = np.linspace(0, 200e-9, 2001)
+    vctrl = 1.06 + 0.01 * t / 200e-9
+    edges = np.linspace(10e-9, 190e-9, 10)
+    means = [(1.06 + 0.01 * (a + b) / 2 / 200e-9) for a, b in zip(edges[:-1], edges[1:])]
+    counts = [(790e6 + 1.7e9 * (m - 1.06)) * (b - a) for m, a, b in zip(means, edges[:-1], edges[1:])]
+    assert loop.fixed_gain_frequency(edges, counts, t, vctrl, 1.7e9, 1.065) == pytest.approx(790e6 + 1.7e9 * 0.005)
+    # the wrong gain leaves the frequency off by the gain's error times the distance from the mean
+    assert loop.fixed_gain_frequency(edges, counts, t, vctrl, 3.4e9, 1.06) != pytest.approx(790e6, rel=1e-3)
