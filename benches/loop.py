@@ -56,9 +56,13 @@ RECORD_TAIL_S = 10e-9
 C1_F = 240e-12
 C2_F = 6e-12
 
-# power: the lock run's start, then ten cycles in lock
+# Power: a 40 ns start with the logic held in reset, which at 16.0 sets the same ratio,
+# then one cycle for the pump's first correction and two in lock. At a whole N.frac the
+# cycles in lock draw the same charge within 0.05%, and the first draws 0.3% more.
 POWER_NFRAC = 16.0
-POWER_CYCLES = 10
+POWER_START_S = 40e-9
+POWER_WARM_CYCLES = 1
+POWER_CYCLES = 2
 
 SPEED_OPTIONS = "option method=trap bypass=1"
 
@@ -873,11 +877,16 @@ def start_run(corner, nfrac, band, preset, code, bias, fit, vmid, held=None):
               f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, logic held in reset, "
               f"divider edge expected at {last * 1e9:.2f} ns")
         return corrected, last - 0.25e-9, last + 2e-9, None
+
+    # In lock the divider's edges sit about the reference by the MASH's known phase, so the
+    # reference's first edge goes that far from the divider's, and the pump waits for both.
+    lead = agreement.known_phase(nfrac, START_DIVISIONS, 1)[0] / target
+    reference = last - lead
     release *= stretch
     print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
           f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, release at {release * 1e9:.2f} ns, "
-          f"divider edge expected at {last * 1e9:.2f} ns")
-    return corrected, last - 0.25e-9, last + 2e-9, release - 0.25e-9
+          f"divider edge expected at {last * 1e9:.2f} ns, the MASH's phase there {lead * 1e9:.3f} ns")
+    return corrected, reference - 0.25e-9, max(last, reference) + 2e-9, release - 0.25e-9
 
 
 def sequence_errors(div_edges, vco_edges, release, nfrac):
@@ -897,9 +906,11 @@ def sequence_errors(div_edges, vco_edges, release, nfrac):
 def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitance):
     """Two cycles with the pump on, a 2 ns reference step, then the model's record on transistors alone.
 
-    Every division is counted. The sign of every correction and the slope of the
-    pump's charge against phase error come from the first ten cycles after the
-    step, and the ring's gain from the whole record.
+    Every division from the release of reset is counted against the sequence the
+    logic commands. The sign of every correction and the slope of the pump's
+    charge against phase error come from the first ten cycles after the step. A
+    line of frequency against vctrl over the record is printed beside the ring
+    step's gain, which the model uses.
     The reference source's edge reaches the phase detector a quarter of a nanosecond
     after it starts, at the middle of its 0.5 ns ramp.
     """
@@ -943,9 +954,11 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
 
     # every division from the release against the sequence from reset
     wrong_sequence, sequence, expected = sequence_errors(div, vco, release, nfrac)
-    first_counted = div[div > release][0]
-    if abs(first_counted - (first_edge + 0.25e-9 - 2 * agreement.RESET_RATIO / (nfrac * F_REF))) > 2e-9:
-        raise RunError(f"the logic's first edge at {first_counted * 1e9:.2f} ns is not two divisions before the record")
+    record_first = div[div > pump_at - PERIOD_REF / 2][0]
+    before_record = int(np.count_nonzero((div > release) & (div < record_first)))
+    if before_record != START_DIVISIONS - 1:
+        raise RunError(f"{before_record} divider edges between the release and the record, "
+                       f"{START_DIVISIONS - 1} expected")
     print(f"transistor run divisions from the release: counted {sequence}")
     print(f"transistor run divisions from the release: commanded {expected}")
 
@@ -1097,7 +1110,7 @@ def model_start(corner, nfrac, cycles, commanded_ratio):
 
     # transistor trajectory at the phase detector's divider input
     judged = inner[inner > start][:RECORD_CYCLES]
-    if len(judged) < RECORD_CYCLES or abs(judged[0] - cycles["step_edge"]) > 4e-9:
+    if len(judged) < RECORD_CYCLES or abs(judged[0] - cycles["step_edge"]) > PERIOD_REF / 3:
         raise RunError("the transistor run's divider edges after the step are missing")
     period_vco = PERIOD_REF / agreement.exact_nfrac(nfrac)
     track = agreement.trajectory(judged, ref, nfrac, advance + 1, period_vco)
@@ -1465,19 +1478,35 @@ def lock(corner):
 
 def power(corner):
     band, preset, code, fit, vmid, bias = tune(corner, POWER_NFRAC)
-    preset, first_edge, pump_at, release = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid)
-    stop = pump_at + POWER_CYCLES * PERIOD_REF
+    preset, first_edge, pump_at, release = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid,
+                                                     held=POWER_START_S)
+    window = pump_at + POWER_WARM_CYCLES * PERIOD_REF
+    stop = window + POWER_CYCLES * PERIOD_REF
     save = ["v(clk_out)", "i(vdd)"]
     run_deck(corner, "power", transistor_deck(corner, POWER_NFRAC, band, preset, code, bias, stop, save,
                                               first_edge, pump_at, release=release))
     vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
-    watts = supply_power(vectors["time"], vectors["i(vdd)"], corner.vdd, pump_at)
+    watts = supply_power(vectors["time"], vectors["i(vdd)"], corner.vdd, window)
+    cycles = POWER_WARM_CYCLES + POWER_CYCLES
+    for cycle, cycle_watts in enumerate(cycle_power(vectors["time"], vectors["i(vdd)"], corner.vdd, pump_at, cycles)):
+        print(f"power of cycle {cycle + 1} with the pump on: {cycle_watts * 1e3:.3f} mW")
     vco = edges(vectors, "v(clk_out)", corner.vdd)
-    vco = vco[vco >= pump_at]
-    if len(vco) < 100:
+    vco = vco[vco >= window]
+    if len(vco) < 0.9 * POWER_CYCLES * POWER_NFRAC:
         raise RunError("the oscillator did not run through the averaging window")
     print(f"power_vco_mhz = {(len(vco) - 1) / (vco[-1] - vco[0]) / 1e6:.1f}")
     print(f"total_mw = {watts * 1e3:.3f}")
+
+
+def cycle_power(t, current, vdd, after, cycles):
+    """Mean power drawn from the supply over each reference cycle from a time on."""
+    t = np.asarray(t, float)
+    current = np.asarray(current, float)
+    if t[-1] < after + cycles * PERIOD_REF * 0.999:
+        raise RunError("the record ends before its last power cycle")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    bounds = np.minimum(after + PERIOD_REF * np.arange(cycles + 1), t[-1])
+    return -np.diff(np.interp(bounds, t, charge)) / np.diff(bounds) * vdd
 
 
 def supply_power(t, current, vdd, after):
@@ -1556,8 +1585,6 @@ def start_check(corner):
             track = agreement.trajectory(record, ref, nfrac, first, PERIOD_REF / agreement.exact_nfrac(nfrac))
         except agreement.AgreementError as reason:
             raise RunError(f"start at {nfrac}: {reason}") from None
-        # the reference starts on the record's first edge, so only the change from there counts
-        track = track - track[0]
         worst = float(np.max(np.abs(track)))
         ok = wrong_sequence == 0 and wrong_counts == 0 and worst < START_CHECK_PHASE_S
         passed = passed and ok

@@ -396,3 +396,21 @@ def test_fixed_gain_frequency_places_the_ring_at_a_vctrl():
     assert loop.fixed_gain_frequency(edges, counts, t, vctrl, 1.7e9, 1.065) == pytest.approx(790e6 + 1.7e9 * 0.005)
     # the wrong gain leaves the frequency off by the gain's error times the distance from the mean
     assert loop.fixed_gain_frequency(edges, counts, t, vctrl, 3.4e9, 1.06) != pytest.approx(790e6, rel=1e-3)
+
+
+def test_cycle_power_splits_the_supply_by_reference_cycle():
+    # 4 mA, then 5 mA from 60 ns, drawn from 1.8 V (the source's current is negative)
+    t = np.linspace(0, 100e-9, 10001)
+    current = -np.where(t < 60e-9, 4e-3, 5e-3)
+    watts = loop.cycle_power(t, current, 1.8, 20e-9, 3)
+    assert watts == pytest.approx([7.2e-3, 7.2e-3, 9.0e-3], rel=1e-3)
+    with pytest.raises(loop.RunError):
+        loop.cycle_power(t, current, 1.8, 50e-9, 3)
+
+
+def test_regulator_lines_chain_two_poles_from_the_ring_step():
+    lines = loop.regulator_lines({"dc_gain": 1.0, "poles_hz": [25e6, 180e6], "zeros_hz": []}, 1.06)
+    assert len(lines) == 5 and lines[-1] == "breg vosc 0 v = v(reg1)"
+    # the second section follows the first one's output
+    assert "(v(reg0) - v(reg1))" in lines[2]
+    assert float(lines[2].split("i = ")[1].split(" *")[0]) == pytest.approx(2 * np.pi * 180e6 * 1e-12)
