@@ -878,15 +878,25 @@ def start_run(corner, nfrac, band, preset, code, bias, fit, vmid, held=None):
               f"divider edge expected at {last * 1e9:.2f} ns")
         return corrected, last - 0.25e-9, last + 2e-9, None
 
-    # In lock the divider's edges sit about the reference by the MASH's known phase, so the
-    # reference's first edge goes that far from the divider's, and the pump waits for both.
-    lead = agreement.known_phase(nfrac, START_DIVISIONS, 1)[0] / target
-    reference = last - lead
+    first_edge, pump_at, lead = lock_alignment(last, nfrac)
     release *= stretch
     print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
           f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, release at {release * 1e9:.2f} ns, "
           f"divider edge expected at {last * 1e9:.2f} ns, the MASH's phase there {lead * 1e9:.3f} ns")
-    return corrected, reference - 0.25e-9, max(last, reference) + 2e-9, release - 0.25e-9
+    return corrected, first_edge, pump_at, release - 0.25e-9
+
+
+def lock_alignment(last, nfrac):
+    """First reference source edge and the pump's start for a record that begins at the divider edge last.
+
+    In lock the divider's edges sit about the reference by the MASH's known phase,
+    so the reference's first edge goes that far from the divider's, and the pump
+    waits for both. last is the third edge after reset. Returns the source's start
+    (its ramp reaches mid-supply 0.25 ns later), the pump's start and the lead.
+    """
+    lead = agreement.known_phase(nfrac, START_DIVISIONS, 1)[0] / (nfrac * F_REF)
+    reference = last - lead
+    return reference - 0.25e-9, max(last, reference) + 2e-9, lead
 
 
 def sequence_errors(div_edges, vco_edges, release, nfrac):
@@ -1545,12 +1555,39 @@ def full(corner):
 
 
 START_CHECK_NFRACS = (15.8, 7.96)
-START_CHECK_CYCLES = 6
+START_CHECK_CYCLES = 8
 START_CHECK_PHASE_S = 0.5e-9
 
 
+def judge_start(corner, nfrac, vectors, release, pump_at):
+    """Divisions, ratios read and phase of a start-check run, each against the logic's sequence from reset."""
+    t = vectors["time"]
+    ref = edges(vectors, "v(ref_in)", corner.vdd)
+    div = edges(vectors, "v(div_out)", corner.vdd)
+    vco = edges(vectors, "v(clk_out)", corner.vdd)
+    wrong_sequence, counted, expected = sequence_errors(div, vco, release, nfrac)
+
+    def commanded_ratio(edge):
+        return ratio_of([int(np.interp(edge + RATIO_READ_S, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
+                         for name in WORD])
+
+    # the ratio read after each edge from the release, against the MASH's words from reset
+    counted_edges = div[(div > release) & (div + RATIO_READ_S < t[-1])]
+    read = [commanded_ratio(edge) for edge in counted_edges]
+    words = [int(word) for word in agreement.mash_words(nfrac, len(read))]
+    wrong_words = sum(1 for want, got in zip(words, read) if want != got)
+
+    record = div[div > pump_at - PERIOD_REF / 2]
+    first = int(np.count_nonzero(div[div > release] < record[0])) + 1
+    try:
+        track = agreement.trajectory(record, ref, nfrac, first, PERIOD_REF / agreement.exact_nfrac(nfrac))
+    except agreement.AgreementError as reason:
+        raise RunError(f"start at {nfrac}: {reason}") from None
+    return wrong_sequence, counted, expected, read, words, wrong_words, first, track
+
+
 def start_check(corner):
-    """The start in lock at 15.8 and 7.96: tuning, the pump-off start and six cycles with the pump on.
+    """The start in lock at 15.8 and 7.96: tuning, the pump-off start and eight cycles with the pump on.
 
     Every division from the release of reset must hold the count the logic
     commands, and the phase error with the MASH's known phase removed must stay
@@ -1567,34 +1604,20 @@ def start_check(corner):
                                                           first_edge, pump_at, release=release,
                                                           raw=f"start_{label}.raw"))
         vectors = measure.load_raw(corner.folder / f"start_{label}.raw", ["time", *save])
-        t = vectors["time"]
-        ref = edges(vectors, "v(ref_in)", corner.vdd)
-        div = edges(vectors, "v(div_out)", corner.vdd)
-        vco = edges(vectors, "v(clk_out)", corner.vdd)
-        wrong_sequence, counted, expected = sequence_errors(div, vco, release, nfrac)
-
-        def commanded_ratio(edge):
-            return ratio_of([int(np.interp(edge + RATIO_READ_S, t, vectors[f"v(xf.{name}_buf)"]) > corner.vdd / 2)
-                             for name in WORD])
-
-        record = div[div > pump_at - PERIOD_REF / 2]
-        wrong_counts, _ = count_errors([commanded_ratio(edge) for edge in record[:-1]],
-                                       [int(count) for count in measure.moduli(record, vco)], 2)
-        first = int(np.count_nonzero(div[div > release] < record[0])) + 1
-        try:
-            track = agreement.trajectory(record, ref, nfrac, first, PERIOD_REF / agreement.exact_nfrac(nfrac))
-        except agreement.AgreementError as reason:
-            raise RunError(f"start at {nfrac}: {reason}") from None
+        wrong_sequence, counted, expected, read, words, wrong_words, first, track = judge_start(
+            corner, nfrac, vectors, release, pump_at)
         worst = float(np.max(np.abs(track)))
-        ok = wrong_sequence == 0 and wrong_counts == 0 and worst < START_CHECK_PHASE_S
+        ok = wrong_sequence == 0 and wrong_words == 0 and first == START_DIVISIONS and worst < START_CHECK_PHASE_S
         passed = passed and ok
         print(f"start at {nfrac}: band {band}, code {code}, release {release * 1e9:.2f} ns, pump on at "
               f"{pump_at * 1e9:.2f} ns")
         print(f"start at {nfrac}: divisions counted {counted}")
         print(f"start at {nfrac}: divisions commanded {expected}")
+        print(f"start at {nfrac}: ratios read {read}, the MASH's {words}")
         print(f"start at {nfrac}: phase error less the MASH's (ns) {' '.join(f'{e * 1e9:.3f}' for e in track)}")
         print(f"start_{label}_sequence_errors = {wrong_sequence}")
-        print(f"start_{label}_count_errors = {wrong_counts}")
+        print(f"start_{label}_word_errors = {wrong_words}")
+        print(f"start_{label}_record_edge = {first}")
         print(f"start_{label}_phase_max_ps = {worst * 1e12:.0f}")
         print(f"start_{label}_ok = {int(ok)}")
     print(f"start_ok = {int(passed)}")

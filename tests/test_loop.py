@@ -414,3 +414,18 @@ def test_regulator_lines_chain_two_poles_from_the_ring_step():
     # the second section follows the first one's output
     assert "(v(reg0) - v(reg1))" in lines[2]
     assert float(lines[2].split("i = ")[1].split(" *")[0]) == pytest.approx(2 * np.pi * 180e6 * 1e-12)
+
+
+@pytest.mark.parametrize("nfrac", [15.8, 7.96, 11.3])
+def test_lock_alignment_puts_the_reference_where_the_mash_holds_the_divider(nfrac):
+    # divider edges from the third after reset at exactly N.frac, and the reference from the aligned start
+    period = 1 / (nfrac * 50e6)
+    lengths = agreement.division_lengths(nfrac, 40)[2:]
+    last = 60e-9
+    div = last + period * np.concatenate(([0], np.cumsum(lengths[:30])))
+    first_edge, pump_at, lead = loop.lock_alignment(last, nfrac)
+    ref = first_edge + 0.25e-9 + 20e-9 * np.arange(40)
+    track = agreement.trajectory(div, ref, nfrac, 3, 20e-9 / agreement.exact_nfrac(nfrac))
+    assert np.max(np.abs(track)) < 1e-12
+    assert pump_at == pytest.approx(max(last, first_edge + 0.25e-9) + 2e-9)
+    assert loop.lock_alignment(last, 16.0)[:2] == pytest.approx((last - 0.25e-9, last + 2e-9))
