@@ -109,7 +109,7 @@ endef
 
 # the lock of the whole loop at the typical corner
 lock: rtl osdi
-	@echo "make lock: the loop bench at tt, about 15 minutes of one core; its steps follow as they finish"
+	@echo "make lock: the loop bench at tt, about 10 minutes of one core; its steps follow as they finish"
 	$(call follow,$(CONFIG),loop,tt,$(BUILD)/signoff/lock)
 	@if grep -qx 'locked = 1' $(BUILD)/signoff/lock/spec/loop/tt/progress.log 2>/dev/null; \
 	then echo "make lock: LOCKED at tt (locked = 1)"; \
