@@ -1594,12 +1594,14 @@ def start_check(corner):
     under half a nanosecond, which a slipped cycle or a late first division breaks.
     """
     passed = True
-    for nfrac in START_CHECK_NFRACS:
+    chosen = os.environ.get("LOOP_START_NFRACS")
+    for nfrac in [float(n) for n in chosen.split(",")] if chosen else START_CHECK_NFRACS:
         label = f"{nfrac:g}".replace(".", "p")
         band, preset, code, fit, vmid, bias = tune(corner, nfrac)
         preset, first_edge, pump_at, release = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
         stop = pump_at + (START_CHECK_CYCLES + 0.5) * PERIOD_REF
-        save = ["v(ref_in)", "v(div_out)", "v(clk_out)"] + [f"v(xf.{name}_buf)" for name in WORD]
+        save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.vctrl)", "v(xf.up)", "v(xf.dn)"]
+        save += [f"v(xf.{name}_buf)" for name in WORD]
         run_deck(corner, f"start_{label}", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save,
                                                           first_edge, pump_at, release=release,
                                                           raw=f"start_{label}.raw"))
@@ -1615,6 +1617,13 @@ def start_check(corner):
         print(f"start at {nfrac}: divisions commanded {expected}")
         print(f"start at {nfrac}: ratios read {read}, the MASH's {words}")
         print(f"start at {nfrac}: phase error less the MASH's (ns) {' '.join(f'{e * 1e9:.3f}' for e in track)}")
+        t = vectors["time"]
+        after = (t > pump_at) & (t < pump_at + 5 * PERIOD_REF)
+        held = np.trapezoid((vectors["v(xf.dn)"] > corner.vdd / 2)[after].astype(float), t[after])
+        held_up = np.trapezoid((vectors["v(xf.up)"] > corner.vdd / 2)[after].astype(float), t[after])
+        print(f"start at {nfrac}: vctrl {np.interp(pump_at, t, vectors['v(xf.vctrl)']):.4f} V at the pump's start, "
+              f"{vectors['v(xf.vctrl)'][after].min():.4f} to {vectors['v(xf.vctrl)'][after].max():.4f} V over five "
+              f"cycles; up high {held_up * 1e9:.2f} ns, dn high {held * 1e9:.2f} ns in them")
         print(f"start_{label}_sequence_errors = {wrong_sequence}")
         print(f"start_{label}_word_errors = {wrong_words}")
         print(f"start_{label}_record_edge = {first}")
