@@ -37,6 +37,7 @@ START_LEAD_S = 10e-9
 START_SPAN = 2.75
 START_DIVISIONS = 3
 RELEASE_LEAD_S = 1.0e-9
+CLEAR_AFTER_S = 3e-9
 WARM_CYCLES = 2
 CYCLES = 10
 LEAST_ERROR_S = 0.2e-9
@@ -138,9 +139,14 @@ def vctrl_for(volts, frequencies, target):
     return min(real, key=lambda v: abs(v - volts[1]))
 
 
-def reference_pwl(vdd, stop, step_at=None, step=0.0, first=10e-9, rise=0.5e-9):
-    """Reference edges every 20 ns with 0.5 ns ramps, moved later by step after step_at."""
+def reference_pwl(vdd, stop, step_at=None, step=0.0, first=10e-9, rise=0.5e-9, clear=None):
+    """Reference edges every 20 ns with 0.5 ns ramps, moved later by step after step_at.
+
+    clear adds a 2 ns pulse at that time before the first edge.
+    """
     points = [(0.0, 0.0)]
+    if clear is not None:
+        points += [(clear, 0.0), (clear + rise, vdd), (clear + 2e-9, vdd), (clear + 2e-9 + rise, 0.0)]
     edge = first
     while edge < stop:
         shift = step if step_at is not None and edge >= step_at else 0.0
@@ -361,7 +367,8 @@ def point_deck(corner, cases, bias):
     """The vco with its bias and clock buffer, one short transient a (band, vctrl, label, lower, upper) case.
 
     lower and upper bound the frequency expected in Hz. A case that runs faster than
-    upper or too slowly for seven edges is repeated with wider bounds, up to four times.
+    upper or slower than lower is repeated with bounds about what it found, up to
+    four times, so every record holds at least 14 cycles at 50 steps a cycle or more.
     """
     levels = {"f0": "dc 0", "f1": "dc 0", "en": "pwl(0 0 1n 0 1.2n {vdd})"}
     levels.update({f"b{i}": f"dc {{bit{i} * vdd}}" for i in range(4)})
@@ -405,11 +412,22 @@ def point_deck(corner, cases, bias):
             "  if span gt 0",
             "    let found = 5 / span",
             "    set found = $&found",
-            "    if $found le $upper",
+            "    let good = 1",
+            "    if $found gt $upper",
+            "      let upper = $found * 1.1",
+            "      set upper = $&upper",
+            "      let good = 0",
+            "    end",
+            "    if $found lt $lower",
+            "      let lower = $found / 1.2",
+            "      set lower = $&lower",
+            "      let upper = $found * 1.3",
+            "      set upper = $&upper",
+            "      let good = 0",
+            "    end",
+            "    if good eq 1",
             "      break",
             "    end",
-            "    let upper = $found * 1.1",
-            "    set upper = $&upper",
             "  else",
             "    set found = 0",
             "    let lower = $lower / 1.6",
@@ -691,7 +709,7 @@ def logic_lines(corner, nfrac, vvp, inputs, outputs, release_ns=40.0, advance=0)
 
 
 def transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge=10e-9, pump_at=0.0,
-                    step_at=None, raw="run.raw", release=40e-9):
+                    step_at=None, raw="run.raw", release=40e-9, clear=None):
     """The whole IP on transistors with the MASH and divider control in d_cosim.
 
     The pump is enabled at pump_at (never if None), so the phase detector's
@@ -704,7 +722,8 @@ def transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_e
         f"vcp_en cp_en 0 pwl(0 0 {pump_at * 1e9:.1f}n 0 {pump_at * 1e9 + 0.5:.1f}n {corner.vdd})")
     sources = [enable if line.startswith("vcp_en ") else line for line in sources]
     order = "c0 c1 c2 c3 c4 c5 cp_en preset f0 f1 ring_en b0 b1 b2 b3 p0 p1 p2 p3 x0 x1"
-    reference = reference_pwl(corner.vdd, stop, step_at, STEP_S if step_at is not None else 0.0, first_edge)
+    reference = reference_pwl(corner.vdd, stop, step_at, STEP_S if step_at is not None else 0.0, first_edge,
+                              clear=clear)
     lines = [
         f"* whole loop on transistors at {corner.name}, N = {nfrac}",
         corner.includes("cells/divider.spice", "cells/furrow.spice"),
@@ -832,9 +851,10 @@ def start_run(corner, nfrac, band, preset, code, bias, fit, vmid, held=None):
     the reset word). The reference starts on that edge and the pump two
     nanoseconds later, so the phase detector has been reset by both inputs when
     the pump comes on.
-    Returns the corrected preset, the first reference edge, the pump's start and the release.
+    Returns the corrected preset, the first reference edge, the pump's start, the release
+    and the reference pulse that clears the phase detector before the first edge.
     With held set to a length, the start runs that long and the logic stays in
-    reset throughout (release None), which holds the ratio at 16.
+    reset throughout (release and clear None), which holds the ratio at 16.
     """
     save = ["v(div_out)", "v(clk_out)"]
 
@@ -876,14 +896,20 @@ def start_run(corner, nfrac, band, preset, code, bias, fit, vmid, held=None):
         print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
               f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, logic held in reset, "
               f"divider edge expected at {last * 1e9:.2f} ns")
-        return corrected, last - 0.25e-9, last + 2e-9, None
+        return corrected, last - 0.25e-9, last + 2e-9, None, None
 
     first_edge, pump_at, lead = lock_alignment(last, nfrac)
     release *= stretch
+
+    # The divider's edges of the start leave the phase detector's down flop set. A reference
+    # pulse after the second last edge clears it, or a reference edge that leads the divider's
+    # by more than the detector's reset would leave down set from the pump's start to the next
+    # reference edge (18 ns of down current at N 7.96).
+    clear = div[-2] * stretch + CLEAR_AFTER_S
     print(f"transistor VCO {found / 1e6:.2f} MHz at {preset:.4f} V over the start, settling to "
           f"{settled / 1e6:.2f} MHz: preset {corrected:.4f} V, release at {release * 1e9:.2f} ns, "
           f"divider edge expected at {last * 1e9:.2f} ns, the MASH's phase there {lead * 1e9:.3f} ns")
-    return corrected, first_edge, pump_at, release - 0.25e-9
+    return corrected, first_edge, pump_at, release - 0.25e-9, clear
 
 
 def lock_alignment(last, nfrac):
@@ -924,13 +950,13 @@ def transistor_run(corner, nfrac, band, preset, code, bias, fit, vmid, capacitan
     The reference source's edge reaches the phase detector a quarter of a nanosecond
     after it starts, at the middle of its 0.5 ns ramp.
     """
-    preset, first_edge, pump_at, release = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
+    preset, first_edge, pump_at, release, clear = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
     step_at = first_edge + WARM_CYCLES * PERIOD_REF - 1e-9
     stop = step_at + STEP_S + (max(CYCLES, RECORD_CYCLES) - 1) * PERIOD_REF + RECORD_TAIL_S
     save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.div)", "v(xf.xlpf.c1_top)", "v(xf.vctrl)"]
     save += [f"v(xf.{name}_buf)" for name in WORD]
     run_deck(corner, "transistors", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save, first_edge,
-                                                    pump_at, step_at, release=release))
+                                                    pump_at, step_at, release=release, clear=clear))
     vectors = measure.load_raw(corner.folder / "run.raw", ["time", *save])
     t = vectors["time"]
     ref = edges(vectors, "v(ref_in)", corner.vdd)
@@ -1488,8 +1514,8 @@ def lock(corner):
 
 def power(corner):
     band, preset, code, fit, vmid, bias = tune(corner, POWER_NFRAC)
-    preset, first_edge, pump_at, release = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid,
-                                                     held=POWER_START_S)
+    preset, first_edge, pump_at, release, _ = start_run(corner, POWER_NFRAC, band, preset, code, bias, fit, vmid,
+                                                        held=POWER_START_S)
     window = pump_at + POWER_WARM_CYCLES * PERIOD_REF
     stop = window + POWER_CYCLES * PERIOD_REF
     save = ["v(clk_out)", "i(vdd)"]
@@ -1598,12 +1624,12 @@ def start_check(corner):
     for nfrac in [float(n) for n in chosen.split(",")] if chosen else START_CHECK_NFRACS:
         label = f"{nfrac:g}".replace(".", "p")
         band, preset, code, fit, vmid, bias = tune(corner, nfrac)
-        preset, first_edge, pump_at, release = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
+        preset, first_edge, pump_at, release, clear = start_run(corner, nfrac, band, preset, code, bias, fit, vmid)
         stop = pump_at + (START_CHECK_CYCLES + 0.5) * PERIOD_REF
         save = ["v(ref_in)", "v(div_out)", "v(clk_out)", "v(xf.vctrl)", "v(xf.up)", "v(xf.dn)"]
         save += [f"v(xf.{name}_buf)" for name in WORD]
         run_deck(corner, f"start_{label}", transistor_deck(corner, nfrac, band, preset, code, bias, stop, save,
-                                                          first_edge, pump_at, release=release,
+                                                          first_edge, pump_at, release=release, clear=clear,
                                                           raw=f"start_{label}.raw"))
         vectors = measure.load_raw(corner.folder / f"start_{label}.raw", ["time", *save])
         wrong_sequence, counted, expected, read, words, wrong_words, first, track = judge_start(

@@ -429,3 +429,14 @@ def test_lock_alignment_puts_the_reference_where_the_mash_holds_the_divider(nfra
     assert np.max(np.abs(track)) < 1e-12
     assert pump_at == pytest.approx(max(last, first_edge + 0.25e-9) + 2e-9)
     assert loop.lock_alignment(last, 16.0)[:2] == pytest.approx((last - 0.25e-9, last + 2e-9))
+
+
+def test_reference_clear_pulse_comes_before_the_first_edge():
+    text = loop.reference_pwl(1.8, 60e-9, first=30e-9, clear=12e-9)
+    pairs = text.split()
+    times = [float(t[:-1]) for t in pairs[0::2]]
+    volts = [float(v) for v in pairs[1::2]]
+    rises = [times[i] for i in range(1, len(times)) if volts[i] == 1.8 and volts[i - 1] == 0.0]
+    falls = [times[i] for i in range(1, len(times)) if volts[i] == 0.0 and volts[i - 1] == 1.8]
+    assert rises[:2] == pytest.approx([12.5, 30.5]) and falls[0] == pytest.approx(14.5)
+    assert all(b > a for a, b in zip(times, times[1:]))
