@@ -519,7 +519,12 @@ def calibrate(corner, nfrac, bias):
             cases = [(band, volts["lo"], f"lo_b{band}", middle / 1.8, middle),
                      (band, volts["hi"], f"hi_b{band}", middle, middle * 1.8)]
         else:
-            cases = [(band, volts[p], f"{p}_b{band}", *POINT_RANGE) for p in ("lo", "hi")]
+            # The search can choose a band it never counted at VMID (b + 1 is judged from b's
+            # count alone), and the preset needs that point too.
+            lower, upper = point_bounds(frequencies["mid"], band)
+            cases = [(band, volts["lo"], f"lo_b{band}", lower / 1.8, upper),
+                     (band, volts["mid"], f"mid_b{band}", lower, upper),
+                     (band, volts["hi"], f"hi_b{band}", lower, upper * 1.8)]
         asked = [case[2].split("_")[0] for case in cases]
         found = measure_points(corner, cases, bias, f"tune_{point}_b{band}")
         for p, frequency in zip(asked, found):
@@ -528,7 +533,7 @@ def calibrate(corner, nfrac, bias):
             print(f"band {band} at {p.upper()}: {frequency / 1e6:.1f} MHz, count {counts[p][band]}")
     else:
         raise RunError("the logic's calibration asked for more counts than there are points")
-    if band not in frequencies["lo"] or band not in frequencies["hi"]:
+    if any(band not in frequencies[p] for p in ("lo", "mid", "hi")):
         raise RunError(f"the logic chose band {band} without its VLO and VHI counts")
     return band, code, [frequencies[p][band] for p in ("lo", "mid", "hi")]
 
