@@ -1,6 +1,6 @@
-"""Closed loop at one corner: lock by the two-run form, supply power in lock, and the behavioural model.
+"""Closed loop at one corner: lock by the two-run form, supply power in lock, and the start check.
 
-Usage: loop.py lock | power | full | model | start. Run by signoff as a command bench.
+Usage: loop.py lock | power | full | start. Run by signoff as a command bench.
 """
 
 import math
@@ -1663,16 +1663,10 @@ def start_check(corner):
     print(f"start_ok = {int(passed)}")
 
 
-def model(corner):
-    """The behavioural model bench: cold start, spread and monitor runs at this corner."""
-    from model import behavioural
-    behavioural.model_bench(corner)
-
-
 def main():
-    modes = {"lock": lock, "power": power, "full": full, "model": model, "start": start_check}
+    modes = {"lock": lock, "power": power, "full": full, "start": start_check}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        sys.exit("usage: loop.py lock|power|full|model|start")
+        sys.exit("usage: loop.py lock|power|full|start")
     try:
         corner = Corner()
         sys.stdout = Progress(sys.stdout, corner.folder / "progress.log")

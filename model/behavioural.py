@@ -4,6 +4,8 @@ the regulator's response and the phase-domain ring, and the plans of its runs.""
 import math
 from pathlib import Path
 
+from model.linear import ModelError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 50e6
@@ -15,10 +17,6 @@ RING_OSDI = ROOT / "build" / "model" / "ring_model.osdi"
 SPREAD = 0.005
 PROFILE_CYCLES = 1600
 PRESCALE = 8
-
-
-class ModelError(Exception):
-    pass
 
 
 # phase detector and pump on their own
