@@ -21,16 +21,20 @@ vctrl vctrl 0 dc {0.52 * vdd}
 * mismatch flag, read in the first op
 vmismatch mismatch 0 {MC_MM_SWITCH}
 
-* Digital inputs. The band and force lines hold still in every run, so they
-* come straight from sources. en keeps its buf_2: it is high for the ring at
-* its DC point, and the transients start it low, as the logic starts it.
+* digital inputs, each through a buf_2 as the logic drives them
+* en is high for the ring at its DC point; the transients start it low, as the logic starts it
 ven_source en_source 0 pwl(0 {vdd} 1n {vdd} 1.2n {vdd})
-vf_source f 0 0
-vb0_source b0 0 dc 0
-vb1_source b1 0 dc 0
-vb2_source b2 0 dc 0
-vb3_source b3 0 dc 0
+vf_source f_source 0 0
+vb0_source b0_source 0 dc 0
+vb1_source b1_source 0 dc 0
+vb2_source b2_source 0 dc 0
+vb3_source b3_source 0 dc 0
 xben en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbf f_source 0 0 vdd vdd f sky130_fd_sc_hd__buf_2
+xbb0 b0_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbb1 b1_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbb2 b2_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbb3 b3_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 
 * meter on the vco's own supply
 vmeter vdd vdd_vco 0
