@@ -12,10 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, loop, measure
+from benches import blocks, loop
 from benches.loop import RunError
 from model import linear
-from model.linear import ModelError
 
 GRID = sorted(set(np.round(np.arange(8.0, 16.0 + 1e-9, 0.25), 4)) | {7.96, 15.8, 16.0})
 TABLE = "linear.csv"
@@ -156,16 +155,7 @@ def read_table(path):
 
 
 def main():
-    status = 0
-    try:
-        corner = loop.Corner()
-        sys.stdout = loop.Progress(sys.stdout, corner.folder / "progress.log")
-        bench(corner)
-    except (RunError, ModelError, measure.MeasureError) as problem:
-        print(f"linear bench failed: {problem}")
-        status = 1
-    print(f"cpu_s = {loop.children_cpu():.0f}")
-    sys.exit(status)
+    loop.run_bench("linear", bench)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import agreement, measure
+from model.linear import ModelError, gain_at, quadratic, vctrl_for
 
 F_REF = 50e6
 PERIOD_REF = 1 / F_REF
@@ -116,27 +117,6 @@ def oscillator_model(fit, vmid, delay, vdd):
     fmid, slope, bend = fit
     return (f".model furrow_osc furrow_oscillator fmid={fmid:.9g} slope={slope:.9g} bend={bend:.9g}"
             f" vmid={vmid:.6g} delay={delay:.6g} vdd={vdd:.6g}")
-
-
-def quadratic(volts, frequencies):
-    """f = fmid + slope (v - vmid) + bend (v - vmid)^2 through the band's three points."""
-    bend, slope, fmid = np.polyfit(np.asarray(volts) - volts[1], frequencies, 2)
-    return fmid, slope, bend
-
-
-def gain_at(fit, vmid, volts):
-    fmid, slope, bend = fit
-    return slope + 2 * bend * (volts - vmid)
-
-
-def vctrl_for(volts, frequencies, target):
-    """vctrl that gives the target on the quadratic through the band's three points."""
-    fmid, slope, bend = quadratic(volts, frequencies)
-    roots = np.roots([bend, slope, fmid - target]) if abs(bend) > 1e-3 else np.array([(target - fmid) / slope])
-    real = [volts[1] + r.real for r in roots if abs(r.imag) < 1e-9 and abs(r.real) <= volts[1] - volts[0] + 0.1]
-    if not real:
-        raise RunError(f"{target / 1e6:.1f} MHz lies outside the band")
-    return min(real, key=lambda v: abs(v - volts[1]))
 
 
 def reference_pwl(vdd, stop, step_at=None, step=0.0, first=10e-9, rise=0.5e-9, clear=None):
@@ -1663,19 +1643,25 @@ def start_check(corner):
     print(f"start_ok = {int(passed)}")
 
 
+def run_bench(label, bench):
+    """Runs one command bench at signoff's corner; a failed simulation or measurement exits 1."""
+    status = 0
+    try:
+        corner = Corner()
+        sys.stdout = Progress(sys.stdout, corner.folder / "progress.log")
+        bench(corner)
+    except (RunError, ModelError, measure.MeasureError, OSError) as problem:
+        print(f"{label} bench failed: {problem}")
+        status = 1
+    print(f"cpu_s = {children_cpu():.0f}")
+    sys.exit(status)
+
+
 def main():
     modes = {"lock": lock, "power": power, "full": full, "start": start_check}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         sys.exit("usage: loop.py lock|power|full|start")
-    try:
-        corner = Corner()
-        sys.stdout = Progress(sys.stdout, corner.folder / "progress.log")
-        modes[sys.argv[1]](corner)
-    except (RunError, measure.MeasureError) as problem:
-        print(f"loop bench failed: {problem}")
-        sys.exit(1)
-    finally:
-        print(f"cpu_s = {children_cpu():.0f}")
+    run_bench("loop", modes[sys.argv[1]])
 
 
 if __name__ == "__main__":

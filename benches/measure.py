@@ -289,3 +289,14 @@ def locked(figures, frequency_pct=0.01, phase_ps=150.0, moved_ps=20.0):
         and abs(figures["phase_error_ps"]) <= phase_ps
         and figures["phase_moved_ps"] < moved_ps
     )
+
+
+def read_mode(path):
+    """True for a mismatch sample, from the deck's 'mismatch 0|1' line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != "mismatch" or fields[1] not in ("0", "1"):
+        raise MeasureError(f"{path}: not a mismatch flag: {path.read_text().strip()}")
+    return fields[1] == "1"

@@ -394,15 +394,7 @@ def model_bench(corner):
 def main():
     if len(sys.argv) != 1:
         sys.exit("usage: model_bench.py")
-    try:
-        corner = loop.Corner()
-        sys.stdout = loop.Progress(sys.stdout, corner.folder / "progress.log")
-        model_bench(corner)
-    except (ModelError, loop.RunError, measure.MeasureError) as problem:
-        print(f"model bench failed: {problem}")
-        sys.exit(1)
-    finally:
-        print(f"cpu_s = {loop.children_cpu():.0f}")
+    loop.run_bench("model", model_bench)
 
 
 if __name__ == "__main__":

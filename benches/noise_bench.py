@@ -20,7 +20,6 @@ sys.path.insert(0, str(ROOT))
 from benches import blocks, loop, measure
 from benches.loop import RunError
 from model import linear
-from model.linear import ModelError
 from model.noise import (BAND_HZ, F_OUT, F_REF, SOURCES, binned, dbc, divider_error, folded_error, jitter_s,
                          log_interp, on_grid, ring_phase_noise, sensitivity, sequence_psd, transfers)
 
@@ -758,16 +757,7 @@ def budget(corner):
 
 
 def main():
-    try:
-        corner = loop.Corner()
-        sys.stdout = loop.Progress(sys.stdout, corner.folder / "progress.log")
-        budget(corner)
-        status = 0
-    except (RunError, ModelError, measure.MeasureError, OSError) as problem:
-        print(f"noise bench failed: {problem}")
-        status = 1
-    print(f"cpu_s = {loop.children_cpu():.0f}")
-    sys.exit(status)
+    loop.run_bench("noise", budget)
 
 
 if __name__ == "__main__":

@@ -9,10 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, linear_bench, loop, measure
-from benches.loop import RunError
+from benches import blocks, linear_bench, loop
 from model import linear
-from model.linear import ModelError
 
 # the ends of the range: the lowest N with its slow band and band 0 at the top
 TARGETS = (7.96, 16.0)
@@ -35,16 +33,7 @@ def bench(corner):
 
 
 def main():
-    status = 0
-    try:
-        corner = loop.Corner()
-        sys.stdout = loop.Progress(sys.stdout, corner.folder / "progress.log")
-        bench(corner)
-    except (RunError, ModelError, measure.MeasureError) as problem:
-        print(f"peaking bench failed: {problem}")
-        status = 1
-    print(f"cpu_s = {loop.children_cpu():.0f}")
-    sys.exit(status)
+    loop.run_bench("peaking", bench)
 
 
 if __name__ == "__main__":

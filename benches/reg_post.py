@@ -60,17 +60,6 @@ def case_name(code, running=False):
     return f"b{band}_{ENDS[end]}" + ("_run" if running else "")
 
 
-def read_mode(path):
-    """True for a mismatch sample, from the deck's 'mismatch 0|1' line."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no such file")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "mismatch" or fields[1] not in ("0", "1"):
-        raise measure.MeasureError(f"{path}: not a mismatch flag: {path.read_text().strip()}")
-    return fields[1] == "1"
-
-
 def read_sample_cases(path):
     """Cases that the deck runs in a mismatch sample, from its lines 'dc CODES', 'stop 0|1' and 'running CODES'."""
     path = Path(path)
@@ -119,7 +108,7 @@ def worst(values):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    mismatch = read_mode(folder / "mode.txt")
+    mismatch = measure.read_mode(folder / "mode.txt")
     sample_cases = read_sample_cases(folder / "sample_cases.txt")
     run = sample_cases if mismatch else cases()
     margins = {}

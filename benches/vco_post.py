@@ -19,17 +19,6 @@ def fraction(point):
     return 0.52 + 0.04 * point
 
 
-def read_mode(path):
-    """True for a mismatch sample, from the deck's 'mismatch 0|1' line."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no such file")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "mismatch" or fields[1] not in ("0", "1"):
-        raise measure.MeasureError(f"{path}: not a mismatch flag: {path.read_text().strip()}")
-    return fields[1] == "1"
-
-
 def read_sample_bands(path):
     """Bands that the deck measures in a mismatch sample, from its line 'bands B0 B1 ...'."""
     path = Path(path)
@@ -74,7 +63,7 @@ def deciding(overlaps, limit):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    mismatch = read_mode(folder / "mode.txt")
+    mismatch = measure.read_mode(folder / "mode.txt")
     sample_bands = read_sample_bands(folder / "sample_bands.txt")
     run = sample_bands if mismatch else list(range(BANDS))
 

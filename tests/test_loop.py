@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import agreement, loop
+from model.linear import ModelError
 
 
 def test_monitor_count_floors_the_prescaled_count():
@@ -41,7 +42,7 @@ def test_vctrl_for_inverts_the_tuning_curve():
     frequency = [700e6, 790e6 - 5e6, 900e6]
     v = loop.vctrl_for(volts, frequency, 790e6)
     assert 1.08 < v < 1.224
-    with pytest.raises(loop.RunError):
+    with pytest.raises(ModelError):
         loop.vctrl_for(volts, frequency, 2e9)
 
 
@@ -440,3 +441,39 @@ def test_reference_clear_pulse_comes_before_the_first_edge():
     falls = [times[i] for i in range(1, len(times)) if volts[i] == 0.0 and volts[i - 1] == 1.8]
     assert rises[:2] == pytest.approx([12.5, 30.5]) and falls[0] == pytest.approx(14.5)
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def bench_environment(monkeypatch, folder):
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(folder)),
+                        ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        monkeypatch.setenv(name, value)
+
+
+def test_run_bench_exits_1_on_a_failed_run(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+
+    def failing(corner):
+        raise loop.RunError("ngspice failed on tune.sp")
+
+    with pytest.raises(SystemExit) as stop:
+        loop.run_bench("linear", failing)
+    assert stop.value.code == 1
+    out = capsys.readouterr().out
+    assert "linear bench failed: ngspice failed on tune.sp" in out
+    assert "cpu_s = " in out
+    assert "linear bench failed" in (tmp_path / "progress.log").read_text()
+
+
+def test_run_bench_exits_0_when_the_bench_ends(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        loop.run_bench("noise", lambda corner: print(f"jitter_ps = 22.8 at {corner.name}"))
+    assert stop.value.code == 0
+    assert "jitter_ps = 22.8 at tt" in capsys.readouterr().out
+
+
+def test_run_bench_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        loop.run_bench("model", lambda corner: None)
+    assert stop.value.code == 1

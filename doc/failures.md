@@ -210,3 +210,19 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - Extracted vco, ring speed: band 0 at ss_hot and VHI fell from 971 MHz (schematic with the floorplan's wire estimates) to 854 MHz on the extracted vco (vco bench). The ring nodes carry 47 to 53 fF of extracted wiring capacitance against the estimate of 15 to 21 fF, but about 24 fF of it is the extractor's own plate-edge capacitance of the bank's MIMs, between the top plate and its bottom plate, which sits in series with the switch and adds little in band 0. range_high still holds with 6.7% to spare, so neither the layout nor the sizes were changed.
 - Extracted vco, tuning record: the linear and model benches stopped at ss_hot with "only 5 rising edges", because the upper bands at VLO run down to 124 MHz on the extracted vco and the 70 ns tuning record kept only five edges in its last 60%. Bands 8 to 15 now get a 100 ns record; the linear bench at ss_hot then gave 1.30 MHz and 0.77 dB (signoff sim, extracted vco).
 - vco configuration, reg bench: with bias and clkbuf listed in signoff/vco.toml without a layout, reg_pm_extracted failed with "bias, clkbuf has no layout yet", because a row of kind analog is judged only on extracted netlists. The reg bench now holds the vco alone, fed by a 10.3 uA source for ib_reg (10.16 to 10.43 uA over the corners in the bias bench) and the ladder's fractions of vdd, with the clock buffer's input as 20 fF. Both configurations run this one deck. At tt on the extracted vco it reads 75.38 degrees against 75.61 with the bias and clock buffer as schematics.
+
+## CPU of the benches
+
+- Tuning records: the linear, noise and model benches measured each band at 20 ps steps over 70 to 100 ns records, in one deck through `reset`, which reloads the kit's models (about 0.9 s each time). The band deck now sets each case with `alter`, steps at a 50th of the period predicted from the cases before, and reads the last 60% of 14 cycles after a 20 ns settle, as the vco bench does. 12 cases at tt went from 117 to 58 s of CPU, and the frequencies moved by -0.04 to -0.32%, inside the method's own spread of about 0.3%.
+- Tuning records at ss_hot: VMID had not settled 20 ns after the ring's start, and the period drifted 15% over the record, so band 0 at VMID read 681.5 MHz against 661.1. The linear bench's bandwidth at ss_hot then read 1.00 to 1.40 MHz and the jitter 19.08 ps. A record whose period drifts by more than 1% now runs again with three times the settle, and a case that never settles fails the bench.
+- Band 0 at ss_hot: the search never counts band 0 at VMID, so a bench that measured only the counts the logic asked for stopped with a missing point when the trim chose it. The loop, linear and noise benches now measure all three points of a chosen band.
+- Fingers merged with nf: ngspice picks the kit's size bin from the device's total width, so `w=15 nf=4` uses another bin than a 3.75 um finger. Its current at 0.9 V came out 7.9% higher, and the 20th clk_out edge at tt 2.67 ns early. The merged vco netlist (`layout/merge_fingers.py`) uses `m` with one finger's width, which gives the same DC current, `.noise` and edges within 0.01 ps as the separate fingers. The schematics still use nf in cells/cp.spice (21 devices) and cells/vco.spice (16), and so does the loop bench's regulator load, so those are simulated in the bin of their total width. That is not mended yet.
+- `bypass=1` and the merged vco: with bypass on, as in the loop, power, model, linear and noise decks, the merged ring runs 0.2 to 0.5% faster than Magic's separate fingers (20th edge 51.514 against 51.444 ns), where without bypass the two agree within 0.01 ps. Each of those benches fits its model to its own tuning points, so the rows follow the ring it measures.
+- Reg bench: 179 `reset`s a run, one for each case, cost about 160 s of model reloads. Cases are now switched with `alter`. `bypass=1` with `alter` read the loop gain at +90 degrees at 1 kHz and was dropped. A 12 ns settle in place of 20 ns cut 13% but moved the ring current 4% and one ugf from 29.29 to 30.41 MHz, and was dropped.
+- vco bench without VMID: range_high at tt moved to 1214.04 MHz, because band 0's VHI record got longer and read later on vreg's slow creep. Band 0 at VHI keeps the record length it had when VMID came before it, and reads 1211.0 MHz again.
+- pfd bench step: with its fixed 5 ps step the dead-zone gain at ff_cold read 1.172 for a 10-code lead, where a 2.5 ps step and reltol 1e-6 both give 1.058. The deck now takes its steps from reltol 1e-5 and trtol 1, which keeps every gain within 0.02 of the finer runs. reltol 5e-5 put the ss_hot gains 0.05 off, and `bypass=1` read an offset of -20 ps.
+- Divider bench: `bypass=1` put fout 5 ns off, and a 30 ps step bound moved edges by 4 to 8 ps. The ring-tap trapezoids are now B-sources, so the pulse sources' breakpoints no longer force short steps, and the edges move by at most 4.9 ps at ff_cold.
+- Model bench ring: the divider's registers in `model/ring_model.va` settled through a 25 ps time constant, which cost about 60 time steps at every divider edge. They now load within one time step, and the reference rises in 0.5 ns and falls over the rest of its cycle, so each run takes about half the CPU. A pulse source of zero width stays high in ngspice, so the reference is a repeating PWL. KLU fails the model deck's operating point ("timestep too small") and is not used there.
+- Loop bench start at 7.96: the divider edges of the pump-off start leave the phase detector's down flop set, and with the reference ahead by more than the detector's reset time the next divider edge set it again. That gave about 16 ns of down current, a 2.5% dip in frequency and a 1.42 ns phase error. A reference pulse 3 ns after the second-last start edge now clears the detector, and the largest phase error of the start falls to 185 ps.
+- Loop bench reference: placed on the divider edge, it started the loop 1.0 ns (at 7.96, 2.4 ns) away from where the MASH holds the divider in lock. The reference is now placed by the MASH's known phase at that edge.
+- Loop bench CPU at ff_cold: solver settings (trtol 14 to 30, itl4, ltereltol, newtrunc, a 50 ps largest step) changed no time-point count, because the d_cosim bridges set the steps. reltol 2e-3 moved edges by about 110 ps and was no faster. KLU saves about 10% on the settling run.
