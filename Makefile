@@ -140,9 +140,9 @@ loop-start: rtl osdi gds
 	then echo "make loop-start: IN LOCK at 15.8 and 7.96 at $(CORNER)"; \
 	else echo "make loop-start: the start failed at $(CORNER)"; exit 1; fi
 
-# the whole transistor loop through settle, step and 8 us more: about five hours a corner, recorded by hand
+# the whole transistor loop through settle, step and 8 us more: about an hour and a half a corner at the transistor cycles' rate, recorded by hand
 loop-full: rtl
-	@echo "make loop-full: the whole transistor loop at $(CORNER) for 9.5 us, about five hours of one core"
+	@echo "make loop-full: the whole transistor loop at $(CORNER) for 9.5 us, about an hour and a half of one core"
 	$(call follow,benches/loop_full.toml,loop-full,$(CORNER),$(BUILD)/signoff/loop_full)
 	@if grep -qx 'full_locked = 1' $(BUILD)/signoff/loop_full/spec/loop-full/$(CORNER)/progress.log 2>/dev/null; \
 	then echo "make loop-full: LOCKED at $(CORNER) (full_locked = 1)"; \

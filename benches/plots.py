@@ -29,9 +29,10 @@ def band_curves(table):
         yield band, [float(row["vctrl_v"]) for row in points], [float(row["frequency_hz"]) / 1e6 for row in points]
 
 
-def tuning():
-    """Extracted vco from the last signoff run, with the bare schematic of make tuning-schematic dashed where run."""
+def tuning(run):
+    """Extracted vco from a signoff run, with the bare schematic of make tuning-schematic dashed where run."""
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), sharey=True)
+    dashed = False
     for axis, corner in zip(axes, CORNERS):
         table = RUNS / "vco" / corner / "tuning.csv"
         if not table.is_file():
@@ -45,16 +46,18 @@ def tuning():
             for band, vctrl, frequency in band_curves(schematic):
                 axis.plot(vctrl, frequency, color=colours[band], linewidth=0.8, linestyle="--")
             title += " (schematic dashed)"
+            dashed = True
         axis.axhspan(398, 800, color="0.9", zorder=0)
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (MHz)")
-    figure.suptitle("vco bench: 16 bands inside VLO to VHI")
+    source = "; dashed: the bare schematic from make tuning-schematic" if dashed else ""
+    figure.suptitle(f"vco bench, {run}: 16 bands at VLO and VHI{source}", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "tuning.png", dpi=80)
 
 
-def lock(corner="tt"):
+def lock(run, corner="tt"):
     folder = RUNS / "loop" / corner
     for name in ("vctrl.txt", "phase_error.txt"):
         if not (folder / name).is_file():
@@ -67,7 +70,7 @@ def lock(corner="tt"):
     bottom.plot(error[:, 0] * 1e6, error[:, 2] * 1e9, marker=".", markersize=2, linewidth=0.8)
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"loop bench, settling run at {corner}: N = 15.8, 2 ns step at 1.5 us\n"
+    top.set_title(f"loop bench, {run}, settling run at {corner}: N = 15.8, 2 ns step at 1.5 us\n"
                   "(transistor bias, pfd, pump and filter; phase-domain oscillator and divider)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "lock.png", dpi=80)
@@ -148,14 +151,8 @@ def phase_noise(run, corner="tt"):
 
 PLOTTERS = {"tuning": tuning, "lock": lock, "closed_loop": closed_loop, "phase_noise": phase_noise}
 
-# plots that name the run they come from, as PLOT_RUN gives it (for example "CI run of 497cff8")
-NAMED = ("closed_loop", "phase_noise")
-
 if __name__ == "__main__":
     PLOTS.mkdir(parents=True, exist_ok=True)
     run = os.environ.get("PLOT_RUN", "last signoff run")
     for name in sys.argv[1:] or list(PLOTTERS):
-        if name in NAMED:
-            PLOTTERS[name](run)
-        else:
-            PLOTTERS[name]()
+        PLOTTERS[name](run)

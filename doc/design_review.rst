@@ -356,3 +356,91 @@ reading and R24 to R28 from the second.
        each (met). The clean-clone CI run of 497cff8, with the extracted vco,
        took 76 minutes, and the loop bench 848 to 1120 s a corner with every
        core busy, so both stand in ``signoff/pending``.
+   * - R37
+     - serious
+     - CI spent about 22,000 s of CPU (76 minutes on 8 cores), over three
+       hours on a machine with two cores and past the 120-minute landing
+       limit. Five command benches measured the same blocks again at every
+       corner, the mismatch samples ran whole benches, and the faults reran
+       long benches at every corner.
+     - Tuning points only where the logic reads them, on the vco bench's
+       records; KLU and ``alter`` in the transistor decks; the vco's extracted
+       fingers merged; samples on the cases within a quarter of the least
+       nominal margin; the Rz fault only in ``signoff/vco.toml`` and the
+       resistor fault on a short bench. The linear, noise and model rows
+       stay in three benches, because the locked rows name their figures by
+       those benches.
+     - ``.ci/run`` prints the cores, the CPU of every process and each
+       bench's runs. CI run of 153fb54 on 8 cores: 6800 s of CPU, 1233 s of
+       wall time. Two-core run of 093fc2e (``taskset -c 0,1``, clean clone):
+       6704 s of CPU, 3701 s of wall time (met). The loop bench at ff_cold
+       (612 s) and the vco samples (up to 60.6 s) stay over their lines in
+       ``signoff/pending``.
+   * - R39
+     - moderate
+     - The loop bench's start held lock only near N = 16: the reset word set
+       the division after the start's last one, so at 11.3 the record began
+       8.3 ns late and slipped a reference cycle. The start checked only the
+       last division.
+     - The logic's reset is released 1 ns before the third-last divider edge
+       of the start, the reference is placed by the MASH's known phase, and
+       every division from reset is checked against the commanded sequence.
+     - loop bench at every corner in the CI run of 153fb54: no division off
+       the sequence. ``make loop-start`` at tt (outside CI, on the unmerged
+       netlist): no division off the sequence at 15.8 and 7.96, largest phase
+       error 36 and 185 ps with the MASH's phase removed (met).
+   * - R40
+     - moderate
+     - At ss_hot the extracted ring creeps 1.1 MHz in 180 ns with vctrl held,
+       so the gain fitted from the transistor cycles read 3% under the vco
+       bench's slope, and the one-pole regulator fit led the ring by up to
+       22 ps. model_agreement, judged in RMS, hid both.
+     - The gain comes from a 10 mV step run less a run without the step,
+       which also gives the regulator and ring two fitted poles. The bench
+       prints the gain against the tuning fit and the model's largest edge
+       error.
+     - loop bench in the CI run of 153fb54: step gain over tuning slope
+       1.002, 0.980 and 1.000 at tt, ss_hot and ff_cold; largest edge error
+       69, 96 and 45 ps over 16 cycles; step_err_pct 3.0, 5.4 and 2.7%, with
+       half and twice the pump current at 41.5 to 43.4% (met).
+   * - R41
+     - serious
+     - The loop bench's cap of 300 s was under its own floor: ten transistor
+       cycles alone cost about 400 s, and KLU gave only 1.2 times.
+     - Speed first, then a cap of 600 s a corner from that floor.
+     - loop bench in the CI run of 153fb54: 509, 469 and 612 s at tt, ss_hot
+       and ff_cold. ff_cold stays over the line after three recorded attempts
+       and stands in ``signoff/pending`` with its figure.
+   * - R42
+     - serious
+     - One merged model bench as first planned added up to about 2,180 s at
+       tt, and CI to about 14,000 s.
+     - The band measurement reads only the points that the rows use, with
+       the vco bench's records. The model bench's cap is 600 s a corner,
+       every other bench's 200 s, the whole run's 10,000 s.
+     - CI run of 153fb54: model 416, 405 and 423 s, linear 58 to 83 s, noise
+       91 to 105 s, and no other bench over 193 s a corner (met).
+   * - R43
+     - serious
+     - The loop-resistor fault could not move loop_peaking on a short bench,
+       and at ss_hot it read 1.99 dB, under the limit.
+     - A short peaking bench at N = 7.96 and 16 with the bands and codes that
+       the logic picks there, from the lpf's ``.ac`` fit, the pump's current
+       and those bands' tuning points, with a row of its own.
+     - faults check in the CI run of 153fb54: loop_peaking_ends reads 2.39 dB
+       at tt and 3.00 dB at ff_cold with the fault (0.94 and 1.21 dB
+       without), caught; 1.95 dB at ss_hot. 38 to 48 s a corner (met).
+   * - R45
+     - serious
+     - With the integer part registered beside its carry, the register
+       resets to 16, which adds a division of 16 after release: at 7.96 the
+       loop bench's start would slip, and cosim_check's first-edge update
+       would have no transition to measure.
+     - The loop bench releases the logic at least three divisions before its
+       record. cosim_check's delay and first-ratio checks move to the second
+       edge together with that change of the divider control.
+     - Loop bench part met (R39 above). The divider control still applies the
+       integer part at once, so cosim_check is unchanged and reads first
+       ratio 15 and an update delay of 0.40 to 0.45 ns in the CI run of
+       153fb54. Its move waits for the control's change (R32), which is not
+       built yet.

@@ -74,7 +74,7 @@ The five ring stages are one tile (22.4 by 35.5 um), drawn alike, with stage 1's
 
 | Figure | Value | Source |
 |---|---|---|
-| vco.area_um2 | 18119 um2 | signoff pex of `build/gds/vco.gds`, CI run of 497cff8 |
+| vco.area_um2 | 18119 um2 | signoff pex of `build/gds/vco.gds`, CI run of 093fc2e |
 | vco.wiring_fF | 1308 fF | the same |
 
 The extraction counts the MIMs' own plate-edge capacitance as wiring: about 435 fF on the decap, 56 fF on Cc and 24 fF on each ring node's bank (top plate to bottom plate, in series with its switch). The table compares the extracted capacitance of each net (every wiring capacitor on it, coupling ones included) with the floorplan's estimates that the schematic carried before the block was drawn (`python3 model/wiring.py`).
@@ -109,11 +109,11 @@ The estimates were low for every net, mostly because the generated devices' own 
 
 ## Measured figures
 
-Every figure, with its source, is in the README's tables of results, from one `.ci/run` on a clean clone of commit 497cff8. In short, with the vco extracted from its layout and the other blocks as schematics, at tt, ss_hot and ff_cold: the 16 bands cover 124 to 1723 MHz inside the calibration bracket with at least 80.9% overlap, the regulator's least phase margin is 73.1 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, the model follows the transistors' response to a 2 ns step within 7.5% RMS, and the whole IP takes 7.8 mW near 800 MHz at tt (logic not included).
+Every figure, with its source, is in the README's tables of results, from one `.ci/run` on a clean clone of commit 093fc2e. In short, with the vco extracted from its layout and the other blocks as schematics, at tt, ss_hot and ff_cold: the 16 bands cover 124 to 1723 MHz inside the calibration bracket with at least 80.9% overlap, the regulator's least phase margin is 73.1 degrees (stopped ring, ff_cold), the pump's UP/DN mismatch is at most 2.1% over 10 mismatch samples, the loop locks at every corner by the two-run lock test, the model follows the transistors' response to a 2 ns step within 5.4% RMS, and the whole IP takes 7.8 mW near 800 MHz at tt (logic not included).
 
 ## Loop dynamics, noise and the model
 
-The linear loop in the same CI run (model from the blocks at each corner with the vco extracted, N = 7.96 to 16 with the band and code that the calibration picks) gives a closed-loop bandwidth of 1.09 to 1.30 MHz over every band and corner and at most 1.23 dB of peaking. The calibration re-fits the loop to the extracted ring by itself, because the pump code comes from clk_mon counts at VLO and VHI: at ss_hot it now picks code 19 where the schematic with estimated wires gave 17. The jitter estimate from 10 kHz to 25 MHz at 790 MHz is 21.2 to 22.8 ps rms over the corners, from simulated sensitivities and device noise, not from a noisy transient. The MASH 1-1 gives most of it (15.3 to 19.7 ps) and the regulator's OTA the next (9.9 to 13.2 ps). In the behavioural model, a cold start from reset release to lock, band search and trim included, takes at most 26.13 us at N = 7.96 to 16, the spread profile keeps within 0.042% of the ideal triangle, and the monitor's count over its default window lies within 0.0007% of the loop's mean frequency.
+The linear loop in the same CI run (model from the blocks at each corner with the vco extracted, N = 7.96 to 16 with the band and code that the calibration picks) gives a closed-loop bandwidth of 1.11 to 1.29 MHz over every band and corner and at most 1.22 dB of peaking. The calibration re-fits the loop to the extracted ring by itself, because the pump code comes from clk_mon counts at VLO and VHI: at ss_hot it now picks code 19 where the schematic with estimated wires gave 17. The jitter estimate from 10 kHz to 25 MHz at 790 MHz is 21.9 to 23.1 ps rms over the corners, from simulated sensitivities and device noise, not from a noisy transient. The MASH 1-1 gives most of it (16.5 to 19.8 ps) and the regulator's OTA the next (10.2 to 12.9 ps). In the behavioural model, a cold start from reset release to lock, band search and trim included, takes at most 26.11 us at N = 7.96 to 16, the spread profile keeps within 0.039% of the ideal triangle, and the monitor's count over its default window lies within 0.0008% of the loop's mean frequency.
 
 ## Plots
 
@@ -131,6 +131,6 @@ Output phase noise by source at tt from the noise bench in the same CI run (esti
 
 ## Known limits
 
-The power bench averages 10 reference cycles right after the pump is enabled, with the VCO at about 794 MHz rather than 800 MHz. With auto-relock set, a loop that never declares lock after a calibration stays in acquisition with lock low and does not search again. When spread is turned on at a whole N.frac (8.0 or 16), the modulator's first accumulator sits at 0, so the divider's phase steps by one VCO cycle once and the frequency averaged over 32 reference cycles is off by about 0.41% in the first profile period (0.02% at 15.8). The vco is not drawn yet, so every figure comes from schematics with estimated wire loads.
+The power bench averages the second and third reference cycles after the pump is enabled, with the VCO at 800.8 MHz at tt. In a longer record, cycles 2 to 9 read 7.797 to 7.803 mW against 7.81 mW. With auto-relock set, a loop that never declares lock after a calibration stays in acquisition with lock low and does not search again. When spread is turned on at a whole N.frac (8.0 or 16), the modulator's first accumulator sits at 0, so the divider's phase steps by one VCO cycle once and the frequency averaged over 32 reference cycles is off by about 0.42% in the first profile period (0.02% at 15.8).
 
-The vco is signed off on a capacitance-only extraction. Wire resistance, antennas, density and the voltage across each device are not checked, and the other analog blocks are still schematics with junction areas. The extraction also counts the MIMs' plate-edge capacitance beside the kit's own MIM model, which adds about 24 fF between each bank capacitor's plates and about 5% to Cc.
+The vco is signed off on a capacitance-only extraction. Wire resistance, antennas, density and the voltage across each device are not checked, and the other analog blocks are still schematics with junction areas. The extraction also counts the MIMs' plate-edge capacitance beside the kit's own MIM model, which adds about 24 fF between each bank capacitor's plates and about 5% to Cc. The benches simulate that extraction with each device's parallel fingers merged into one device with `m`, which keeps every finger in its own size bin of the kit's models. The schematics of the pump and the vco give some devices as nf fingers, which ngspice places in the bin of their total width (a 15 um ring device as nf = 4 drew 7.9% more current than its four fingers), so the pump, which is simulated from its schematic, carries that error. In the clock buffer's bench the divider and the prescaler are replaced by their input capacitance (30 and 10 fF), where both in full moved the duty by up to 0.4 points and the edge by up to 5 ps.
