@@ -386,9 +386,9 @@ reading and R24 to R28 from the second.
        of the start, the reference is placed by the MASH's known phase, and
        every division from reset is checked against the commanded sequence.
      - loop bench at every corner in the CI run of 153fb54: no division off
-       the sequence. ``make loop-start`` at tt (outside CI, on the unmerged
-       netlist): no division off the sequence at 15.8 and 7.96, largest phase
-       error 36 and 185 ps with the MASH's phase removed (met).
+       the sequence. ``make loop-start`` at tt (outside CI, commit 3b82218):
+       no division off the sequence at 15.8 and 7.96, largest phase error 54
+       and 169 ps with the MASH's phase removed (met).
    * - R40
      - moderate
      - At ss_hot the extracted ring creeps 1.1 MHz in 180 ns with vctrl held,

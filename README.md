@@ -138,7 +138,7 @@ The whole transistor deck (about 840 MOSFETs with the vco's fingers merged, and 
 | model's largest edge error over the 16 cycles | 69 ps | 96 ps | 45 ps |
 | CPU: tuning, start, transistor cycles, settling run, whole bench | 24, 49, 245, 168, 509 s | 26, 50, 208, 161, 469 s | 23, 65, 315, 182, 612 s |
 
-`make lock` runs the loop bench at tt (about 10 minutes of one core) and shows its steps as they finish. It exits 0 and prints `make lock: LOCKED at tt (locked = 1)` when the bench printed locked = 1, and exits 1 with NOT LOCKED when the loop did not lock or the bench failed. signoff's own verdict is not the exit status, because `signoff sim` judges every row of the bench, model_agreement and loop_pump_slope too, and the job is the lock. `make loop-start CORNER=tt` runs the start alone at N.frac 15.8 and 7.96, with six cycles of the pump on (outside CI; at tt before the merged netlist it gave no division off the sequence and a largest phase error, with the MASH's phase removed, of 36 ps at 15.8 and 185 ps at 7.96). `make loop-full CORNER=tt` runs the whole transistor loop to the end (hours; not run here), and `make loop-time` times its first 100 ns.
+`make lock` runs the loop bench at tt (about 10 minutes of one core) and shows its steps as they finish. It exits 0 and prints `make lock: LOCKED at tt (locked = 1)` when the bench printed locked = 1, and exits 1 with NOT LOCKED when the loop did not lock or the bench failed. signoff's own verdict is not the exit status, because `signoff sim` judges every row of the bench, model_agreement and loop_pump_slope too, and the job is the lock. `make loop-start CORNER=tt` runs the start alone at N.frac 15.8 and 7.96, with six cycles of the pump on (outside CI; run once at tt on commit 3b82218, 463 s of CPU: no division off the commanded sequence at either N.frac, and a largest phase error over the six cycles, with the MASH's phase removed, of 54 ps at 15.8 and 169 ps at 7.96). `make loop-full CORNER=tt` runs the whole transistor loop to the end (hours; not run here), and `make loop-time` times its first 100 ns.
 
 ### CPU time
 
