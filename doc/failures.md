@@ -220,7 +220,7 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 - `bypass=1` and the merged vco: with bypass on, as in the loop, power, model, linear and noise decks, the merged ring runs 0.2 to 0.5% faster than Magic's separate fingers (20th edge 51.514 against 51.444 ns), where without bypass the two agree within 0.01 ps. Each of those benches fits its model to its own tuning points, so the rows follow the ring it measures.
 - Reg bench: 179 `reset`s a run, one for each case, cost about 160 s of model reloads. Cases are now switched with `alter`. `bypass=1` with `alter` read the loop gain at +90 degrees at 1 kHz and was dropped. A 12 ns settle in place of 20 ns cut 13% but moved the ring current 4% and one ugf from 29.29 to 30.41 MHz, and was dropped.
 - vco bench without VMID: range_high at tt moved to 1214.04 MHz, because band 0's VHI record got longer and read later on vreg's slow creep. Band 0 at VHI keeps the record length it had when VMID came before it, and reads 1211.0 MHz again.
-- pfd bench step: with its fixed 5 ps step the dead-zone gain at ff_cold read 1.172 for a 10-code lead, where a 2.5 ps step and reltol 1e-6 both give 1.058. The deck now takes its steps from reltol 1e-5 and trtol 1, which keeps every gain within 0.02 of the finer runs. reltol 5e-5 put the ss_hot gains 0.05 off, and `bypass=1` read an offset of -20 ps.
+- pfd bench step: with its fixed 5 ps step the dead-zone gain at ff_cold read 1.172 for the lead at code 10, where a 2.5 ps step and reltol 1e-6 both give 1.058. The deck now takes its steps from reltol 1e-5 and trtol 1, which keeps every gain within 0.02 of the finer runs. reltol 5e-5 put the ss_hot gains 0.05 off, and `bypass=1` read an offset of -20 ps.
 - Divider bench: `bypass=1` put fout 5 ns off, and a 30 ps step bound moved edges by 4 to 8 ps. The ring-tap trapezoids are now B-sources, so the pulse sources' breakpoints no longer force short steps, and the edges move by at most 4.9 ps at ff_cold.
 - Model bench ring: the divider's registers in `model/ring_model.va` settled through a 25 ps time constant, which cost about 60 time steps at every divider edge. They now load within one time step, and the reference rises in 0.5 ns and falls over the rest of its cycle, so each run takes about half the CPU. A pulse source of zero width stays high in ngspice, so the reference is a repeating PWL. KLU fails the model deck's operating point ("timestep too small") and is not used there.
 - Loop bench start at 7.96: the divider edges of the pump-off start leave the phase detector's down flop set, and with the reference ahead by more than the detector's reset time the next divider edge set it again. That gave about 16 ns of down current, a 2.5% dip in frequency and a 1.42 ns phase error. A reference pulse 3 ns after the second-last start edge now clears the detector, and the largest phase error of the start falls to 185 ps.
