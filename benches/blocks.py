@@ -25,7 +25,6 @@ F_REF = loop.F_REF
 WINDOWS = {"lo": 128, "mid": 64, "hi": 128}
 
 CALIBRATION_RUN = ROOT / "build" / "rtl" / "calibration_run.vvp"
-PUMP_LOAD = "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
 def control(*lines):
@@ -40,7 +39,7 @@ def ladder_deck(corner):
         corner.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        PUMP_LOAD,
+        loop.PUMP_LOAD,
         "xregload ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         *control("op", "set filetype=binary", "write ladder.raw v(vlo) v(vmid) v(vhi)"),
     ])
@@ -152,7 +151,7 @@ def band_deck(corner, cases, bias, known=(), settles=None):
         "vdd vdd 0 {vdd}",
         "vctl vctrl 0 dc 1.0",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        PUMP_LOAD,
+        loop.PUMP_LOAD,
         *loop.vco_lines({"f0": "dc 0", "f1": "dc 0", **{f"b{i}": "dc 0" for i in range(4)},
                          "en": "pwl(0 0 1n 0 1.2n {vdd})"}),
         *loop.initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
@@ -579,7 +578,7 @@ def filter_deck(corner):
         corner.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        PUMP_LOAD,
+        loop.PUMP_LOAD,
         "xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2",
         "xlpf vdd 0 vctrl vmid presetlow lpf",
         # the op needs a DC path at vctrl, so a 1 TOhm resistor holds it at VMID
@@ -659,7 +658,7 @@ def regulator_deck(corner, band, vctrl, bias, step, raw, frequency=None):
         "vdd vdd 0 {vdd}",
         f"vctl vctrl 0 pwl(0 {vctrl:.5f} {at:g}n {vctrl:.5f} {at + ramp:g}n {vctrl + step:.5f})",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        PUMP_LOAD,
+        loop.PUMP_LOAD,
     ]
     levels = {"f0": 0, "f1": 0, **{f"b{i}": level for i, level in enumerate(loop.bits(band, 4))}}
     sources = {name: f"dc {level * corner.vdd}" for name, level in levels.items()}

@@ -68,6 +68,9 @@ POWER_CYCLES = 2
 
 SPEED_OPTIONS = "option method=trap bypass=1"
 
+# the pump's reference diode, which loads ib_cp wherever the pump itself is left out
+PUMP_LOAD = "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
 # the regulator's input device xm2 on vctrl, as a load
 REGULATOR_LOAD = "xregload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74"
 
@@ -197,20 +200,23 @@ def ring_gain(division_edges, counts, vctrl_times, vctrl):
     return ring_line(division_edges, counts, vctrl_times, vctrl)[0]
 
 
-def ring_line(division_edges, counts, vctrl_times, vctrl):
-    """Straight line of each division's mean frequency against its mean vctrl: slope and intercept."""
+def division_means(division_edges, counts, vctrl_times, vctrl, purpose):
+    """Each division's mean frequency and mean vctrl, from its edges, its VCO count and the vctrl trace."""
     edges = np.asarray(division_edges, float)
     counts = np.asarray(counts, float)
     if len(counts) != len(edges) - 1 or len(counts) < 4:
-        raise RunError("too few divisions to fit the ring's gain")
-    frequencies = counts / np.diff(edges)
+        raise RunError(f"too few divisions to {purpose}")
     means = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (vctrl_times > start) & (vctrl_times < stop)
         t = np.concatenate(([start], vctrl_times[inside], [stop]))
-        v = np.interp(t, vctrl_times, vctrl)
-        means.append(np.trapezoid(v, t) / (stop - start))
-    means = np.asarray(means)
+        means.append(np.trapezoid(np.interp(t, vctrl_times, vctrl), t) / (stop - start))
+    return counts / np.diff(edges), np.asarray(means)
+
+
+def ring_line(division_edges, counts, vctrl_times, vctrl):
+    """Straight line of each division's mean frequency against its mean vctrl: slope and intercept."""
+    frequencies, means = division_means(division_edges, counts, vctrl_times, vctrl, "fit the ring's gain")
     if np.ptp(means) < 1e-4:
         raise RunError(f"vctrl moved only {np.ptp(means) * 1e3:.3f} mV over the divisions, too little to fit a gain")
     slope, intercept = np.polyfit(means, frequencies, 1)
@@ -315,7 +321,7 @@ def tune_deck(corner, cases, bias):
         "vdd vdd 0 {vdd}",
         "vctl vctrl 0 dc 1.0",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        PUMP_LOAD,
         *vco_lines({**{name: "dc 0" for name in ("f0", "f1", "b0", "b1", "b2", "b3")}, "en": "dc {vdd}"}),
         *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
         ".control",
@@ -360,7 +366,7 @@ def point_deck(corner, cases, bias):
         "vdd vdd 0 {vdd}",
         "vctl vctrl 0 dc {volts}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        PUMP_LOAD,
         *vco_lines(levels),
         *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
         ".ic v(xclk.b)={couple}",
@@ -578,7 +584,7 @@ def filter_deck(corner, preset):
         corner.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        PUMP_LOAD,
         "vpreset preset 0 dc 0",
         "xlpf vdd 0 vctrl vmid preset lpf",
         "iin 0 vctrl pwl(0 0 100n 0 101n 1u)",
@@ -612,7 +618,7 @@ def input_deck(corner, band, preset):
         corner.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        PUMP_LOAD,
         f"vctl vctrl 0 dc {preset:.4f} ac 1",
         *vco_lines({name: f"dc {level * corner.vdd}" for name, level in levels.items()}),
         ".control",
@@ -1209,7 +1215,7 @@ def model_deck(corner, nfrac, state, front, response, name):
         f"xfront vdd 0 ref_in div cp_en vctrl furrow_front i_up={front['i_up']:.6g} i_down={front['i_down']:.6g}"
         f" reset_s={front['reset_s']:.6g} delay_s={front['delay_s']:.6g}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        PUMP_LOAD,
         "vpreset preset 0 dc 0",
         "xlpf vdd 0 vctrl vmid preset lpf",
         REGULATOR_LOAD,
@@ -1308,7 +1314,7 @@ def ring_step_deck(corner, band, vctrl, bias, step, frequency, raw):
         "vdd vdd 0 {vdd}",
         f"vctl vctrl 0 pwl(0 {vctrl:.5f} {at:g}n {vctrl:.5f} {at + ramp:g}n {vctrl + step:.5f})",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        PUMP_LOAD,
         *vco_lines(levels),
         *initial_lines({name: value for name, value in bias.items() if name.startswith("xf.xbias.")}, ""),
         ".ic v(xclk.b)={couple}",
@@ -1408,17 +1414,8 @@ def ring_step(corner, band, vctrl, bias, frequency):
 
 def fixed_gain_frequency(division_edges, counts, vctrl_times, vctrl, gain, at_volts):
     """The ring's frequency at a vctrl, from each division's mean frequency and mean vctrl with the gain held."""
-    edges = np.asarray(division_edges, float)
-    counts = np.asarray(counts, float)
-    if len(counts) != len(edges) - 1 or len(counts) < 4:
-        raise RunError("too few divisions to place the ring's frequency")
-    frequencies = counts / np.diff(edges)
-    means = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (vctrl_times > start) & (vctrl_times < stop)
-        t = np.concatenate(([start], vctrl_times[inside], [stop]))
-        means.append(np.trapezoid(np.interp(t, vctrl_times, vctrl), t) / (stop - start))
-    return float(np.mean(frequencies - gain * (np.asarray(means) - at_volts)))
+    frequencies, means = division_means(division_edges, counts, vctrl_times, vctrl, "place the ring's frequency")
+    return float(np.mean(frequencies - gain * (means - at_volts)))
 
 
 def compare_model(corner, nfrac, state):

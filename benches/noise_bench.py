@@ -220,7 +220,7 @@ def kick_source(node, times):
 
 def ring_lines(corner, band, bias, probes, enable):
     levels = {"f0": 0, "f1": 0, **{f"b{i}": level for i, level in enumerate(loop.bits(band, 4))}}
-    lines = [f".include {probes}", "vdd vdd 0 {vdd}", "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias", blocks.PUMP_LOAD]
+    lines = [f".include {probes}", "vdd vdd 0 {vdd}", "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias", loop.PUMP_LOAD]
     for name, level in levels.items():
         lines.append(f"vs{name} s{name} 0 dc {level * corner.vdd}")
         lines.append(f"xd{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
@@ -454,7 +454,7 @@ def regulator_deck(corner, band, vctrl):
         "vdd vdd 0 {vdd}",
         f"vctl vctrl 0 dc {vctrl:.5f} ac 1",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        blocks.PUMP_LOAD,
+        loop.PUMP_LOAD,
     ]
     levels = {"f0": 0, "f1": 0, "en": 1, **{f"b{i}": level for i, level in enumerate(loop.bits(band, 4))}}
     lines += [
@@ -478,7 +478,7 @@ def filter_deck(corner, vctrl):
         corner.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 ib_cp ib_reg vlo vmid vhi bias",
-        blocks.PUMP_LOAD,
+        loop.PUMP_LOAD,
         "xblow 0 0 0 vdd vdd presetlow sky130_fd_sc_hd__buf_2",
         "xlpf vdd 0 vctrl vmid presetlow lpf",
         loop.REGULATOR_LOAD,
