@@ -300,3 +300,16 @@ def read_mode(path):
     if len(fields) != 2 or fields[0] != "mismatch" or fields[1] not in ("0", "1"):
         raise MeasureError(f"{path}: not a mismatch flag: {path.read_text().strip()}")
     return fields[1] == "1"
+
+
+def deciding(margins, limit):
+    """Cases whose margin over the limit lies within a quarter of the least margin.
+
+    A mismatch sample must run every one of them, because mismatch can move
+    any of them to the worst place.
+    """
+    if not margins:
+        raise MeasureError("no cases")
+    over = {case: value - limit for case, value in margins.items()}
+    least = min(over.values())
+    return [case for case, value in over.items() if value - least <= abs(least) / 4]

@@ -85,19 +85,6 @@ def read_sample_cases(path):
     return chosen
 
 
-def deciding(margins, limit):
-    """Cases whose margin over the limit lies within a quarter of the least margin.
-
-    A mismatch sample must run every one of them, because mismatch of a few
-    degrees can move any of them to the worst place.
-    """
-    if not margins:
-        raise measure.MeasureError("no cases")
-    over = {case: value - limit for case, value in margins.items()}
-    least = min(over.values())
-    return [case for case, value in over.items() if value - least <= abs(least) / 4]
-
-
 def worst(values):
     """Case with the least value, and that value."""
     if not values:
@@ -156,7 +143,7 @@ def main():
     # Mismatch samples run at tt on the deck's own list. While the row passes,
     # that list must hold every case that decides it here; once the row fails,
     # the nominal run fails the sign-off by itself.
-    chosen = deciding(margins, PM_LIMIT_DEG)
+    chosen = measure.deciding(margins, PM_LIMIT_DEG)
     print(f"cases within a quarter of the least margin over {PM_LIMIT_DEG:g} deg: {' '.join(chosen)}")
     print(f"mismatch sample cases: {' '.join(sample_cases)}")
     missing = [name for name in chosen if name not in sample_cases]

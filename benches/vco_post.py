@@ -47,19 +47,6 @@ def pair_overlaps(bands):
     return overlaps
 
 
-def deciding(overlaps, limit):
-    """Pairs whose overlap over the limit lies within a quarter of the least margin.
-
-    A mismatch sample must measure every one of them, because mismatch can
-    move any of them to the worst place.
-    """
-    if not overlaps:
-        raise measure.MeasureError("no pairs")
-    over = {pair: value - limit for pair, value in overlaps.items()}
-    least = min(over.values())
-    return [pair for pair, value in over.items() if value - least <= abs(least) / 4]
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -101,7 +88,7 @@ def main():
 
     # Mismatch samples run at tt on the deck's own band list. While the row
     # passes, that list must hold both bands of every pair that decides it here.
-    chosen = deciding(overlaps, OVERLAP_LIMIT_PCT)
+    chosen = measure.deciding(overlaps, OVERLAP_LIMIT_PCT)
     print(f"pairs within a quarter of the least margin over {OVERLAP_LIMIT_PCT:g}%: "
           + " ".join(f"{band}-{band + 1}" for band in chosen))
     missing = [f"{band}-{band + 1}" for band in chosen if band not in sample_bands or band + 1 not in sample_bands]

@@ -129,7 +129,7 @@ def test_vco_deciding_takes_pairs_within_a_quarter_of_the_least(order):
     # margins over 10%: 40, 49 and 51; a quarter of 40 is 10
     values = {0: 50.0, 1: 59.0, 2: 61.0}
     overlaps = {pair: values[pair] for pair in order}
-    assert sorted(vco_post.deciding(overlaps, 10.0)) == [0, 1]
+    assert sorted(measure.deciding(overlaps, 10.0)) == [0, 1]
 
 
 def loop_gain(f, gain, pole1, pole2):
@@ -345,8 +345,8 @@ def test_reg_deciding_takes_cases_within_a_quarter_of_the_least(order):
     # margins over 60 deg: 15.4, 17.1 and 24.0; a quarter of 15.4 is 3.85
     values = {"stop": 75.4, "b0_lo": 77.1, "b0_lo_run": 84.0}
     margins = {case: values[case] for case in order}
-    assert sorted(reg_post.deciding(margins, 60.0)) == ["b0_lo", "stop"]
+    assert sorted(measure.deciding(margins, 60.0)) == ["b0_lo", "stop"]
 
 
 def test_reg_deciding_keeps_the_worst_when_it_fails():
-    assert reg_post.deciding({"stop": 45.0, "b0_lo": 47.0, "b0_hi": 80.0}, 60.0) == ["stop", "b0_lo"]
+    assert measure.deciding({"stop": 45.0, "b0_lo": 47.0, "b0_hi": 80.0}, 60.0) == ["stop", "b0_lo"]
