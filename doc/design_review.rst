@@ -608,8 +608,9 @@ clone, a bit-exact replica of the modulator through the linear loop, the
 routed logic's power and clock reports read again in OpenROAD, and cases run
 against the landed benches with only the stimulus changed. R46 to R52 come
 from that reading, and P1 and P3 from a reading of the plan for their
-repairs. Unless a line says otherwise, the figures come from the clean-clone
-CI run of 8261552.
+repairs. R53 comes from a later reading of the datasheet against the RTL
+and the benches. Unless a line says otherwise, the figures come from the
+clean-clone CI run of 8261552.
 
 .. list-table::
    :header-rows: 1
@@ -699,6 +700,12 @@ CI run of 8261552.
      - tb_mash word-change cases, and the RTL's sequence through the tt
        linear loop: 12.9 ps rms after spread off at 10.5, as after a cold
        start (met; doc/failures.md).
+   * - R53
+     - minor
+     - Datasheet: lock fell 0.4 us after a lost reference at every N;
+       bandwidth 1.1 to 1.3 MHz.
+     - 32 clk_mon cycles: 0.4 us at 15.8, twice at 7.96; 0.69 to 0.80 MHz.
+     - RTL count; logic and linear benches (met).
    * - P3
      - serious
      - The new histories as extra runs would take the model bench over its

@@ -38,7 +38,7 @@ cal_fail rises, and lock stays low, when the target count over 128 cycles (16 N)
 
 Lock means that the clock is within the specification's accuracy: while lock is high and the reference is steady, every 32-cycle window of the output lies within 0.05% of its ideal (N.frac times the reference, or the ideal triangle with spread on). A counter cannot read that in the time a cold start allows, so lock is a counted settling time followed by matching windows. The detector waits 400 reference cycles from the preset's release, and again after every window that differs, then needs four windows of 32 reference cycles in a row whose divider count is exactly 32. It samples the divider's Gray count on the falling edge of clk_ref, 10 ns away from the edge that the phase detector lines up, so the modulator's few nanoseconds of edge movement never split a window. The linear loop is within 0.01% 6.5 us after release at every corner, and the model bench judges every window from the moment lock rises (lock_accuracy in the README).
 
-Lock falls on a window that differs (a slip), on a FREQ write, and on a lost clock. A watchdog on clk_mon, which keeps running with the ring when the reference stops, drops lock within about 0.4 us of the last reference edge. A watchdog on clk_ref catches a stopped clk_mon within 16 reference cycles. Each side passes a 3-bit Gray count of its own edges to the other, since a single toggle sampled by a clock near its rate can look still (clk_mon runs at 50 MHz in lock at N = 8).
+Lock falls on a window that differs (a slip), on a FREQ write, and on a lost clock. A watchdog on clk_mon, which keeps running with the ring when the reference stops, drops lock 32 clk_mon cycles after the last reference edge, about 0.4 us at N.frac 15.8 and about twice that at 7.96, where clk_mon runs at half the rate. A watchdog on clk_ref catches a stopped clk_mon within 16 reference cycles. Each side passes a 3-bit Gray count of its own edges to the other, since a single toggle sampled by a clock near its rate can look still (clk_mon runs at 50 MHz in lock at N = 8).
 
 Every wait of the sequencer is counted. After calibration it waits 1023 reference cycles for lock, and if lock does not come, or clk_mon stops while the pump is on, it calibrates once more and then raises cal_fail. A reference lost during calibration starts calibration again. Once locked, what happens after lock falls depends on auto-relock.
 
@@ -47,11 +47,11 @@ Every wait of the sequencer is counted. After calibration it waits 1023 referenc
 | slip | new calibration from the preset | the pump keeps tracking and the detector settles again, so lock can rise by itself within 1023 cycles |
 | reference or clk_mon lost | new calibration from the preset once the reference returns | lock stays low |
 
-With auto-relock clear, a CTRL write that sets auto-relock while lock is low starts a new calibration, as it does after cal_fail. status[3:0] says why lock fell, and its bits stay set until the next FREQ write: bit 0 the reference was lost, bit 1 clk_mon stopped, bit 2 a window slipped, bit 3 lock did not come within its wait. In the logic bench lock falls 0.4 us after the reference or clk_mon stops, the loop locks again 25.8 to 25.9 us after the reference returns (2 and 50 us outages), and a ring that stalls at acquire ends in cal_fail after 30.0 us, one that runs at half speed after 70.1 us.
+With auto-relock clear, a CTRL write that sets auto-relock while lock is low starts a new calibration, as it does after cal_fail. status[3:0] says why lock fell, and its bits stay set until the next FREQ write: bit 0 the reference was lost, bit 1 clk_mon stopped, bit 2 a window slipped, bit 3 lock did not come within its wait. In the logic bench at N.frac 15.8 lock falls 0.4 us after the reference or clk_mon stops, the loop locks again 25.8 to 25.9 us after the reference returns (2 and 50 us outages), and a ring that stalls at acquire ends in cal_fail after 30.0 us, one that runs at half speed after 70.1 us.
 
 ### Reference steps
 
-Lock assumes a steady reference, one whose frequency moves slowly against the loop's bandwidth of 1.1 to 1.3 MHz (a crystal's drift, for example). The detector sees slips alone, so when the reference steps while locked, lock stays high until the divider's edge has moved about half a reference period against the falling-edge sample, and in the meantime the output can be well outside 0.05%. A step small enough to leave lock high therefore breaks the accuracy that lock stands for, for a few microseconds. Scaled from the 1% case below, that happens for any step above about 0.2%.
+Lock assumes a steady reference, one whose frequency moves slowly against the loop's bandwidth of 0.69 to 0.80 MHz (a crystal's drift, for example). The detector sees slips alone, so when the reference steps while locked, lock stays high until the divider's edge has moved about half a reference period against the falling-edge sample, and in the meantime the output can be well outside 0.05%. A step small enough to leave lock high therefore breaks the accuracy that lock stands for, for a few microseconds. Scaled from the 1% case below, that happens for any step above about 0.2%.
 
 The logic bench steps the reference up and down while locked at N.frac = 7.96 and 16 (behavioural loop at the tt band curves, RTL, auto-relock clear) and brings it back to 50 MHz after each step. Because the outcome depends on where the step lands in the detector's 32-cycle window, each size is placed at 2 to 8 evenly spaced points of the window in each direction. From `make logic` on commit 88d2fbf (58 cases, no failures):
 
