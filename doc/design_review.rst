@@ -702,10 +702,11 @@ clean-clone CI run of 8261552.
        start (met; doc/failures.md).
    * - R53
      - minor
-     - Datasheet: lock fell 0.4 us after a lost reference at every N;
-       bandwidth 1.1 to 1.3 MHz.
-     - 32 clk_mon cycles: 0.4 us at 15.8, twice at 7.96; 0.69 to 0.80 MHz.
-     - RTL count; logic and linear benches (met).
+     - Datasheet gave a 0.4 us lock fall at every N and a stale
+       bandwidth.
+     - 32 clk_mon cycles, 0.4 us at 15.8 and about twice at 7.96, and 0.69
+       to 0.80 MHz.
+     - Watchdog count, logic and linear benches (met).
    * - P3
      - serious
      - The new histories as extra runs would take the model bench over its

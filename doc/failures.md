@@ -201,7 +201,7 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 ## Logic states, lock and lost clocks
 
 - Sequencer without a way out: the sequencer left tracking only when lock fell from 1 to 0 with auto-relock set. A loop that never locked after calibration (a ring stalled or too slow at acquire), or auto-relock set after lock had already fallen, left it waiting forever with neither lock nor cal_fail. The wait for lock is now counted (1023 reference cycles), one more calibration follows, then cal_fail, and a CTRL write that sets auto-relock while lock is low starts a search. A hold state keeps the reason in status[3:0].
-- Lock frozen with the reference stopped: the lock detector runs on clk_ref, so with the reference gone its state froze and lock stayed high. A watchdog counted on clk_mon now gates lock 32 clk_mon cycles after the last reference edge (about 0.4 us at N.frac 15.8 and about twice that at 7.96), and one counted on clk_ref catches a stopped clk_mon.
+- Lock frozen with the reference stopped: the lock detector runs on clk_ref, so with the reference gone its state froze and lock stayed high. A watchdog counted on clk_mon now gates lock 32 clk_mon cycles after the last reference edge, and one counted on clk_ref catches a stopped clk_mon.
 - Watchdog toggles sampled at their own rate: the first watchdogs passed a toggle flop from each clock to the other. In lock at N = 16 clk_mon runs at 100 MHz, so its toggle ran at exactly 50 MHz and every clk_ref sample saw the same level. The ring watchdog then fired at every lock, and the logic bench's cold starts at 16 and 15.8 never locked. Each side now passes a 3-bit Gray count of its edges, which changes at every sample unless the clock runs at exactly eight times the sampling one.
 - Lock declared before the loop had settled: with auto-relock clear, lock rose again after a slip as soon as four windows matched, while the 32-cycle mean was still 0.051% off. The detector now waits 400 reference cycles after the enable and after every window that differs before it judges windows.
 - Logic bench, divider phase: the first count of the divider's phase against its words random-walked by up to 95 VCO cycles, because it read the ratio from a variable that another process updated on the same falling edge, so some divisions were counted twice and others not at all. It now reads p and x itself.
