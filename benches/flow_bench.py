@@ -29,6 +29,7 @@ GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001", "-DPORTS_ONLY"]
 
 # Power records: label and N.frac, spread on at 8 and above
 POWER_RECORDS = [("16p0", 16.0), ("7p96", 7.96)]
+ROUTE_THREADS = 4
 CLOCKS = ["clk_ref", "clk_div", "clk_mon"]
 POWER_GROUPS = ["Sequential", "Combinational", "Clock"]
 TIME_UNITS_NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
@@ -243,17 +244,25 @@ def logic_sources():
 
 
 def run_flow(bench, flow_home, work):
-    """The stock flow up to its final report, one thread, from an empty work folder."""
+    """The stock flow up to its final report, from an empty work folder.
+
+    Synthesis, placement and the clock tree run on one thread. Pin access and
+    detailed routing take most of the flow's time and give the same layout on
+    any number of threads, so they run on ROUTE_THREADS to keep the bench's wall
+    time well inside its time-out on a loaded machine.
+    """
     if work.exists():
         shutil.rmtree(work)
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    target = work / "logs" / PLATFORM / DESIGN / "base" / "6_report.log"
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}", f"WORK_HOME={work}",
-               f"FURROW_ROOT={ROOT}", f"LOGIC_RTL={' '.join(logic_sources())}", "NUM_CORES=1", str(target)]
+               f"FURROW_ROOT={ROOT}", f"LOGIC_RTL={' '.join(logic_sources())}"]
     bench.say("flow: " + " ".join(command[:4]) + " ...")
-    if bench.run(command, "flow.log", env=env) != 0 or not target.is_file():
-        bench.tail("flow.log")
-        raise BenchError("the flow stopped (flow.log)")
+    stages = [(1, work / "results" / PLATFORM / DESIGN / "base" / "4_cts.odb", "flow.log"),
+              (ROUTE_THREADS, work / "logs" / PLATFORM / DESIGN / "base" / "6_report.log", "flow_route.log")]
+    for threads, target, log in stages:
+        if bench.run([*command, f"NUM_CORES={threads}", str(target)], log, env=env) != 0 or not target.is_file():
+            bench.tail(log)
+            raise BenchError(f"the flow stopped ({log})")
 
     # CPU of each step, from the time line of its log
     for log in sorted((work / "logs" / PLATFORM / DESIGN / "base").glob("[0-9]_*.log")):
