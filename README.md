@@ -205,7 +205,7 @@ Inside the model bench the scan costs 23.1 s of CPU at ff_cold (commit 55223d5, 
 
 ### Logic flow
 
-The flow bench (`benches/flow_bench.py`) runs the stock OpenROAD-flow-scripts in `$FLOW_HOME` on `flow/config.mk` with one thread, from synthesis to the final report, in its own run folder (`build/flow` for `make flow`). Yosys reads the Makefile's LOGIC_RTL list through read_slang and maps each module on its own, because on the flat design ABC turned the MASH's and the counters' adders into ripple chains that missed the slow corner (doc/failures.md). The constraints are `flow/furrow_logic.sdc`: clk_ref at 50 MHz, clk_div at 100 MHz and clk_mon at 200 MHz, a 5% derate early and late on cells and nets, a bound with no hold check on every crossing and on rst_n, and delays on every port, each with its reason. The flow times and repairs at ss_100C_1v60 and ff_n40C_1v95 together (CORNERS = slow fast) with 0.1 ns of setup and hold margin. The bench then reads the routed database again in OpenROAD (`flow/report.tcl`) with the committed SDC and the parasitics that the flow extracted from the routed layout, runs the logic bench (all 60 cases, in its port-only mode) and the reset test on the routed netlist (`6_final.v`) with the kit's cell Verilog in Icarus at zero delay, and takes power at tt from two 10 us records of that netlist's switching in lock: at N.frac = 16 with spread on (clk_ref and clk_div at 50 MHz, clk_mon at 100 MHz) and at 7.96 without spread (clk_mon at 49.75 MHz). OpenSTA takes the activity of a clock pin from its clock's period, not from the VCD, so the bench measures each clock's mean period in the record and `flow/report.tcl` defines the clocks again at those periods before it reads the VCD. The bench fails if OpenSTA still warns that a period differs (STA-1452).
+The flow bench (`benches/flow_bench.py`) runs the stock OpenROAD-flow-scripts in `$FLOW_HOME` on `flow/config.mk` from synthesis to the final report, on one thread up to the clock tree and on four from global routing on, in its own run folder (`build/flow` for `make flow`). Yosys reads the Makefile's LOGIC_RTL list through read_slang and maps each module on its own, because on the flat design ABC turned the MASH's and the counters' adders into ripple chains that missed the slow corner (doc/failures.md). The constraints are `flow/furrow_logic.sdc`: clk_ref at 50 MHz, clk_div at 100 MHz and clk_mon at 200 MHz, a 5% derate early and late on cells and nets, a bound with no hold check on every crossing and on rst_n, and delays on every port, each with its reason. The flow times and repairs at ss_100C_1v60 and ff_n40C_1v95 together (CORNERS = slow fast) with 0.1 ns of setup and hold margin. The bench then reads the routed database again in OpenROAD (`flow/report.tcl`) with the committed SDC and the parasitics that the flow extracted from the routed layout, runs the logic bench (all 60 cases, in its port-only mode) and the reset test on the routed netlist (`6_final.v`) with the kit's cell Verilog in Icarus at zero delay, and takes power at tt from two 10 us records of that netlist's switching in lock: at N.frac = 16 with spread on (clk_ref and clk_div at 50 MHz, clk_mon at 100 MHz) and at 7.96 without spread (clk_mon at 49.75 MHz). OpenSTA takes the activity of a clock pin from its clock's period, not from the VCD, so the bench measures each clock's mean period in the record and `flow/report.tcl` defines the clocks again at those periods before it reads the VCD. The bench fails if OpenSTA still warns that a period differs (STA-1452).
 
 Every block that has nothing to do in lock runs from one of the kit's integrated clock gates (`sky130_fd_sc_hd__dlclkp_1`, instantiated in `rtl/`): the registers between writes, the sequencer's counts and its control while it tracks, the trim, both frequency counters outside their windows, the monitor between runs and the clk_ref side of the register crossing between loads. Each gate is opened from outside the block it clocks, and the synchronisers stay on the free clocks. The RTL runs in Icarus get the gate's function from `benches/clock_gate_cell.v`, and `make rtl-synth` takes it as a blackbox from the kit's Liberty. In lock the 10 gates hold 445 of the 769 flops still. The clock tree has a clkbuf_16 at each root and clkbuf_4 leaves, with no dummy loads.
 
@@ -230,7 +230,7 @@ The worst setup path in every run is control/x[1] to port x[1], whose output del
 
 The CPU figures of runs A to C do not compare with the CI run. The machine was shared, and the unchanged logic bench took 288 s of CPU on it where the CI run read 56 s.
 
-The bench takes four times its 200 s line, and its wall time, about the same as its CPU on one core, is over a third of the 30-minute time-out (`signoff/pending`). Pin access runs three times, for about 85 s each time. Global routing needs it, detailed routing runs it again because the antenna repair's diodes would have no stored access points, and the repair's second routing runs it once more. The attempts are in doc/failures.md. `make logic-plot` draws metal 1 to 5 of the last `make flow` run into `doc/plots/logic_layout.png`.
+The bench takes about eight times its 200 s line (1582 s of CPU in the clean-clone run of 1466935), and its wall time is over a third of the 30-minute time-out (`signoff/pending`). On one thread the flow's wall time was about its CPU, and in two clean-clone runs of 2017d9f on a busier machine the bench ran out of its time-out. Pin access and detailed routing, most of the flow's CPU, now run on four threads and give every stage's database the same hash as one thread does, so the layout and every figure are unchanged. `make flow` on bca677c took 14.7 minutes of wall time for 1570 s of CPU on an idle machine. Pin access runs three times, for about 85 s each time. Global routing needs it, detailed routing runs it again because the antenna repair's diodes would have no stored access points, and the repair's second routing runs it once more. The attempts are in doc/failures.md. `make logic-plot` draws metal 1 to 5 of the last `make flow` run into `doc/plots/logic_layout.png`.
 
 ### CPU time
 

@@ -240,6 +240,8 @@ The decks first printed their CPU time with ngspice's `rusage time`, which resta
 | 7 | one free site, 35%, 0.60, 2 um core margin | 612 s (global route 118, detailed route 397) | routed clean |
 | 8 | attempt 6 with pin access in detailed routing again (kept) | 665 s (global route 122 with pin access 82; detailed route 459: pin access 84 and routing 220, then 137 for the antenna repair's second run, with pin access again) | routed clean, setup slack 0.208 ns, hold 0.114 ns |
 
+- Flow bench past its time-out: in two clean-clone runs of 2017d9f global and detailed routing read 15 to 26% more CPU than in the run of 1466935 on the same code, the one-thread flow took about 25 minutes, and the routed netlist's simulations were cut off at 30 minutes. Pin access and detailed routing now run on four threads (the flow to the clock tree stays on one). Every stage's database kept its hash and every figure its value, and `make flow` on bca677c took 14.7 minutes on an idle machine. The CPU is unchanged, so the bench stays over its line.
+
 ## Logic power
 
 - Power read at the constraint's clock periods: OpenSTA takes every clock pin's activity from the SDC's periods and not from the VCD, so clk_mon and clk_div counted twice (the record runs them at 10 and 20 ns, the SDC at 5 and 10 ns). The routed logic read 5.62 mW where the record's own periods give 4.06 mW. The flow bench now measures each clock's mean period in the record's VCD, `flow/report.tcl` defines the clocks again at those periods before `read_vcd`, and the bench fails when OpenSTA prints STA-1452. Timing keeps the SDC's periods. On the routed netlist of the first gated run, the SDC's periods gave 2.14 mW with two STA-1452 warnings, against 1.36 mW at the record's.
